@@ -1,0 +1,54 @@
+# ============================================================================
+# Makefile  Jotile library build and tests
+# ============================================================================
+PYTHON     ?= $(or $(PYTHON_EXE),python3)
+BUILD      := build
+CMAKE_DIR  := $(BUILD)/cmake
+JOBS       ?= 2
+CELLS      := jt_inv_1 jt_tap
+CONFIG     := signoff/jotile.toml
+PYTEST_PIN := pytest==8.3.4
+
+.PHONY: all gds lef extract test deps unit pytest-unit signoff clean
+
+all: gds extract
+
+# ----------------------------------------------------------------------------
+# Generators, GDS and LEF
+# ----------------------------------------------------------------------------
+# A fault copy carries the original tree's cache, whose source directory is
+# not this one. CMake would refuse it or build the other tree, so the cache
+# is dropped and configured afresh.
+gds:
+	@cache=$(CMAKE_DIR)/CMakeCache.txt; \
+	if [ -f $$cache ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $$cache; then \
+	  echo "make: $$cache belongs to another tree, configuring afresh"; rm -rf $(CMAKE_DIR); \
+	fi
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
+	$(CMAKE_DIR)/jotile-gen --gds $(BUILD)/gds --lef $(BUILD)/lef --cdl cdl $(CELLS)
+
+lef: gds
+
+extract: gds
+	signoff extract $(CONFIG) $(CELLS)
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+deps:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet $(PYTEST_PIN)
+
+unit: gds deps
+	ctest --test-dir $(CMAKE_DIR) --output-on-failure
+	JOTILE_BUILD=$(CMAKE_DIR) $(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: gds
+	signoff run $(CONFIG)
+
+test: unit
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,118 @@
+// ============================================================================
+// template.hpp  Jotile row template, numbers and kit rules
+// ============================================================================
+#pragma once
+
+#include <string>
+
+#include "jotile/geometry.hpp"
+
+namespace jotile::tmpl {
+
+// All values in nm. A rule name in a comment is the kit deck's rule that
+// sets the number, or the project's own (Dev_w).
+
+// ---------------------------------------------------------------------------
+// Frame
+// ---------------------------------------------------------------------------
+constexpr Coord kTrack       = 420;    // Metal1 pitch, 12 tracks a cell
+constexpr Coord kHeight      = 5040;   // 12 x kTrack
+constexpr Coord kSite        = 480;    // JotileSite width, Metal2 column of the kit
+
+// ---------------------------------------------------------------------------
+// Rails
+// ---------------------------------------------------------------------------
+// Metal1 rails 0.44 um wide as the kit's, centred on the cell edges, so the
+// row above or below (flipped) shares each rail.
+constexpr Coord kRailHalf    = 220;
+constexpr Coord kVssY        = 0;
+constexpr Coord kVddY        = kHeight;
+
+// ---------------------------------------------------------------------------
+// Tap strips and ring
+// ---------------------------------------------------------------------------
+// A strip of 0.30 um Activ under each rail, half of it in each row (Act_a 0.15).
+constexpr Coord kStripHalf   = 150;
+
+// Ring sides are drawn half in each cell, 0.15 um from each edge, so two
+// abutted cells make one 0.30 um side.
+constexpr Coord kSideHalf    = 150;                     // Act_a 0.15 once joined
+
+// Device Activ keeps Act_b (0.21) from the ring side.
+constexpr Coord kDeviceEdge  = kSideHalf + 210;         // 360, Act_b
+
+// Width that one ring side costs, against a ringless cell that keeps half of
+// Act_b (0.105 um) from its edge.
+constexpr Coord kSideCost    = kDeviceEdge - 105;       // 255 per side, 510 per cell
+
+// p ring (VSS): bottom strip, two sides and a middle strip below the NWell.
+constexpr Coord kPMiddleY0   = 1860;
+constexpr Coord kPMiddleY1   = 2110;                    // 0.25 um wide, Act_a
+constexpr Coord kPSdOver     = 30;                      // pSD_c1, pSD around ptap Activ
+constexpr Coord kPSideSd     = kSideHalf + kPSdOver;    // 180, pSD over the ring side
+
+// NWell, from the p ring's top with NW_f (0.24) to the enclosed n ring.
+constexpr Coord kNWellY0     = kPMiddleY1 + 240;        // 2350, NW_f
+constexpr Coord kNWellOver   = 240;                     // NW_e, around ntap Activ
+constexpr Coord kNWellY1     = kHeight + kStripHalf + kNWellOver;   // 5430
+constexpr Coord kNWellSide   = 240;                     // past each cell edge, NW_e
+
+// n ring (VDD): a middle strip just inside the NWell, two sides and the top strip.
+constexpr Coord kNMiddleY0   = kNWellY0 + kNWellOver;   // 2590, NW_e
+constexpr Coord kNMiddleY1   = kNMiddleY0 + 150;        // 2740, Act_a
+
+// ---------------------------------------------------------------------------
+// Strip contacts
+// ---------------------------------------------------------------------------
+// One contact a site on each rail strip, at the site centre.
+constexpr Coord kCont        = 160;                     // Cnt_a
+constexpr Coord kContSpace   = 180;                     // Cnt_b
+constexpr Coord kContInActiv = 70;                      // Cnt_c
+constexpr Coord kContInPoly  = 70;                      // Cnt_d
+constexpr Coord kPolyContToActiv = 140;                 // Cnt_e
+constexpr Coord kContToGate  = 110;                     // Cnt_f
+constexpr Coord kMetalEnd    = 50;                      // M1_c1, Metal1 past a contact end
+constexpr Coord kMetalWidth  = 160;                     // M1_a
+constexpr Coord kMetalSpace  = 180;                     // M1_b
+
+// ---------------------------------------------------------------------------
+// NMOS and PMOS areas
+// ---------------------------------------------------------------------------
+// NMOS Activ from Act_b above the bottom strip plus room for the VSS rail
+// metal to clear drain contacts, up to a poly pad below the middle p strip.
+constexpr Coord kNmosY0      = 480;
+constexpr Coord kNmosY1Max   = 1420;                    // W_n up to 0.94 um
+
+// PMOS pSD, kept pSD_d1 (0.03) from the n ring Activ on every side.
+constexpr Coord kPsdY0       = kNMiddleY1 + 60;         // 2800
+constexpr Coord kPsdY1       = kHeight - kStripHalf - 30;   // 4860, pSD_d1
+constexpr Coord kPsdEdge     = kSideHalf + 30;          // 180, pSD_d1
+
+// PMOS Activ above its poly pad, and below the top strip with room for the
+// gate endcap (Gat_c 0.18) and GatPoly to Activ (Gat_d 0.07).
+constexpr Coord kPmosY0      = 3180;
+constexpr Coord kPmosY1Max   = 4560;                    // W_p up to 1.38 um
+
+// Gate
+constexpr Coord kGateLength  = 130;                     // Gat_a, L = 0.13 um
+constexpr Coord kEndcap      = 180;                     // Gat_c
+constexpr Coord kPolyToActiv = 70;                      // Gat_d
+constexpr Coord kDiffusionExtension = 230;              // Act_c
+
+// Least device width, own rule Dev_w (W > 0.30 um on the 5 nm grid).
+constexpr Coord kMinDeviceWidth = 305;
+
+// ---------------------------------------------------------------------------
+// Cell frame
+// ---------------------------------------------------------------------------
+// Draws rails, tap strips, ring sides, NWell, pSD, rail contacts, the
+// boundary and the rail labels of a cell `sites` sites wide.
+Cell frame(const std::string& name, int sites);
+
+// Contacts of one column on Activ, centred at x, from y0 up at the contact pitch.
+void contact_column(Cell& cell, Coord x, Coord y0, int count);
+
+// Metal1 pin: drawn shape, pin shape and text.
+void pin(Cell& cell, const std::string& name, const Rect& metal, Point label_at);
+
+}  // namespace jotile::tmpl

@@ -1,0 +1,179 @@
+..
+   ==========================================================================
+   design_review.rst
+   Review findings and the checks that cover them
+   ==========================================================================
+
+====================
+Jotile Design Review
+====================
+
+This table follows every finding on the Jotile plan to the test or signoff run that keeps
+it fixed. A finding whose part does not exist yet is marked "not built yet", together with
+the part that will cover it.
+
+1. Findings of the Plan Review
+==============================
+
+The sixteen findings of the plan review are given below with their fixes and the checks
+that cover them in this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 28 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With copy 0 writing A and D, one clock-buffer pulse flips the ring at 10 fC (ss).
+     - high
+     - Copy 0 writes A, copy 1 writes C. Schematic pair table before layout.
+     - not built yet (schematic pair-table bench for jt_dicelatch_1)
+   * - R2
+     - Simulation alone needs about 116 min on 2 cores, the limit is 60 min.
+     - high
+     - 60 min budget, one ngspice process per arc or search, 1 pC single hits.
+     - see section 3
+   * - R3
+     - The hardening sweep runs in make seu, in the spec rows and again in fault copies.
+     - high
+     - Signoff [[bench]] entries are the only full sweep.
+     - not built yet (hardening benches, seu/report.rst)
+   * - R4
+     - Benches read build/extracted, so a planted layout fault simulates clean (0 flips).
+     - high
+     - Benches read $SIGNOFF_NETLIST and $SIGNOFF_HEADER.
+     - not built yet (hardening benches, latch_links_crossed)
+   * - R5
+     - In a copied tree CMake rejects the cache or skips the patched source (clean GDS).
+     - high
+     - `make gds` reconfigures when the cache belongs to another source directory.
+     - tests/test_fault_copy.py, Makefile gds target
+   * - R6
+     - Unused latch, kit tie cells, no taps and removed buffers fail check routed.
+     - high
+     - jt_tile holds every row cell, jt_tap and jt_tie steps, dont_touch on buffers.
+     - not built yet (jt_tile, final-master test)
+   * - R7
+     - Internal labels (MA..MD) of storage cells turn into LEF pins and the Liberty check fails.
+     - medium
+     - LEF pins come from the CDL ports.
+     - core/src/lef.cpp, tests/test_readback.py (labelled storage cells not built yet)
+   * - R8
+     - Liberty is written into lib/, so [[rebuilt]] compares a file with itself.
+     - medium
+     - Write to build/lib and compare with lib/.
+     - not built yet (characteriser, [[rebuilt]] entry)
+   * - R9
+     - A strike on an unresolved net name makes a floating node and reports 0 flips.
+     - high
+     - Every site labelled. A site not starting at a rail or swinging under 0.3 V fails.
+     - not built yet (hardening benches)
+   * - R10
+     - Mid-phase hits miss the capture edge. A sense from the stored bit can aid the node.
+     - medium
+     - Hits across each clock edge with changing data. Sense from the node voltage.
+     - not built yet (edge_hit_errors bench)
+   * - R11
+     - A search ended by step count can leave its range and put the range end into Liberty.
+     - medium
+     - Both ends simulated first, final interval checked, no flip at 1 pC gives 1000 fC.
+     - not built yet (characteriser searches)
+   * - R12
+     - The kit-only build merges the copies, so the 5 % area target compares unequal logic.
+     - medium
+     - Build A keeps both copies. Extra single-rail row, misses listed.
+     - not built yet (synthesis comparison in block/)
+   * - R13
+     - Half-width ring sides leave 0.18 um of Activ in a one-site fill, under Act_b.
+     - medium
+     - jt_fill_1 draws each ring as a solid column.
+     - side cost stated in cells/template.hpp, jt_fill_1 not built yet
+   * - R14
+     - Swapping SA with another slave node keeps the alternation and passes spacing.
+     - low
+     - The patch inserts SA next to MA.
+     - not built yet (sa_next_to_ma, seu/spacing.py)
+   * - R15
+     - OpenROAD 26Q2 refuses `-additional_sites` for 5.04 um beside 3.78 um (IFP-0054).
+     - medium
+     - Hybrid rows from JotileRows. The refusal stays on record.
+     - tests/test_sites.py, miss listed in signoff/pending
+   * - R16
+     - With 1:1 rows Jotile gets 57 % of the row area for about 93 % of the cell area.
+     - low
+     - Three JotileSite rows to one CoreSite row.
+     - ROWPATTERN in lef/jotile_site.lef, checked by tests/test_sites.py
+
+2. Cases from the Second Review
+===============================
+
+The paper's latch has separate signal buffers for each copy ("Development of SEU-robust,
+radiation-tolerant and industry-compatible programmable logic components", section II.B).
+The cases in the table below carry that separation up to the block and into the layout.
+They were found by reading the plan, and none of them has been simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - C1
+     - One CFG_CLK net clocks both copies of the 31 configuration bits, so one hit on a shared
+       clock buffer writes both. The user register's clock, set and reset pairs do the same.
+     - high
+     - Separate ports and buffer trees per copy of both clocks, set and reset.
+     - final-netlist check that no buffer drives both copies
+     - not built yet (block, rtl), listed in signoff/pending
+   * - C2
+     - Setup found only with aligned copies passes while skewed copies each write one node,
+       which the interlock restores, so the old bit stays.
+     - high
+     - Characterise with skewed copies. Setup from each D pin to both clocks, clock-to-Q and
+       recovery from both clocks.
+     - skewed-copy arcs in the characteriser
+     - not built yet (characteriser, storage cells)
+   * - C3
+     - Copy 0 and copy 1 buffer outputs (clock, data, set, reset) may sit side by side, and
+       one strike on both writes A and C together.
+     - high
+     - Each copy 0 and copy 1 buffer output pair at least 3.0 um apart.
+     - seu/spacing.py minimum, pair-hit bench
+     - not built yet
+   * - C4
+     - The latch bench need not hit a closed latch whose input is opposite to its stored bit,
+       so one clock buffer driving both access paths can pass.
+     - medium
+     - Hit every site of every storage cell in both phases with the closed latch's input
+       opposite to its bit.
+     - latch hit bench, one_clock_buffer fault for jt_dicelatch_1
+     - not built yet
+
+3. CI Time
+==========
+
+The run times of this step on 2 cores are entered in the table below. The whole of
+.ci/run must end within 60 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30
+
+   * - step
+     - time (min)
+   * - make
+     - to be measured
+   * - unit tests
+     - to be measured
+   * - signoff run
+     - to be measured
+   * - .ci/run
+     - to be measured
