@@ -63,10 +63,10 @@ Cell build() {
     // Pins
     pin(cell, "A", Rect{kSourceX - kMetalWidth / 2, nPadY0 + kContInPoly - kMetalEnd,
                         kSourceX + kMetalWidth / 2, pPadY1 - kContInPoly + kMetalEnd},
-        Point{kSourceX, 2200});
+        Point{kSourceX, track_y(5)});
     pin(cell, "Y", Rect{kDrainX - kMetalWidth / 2, 550 - kMetalEnd,
                         kDrainX + kMetalWidth / 2, 3250 + 2 * (kCont + kContSpace) + kCont + kMetalEnd},
-        Point{kDrainX, 2200});
+        Point{kDrainX, track_y(5)});
     return cell;
 }
 

@@ -17,7 +17,11 @@ namespace jotile::tmpl {
 // ---------------------------------------------------------------------------
 constexpr Coord kTrack       = 420;    // Metal1 pitch, 12 tracks a cell
 constexpr Coord kHeight      = 5040;   // 12 x kTrack
-constexpr Coord kSite        = 480;    // JotileSite width, Metal2 column of the kit
+constexpr Coord kSite        = 480;    // JotileSite width, Metal1 x pitch of the platform
+constexpr int   kTracks      = 12;
+
+// Signal pins are centred on the horizontal tracks y = 0.42 k, k = 1 .. 11.
+constexpr Coord track_y(int k) { return k * kTrack; }
 
 // ---------------------------------------------------------------------------
 // Rails

@@ -38,6 +38,21 @@ std::vector<Violation> check_extension(const Region& a, const Region& b, Coord m
 // Every piece at least min_area nm2.
 std::vector<Violation> check_area(const Region& region, Coord min_area, const std::string& rule,
                                   const std::string& layer);
+// Every hole (area enclosed by the region) at least min_area nm2.
+std::vector<Violation> check_hole_area(const Region& region, Coord min_area, const std::string& rule,
+                                       const std::string& layer);
+// Every piece exactly a size x size square (contacts).
+std::vector<Violation> check_cut_size(const Region& region, Coord size, const std::string& rule,
+                                      const std::string& layer);
+// Every inner piece a rectangle that outer passes by min on two opposite sides.
+std::vector<Violation> check_endcap_enclosure(const Region& inner, const Region& outer, Coord min,
+                                              const std::string& rule, const std::string& layer);
+// Separation of a from b below min, except where a crosses b and leaves it straight.
+std::vector<Violation> check_crossing_separation(const Region& a, const Region& b, Coord min,
+                                                 const std::string& rule, const std::string& layer);
+// Every part of region within max of an anchor (latch-up tie reach).
+std::vector<Violation> check_reach(const Region& region, const Region& anchors, Coord max,
+                                   const std::string& rule, const std::string& layer);
 // Every coordinate of the cell on the grid.
 std::vector<Violation> check_grid(const Cell& cell, Coord grid);
 // Dev_w: every gate (GatPoly and Activ) wider than 300 nm, i.e. 305 nm or more.

@@ -1,0 +1,14 @@
+* every library cell, for the device census
+* ============================================================================
+* devices.sp  one instance of each cell at its operating point
+* ============================================================================
+Vsupply VDD 0 {vdd}
+Vinput  A   0 0
+
+X1 A Y1 VDD 0 jt_inv_1
+X2 VDD 0 jt_tap
+
+.control
+op
+.endc
+.end

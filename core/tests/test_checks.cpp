@@ -1,0 +1,500 @@
+// ============================================================================
+// test_checks.cpp  layout checks at and past their limits
+// ============================================================================
+#include <cstdio>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "jotile/checks.hpp"
+#include "jotile/rules.hpp"
+
+using namespace jotile;
+using Violations = std::vector<Violation>;
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// Harness
+// ---------------------------------------------------------------------------
+int cases = 0;
+int failed = 0;
+
+void run(const std::string& name, const std::function<std::string()>& body) {
+    ++cases;
+    std::string problem;
+    try {
+        problem = body();
+    } catch (const std::exception& error) {
+        problem = std::string("exception: ") + error.what();
+    }
+    if (problem.empty()) {
+        std::printf("pass  %s\n", name.c_str());
+    } else {
+        ++failed;
+        std::printf("FAIL  %s: %s\n", name.c_str(), problem.c_str());
+    }
+}
+
+std::string listing(const Violations& found) {
+    std::string text;
+    for (const Violation& v : found) text += "\n      " + describe(v);
+    return text;
+}
+
+std::string none(const Violations& found) {
+    return found.empty() ? "" : "expected no violation, got" + listing(found);
+}
+
+// Exactly `count` violations, each naming rule and layer.
+std::string exactly(const Violations& found, size_t count, const std::string& rule, const std::string& layer) {
+    if (found.size() != count) {
+        return "expected " + std::to_string(count) + " " + rule + " violation(s), got" + listing(found);
+    }
+    for (const Violation& v : found) {
+        if (v.rule != rule || v.layer != layer) return "expected " + rule + " on " + layer + ", got" + listing(found);
+    }
+    return "";
+}
+
+// One violation, placed within `area`.
+std::string one_within(const Violations& found, const std::string& rule, const std::string& layer,
+                       const Rect& area) {
+    std::string problem = exactly(found, 1, rule, layer);
+    if (!problem.empty()) return problem;
+    const Rect& w = found.front().where;
+    if (w.x0 < area.x0 || w.y0 < area.y0 || w.x1 > area.x1 || w.y1 > area.y1) {
+        return "violation in the wrong place:" + listing(found);
+    }
+    return "";
+}
+
+Region region(const std::vector<Rect>& rects) { return Region(rects); }
+
+// ---------------------------------------------------------------------------
+// Small NMOS cell
+// ---------------------------------------------------------------------------
+// The Metal1 rail along the bottom edge is half width, legal only when the
+// row below shares it.
+Cell nmos_cell(Coord poly_top, Coord rail_top) {
+    using namespace layers;
+    Cell cell("nmos", 1600, 1800);
+    cell.add(Activ, Rect{400, 600, 1210, 1200});
+    cell.add(GatPoly, Rect{740, 420, 870, poly_top});
+    cell.add(Cont, Rect{470, 820, 630, 980});
+    cell.add(Cont, Rect{980, 820, 1140, 980});
+    cell.add(Metal1, Rect{470, 500, 630, 1100});
+    cell.add(Metal1, Rect{980, 500, 1140, 1100});
+    cell.add(Metal1, Rect{0, 0, 1600, rail_top});
+    cell.label("Y", Metal1Text, Point{1060, 900});
+    return cell;
+}
+
+// A gate of W `w` on a vertical poly line, or on a horizontal one.
+Cell gate_cell(Coord w, bool vertical, Coord offset = 0) {
+    Cell cell("gate", 4000, 4000);
+    if (vertical) {
+        cell.add(layers::Activ, Rect{offset, 1000, offset + 800, 1000 + w});
+        cell.add(layers::GatPoly, Rect{offset + 335, 820, offset + 465, 1180 + w});
+    } else {
+        cell.add(layers::Activ, Rect{1000, offset, 1000 + w, offset + 800});
+        cell.add(layers::GatPoly, Rect{820, offset + 335, 1180 + w, offset + 465});
+    }
+    return cell;
+}
+
+void add_cell(Cell& to, const Cell& from) {
+    for (const auto& [layer, rects] : from.shapes()) {
+        for (const Rect& r : rects) to.add(layer, r);
+    }
+}
+
+}  // namespace
+
+int main() {
+    // -----------------------------------------------------------------------
+    // Rule table
+    // -----------------------------------------------------------------------
+    run("rule_nm of an unknown rule throws", [] {
+        try {
+            rule_nm("nokit_rule");
+        } catch (const std::out_of_range&) {
+            return std::string();
+        }
+        return std::string("no exception");
+    });
+    run("rule_nm and rule_nm2 round to nm", [] {
+        if (rule_nm("Dev_w") != 305) return std::string("Dev_w");
+        if (rule_nm("Act_c") != 230) return std::string("Act_c");
+        if (rule_nm("grid") != 5) return std::string("grid");
+        if (rule_nm2("Act_d") != 122000) return std::string("Act_d");
+        if (rule_nm2("Gat_e") != 90000) return std::string("Gat_e");
+        return std::string();
+    });
+    run("describe names rule, layer and place", [] {
+        const std::string text = describe({"Act_a", "Activ", Rect{-5, 0, 145, 1000}, "width below 0.15 um"});
+        const std::string want = "Act_a Activ at (-0.005,0.000;0.145,1.000) um: width below 0.15 um";
+        return text == want ? std::string() : "got \"" + text + "\"";
+    });
+
+    // -----------------------------------------------------------------------
+    // Width
+    // -----------------------------------------------------------------------
+    run("width 150 at Act_a passes", [] {
+        return none(check_width(region({{0, 0, 150, 1000}, {0, 0, 1000, 150}}), 150, "Act_a", "Activ"));
+    });
+    run("width 145 at Act_a fails", [] {
+        return one_within(check_width(region({{0, 0, 145, 1000}}), 150, "Act_a", "Activ"), "Act_a", "Activ",
+                          {0, 0, 145, 1000});
+    });
+    run("odd width limit 155 passes 155, fails 150", [] {
+        const std::string pass = none(check_width(region({{0, 0, 155, 1000}}), 155, "W", "L"));
+        return pass.empty() ? exactly(check_width(region({{0, 0, 150, 1000}}), 155, "W", "L"), 1, "W", "L") : pass;
+    });
+    run("diagonal neck (90, 120) at limit 150 passes, (90, 115) fails", [] {
+        const std::string pass = none(check_width(region({{0, 0, 1000, 1000}, {910, 880, 1910, 1880}}), 150, "W",
+                                                  "L"));
+        if (!pass.empty()) return pass;
+        return exactly(check_width(region({{0, 0, 1000, 1000}, {910, 885, 1910, 1885}}), 150, "W", "L"), 1, "W",
+                       "L");
+    });
+    run("offset neck 150 passes, 145 fails Act_a", [] {
+        const auto z = [](Coord neck) { return region({{-1000, 0, 0, 1000}, {0, -1000, 1000, neck}}); };
+        const std::string pass = none(check_width(z(150), 150, "Act_a", "Activ"));
+        return pass.empty() ? exactly(check_width(z(145), 150, "Act_a", "Activ"), 1, "Act_a", "Activ") : pass;
+    });
+    run("width picks the narrow shape in either order", [] {
+        const Rect wide{0, 0, 150, 1000}, narrow{1000, 0, 1145, 1000};
+        const std::string first = one_within(check_width(region({wide, narrow}), 150, "M1_a", "Metal1"), "M1_a",
+                                             "Metal1", narrow);
+        if (!first.empty()) return first;
+        return one_within(check_width(region({narrow, wide}), 150, "M1_a", "Metal1"), "M1_a", "Metal1", narrow);
+    });
+
+    // -----------------------------------------------------------------------
+    // Space
+    // -----------------------------------------------------------------------
+    run("space 210 at Act_b passes", [] {
+        return none(check_space(region({{0, 0, 500, 500}, {710, 0, 1210, 500}}), 210, "Act_b", "Activ"));
+    });
+    run("space 205 at Act_b fails", [] {
+        return one_within(check_space(region({{0, 0, 500, 500}, {705, 0, 1205, 500}}), 210, "Act_b", "Activ"),
+                          "Act_b", "Activ", {500, 0, 705, 500});
+    });
+    run("notch 210 passes, 205 fails", [] {
+        const auto u = [](Coord notch) {
+            return region({{0, 0, 1000, 300}, {0, 0, 300, 1000}, {300 + notch, 0, 600 + notch, 1000}});
+        };
+        const std::string pass = none(check_space(u(210), 210, "Act_b", "Activ"));
+        return pass.empty() ? exactly(check_space(u(205), 210, "Act_b", "Activ"), 1, "Act_b", "Activ") : pass;
+    });
+    run("touching shapes are one shape", [] {
+        return none(check_space(region({{0, 0, 500, 500}, {500, 100, 1000, 400}}), 210, "Act_b", "Activ"));
+    });
+    run("odd space limit 155 passes 155, fails 150", [] {
+        const std::string pass = none(check_space(region({{0, 0, 100, 500}, {255, 0, 355, 500}}), 155, "S", "L"));
+        if (!pass.empty()) return pass;
+        return exactly(check_space(region({{0, 0, 100, 500}, {250, 0, 350, 500}}), 155, "S", "L"), 1, "S", "L");
+    });
+    run("space picks the narrow gap in either order", [] {
+        const Rect a{0, 0, 300, 300}, b{480, 0, 780, 300}, c{955, 0, 1255, 300};
+        const Rect gap{780, 0, 955, 300};
+        const std::string first = one_within(check_space(region({a, b, c}), 180, "M1_b", "Metal1"), "M1_b",
+                                             "Metal1", gap);
+        if (!first.empty()) return first;
+        return one_within(check_space(region({c, b, a}), 180, "M1_b", "Metal1"), "M1_b", "Metal1", gap);
+    });
+    run("corner gap (90, 120) at limit 150 passes, (90, 115) fails", [] {
+        const std::string pass = none(check_space(region({{0, 0, 500, 500}, {590, 620, 1000, 1000}}), 150, "S", "L"));
+        if (!pass.empty()) return pass;
+        return exactly(check_space(region({{0, 0, 500, 500}, {590, 615, 1000, 1000}}), 150, "S", "L"), 1, "S", "L");
+    });
+    run("corner gap 150 x 150 passes Act_b (euclidean 212)", [] {
+        return none(check_space(region({{0, 0, 500, 500}, {650, 650, 1000, 1000}}), 210, "Act_b", "Activ"));
+    });
+    run("corners touching at a point fail space", [] {
+        return exactly(check_space(region({{0, 0, 500, 500}, {500, 500, 1000, 1000}}), 210, "Act_b", "Activ"), 1,
+                       "Act_b", "Activ");
+    });
+
+    // -----------------------------------------------------------------------
+    // Separation
+    // -----------------------------------------------------------------------
+    const Region contact = region({{0, 0, 160, 160}});
+    run("separation 110 at Cnt_f passes", [&] {
+        return none(check_separation(contact, region({{270, -200, 400, 400}}), 110, "Cnt_f", "Cont"));
+    });
+    run("separation 105 at Cnt_f fails", [&] {
+        return exactly(check_separation(contact, region({{265, -200, 395, 400}}), 110, "Cnt_f", "Cont"), 1,
+                       "Cnt_f", "Cont");
+    });
+    run("touching and overlapping shapes fail separation", [&] {
+        const std::string touch = exactly(check_separation(contact, region({{160, -200, 290, 400}}), 110, "Cnt_f",
+                                                           "Cont"), 1, "Cnt_f", "Cont");
+        if (!touch.empty()) return touch;
+        return exactly(check_separation(contact, region({{100, -200, 230, 400}}), 110, "Cnt_f", "Cont"), 1, "Cnt_f",
+                       "Cont");
+    });
+    run("corner separation (90, 120) at limit 150 passes, (90, 115) fails", [&] {
+        const std::string pass = none(check_separation(contact, region({{250, 280, 500, 500}}), 150, "S", "L"));
+        if (!pass.empty()) return pass;
+        return exactly(check_separation(contact, region({{250, 275, 500, 500}}), 150, "S", "L"), 1, "S", "L");
+    });
+    run("separation with edges in line (staircase) 105 fails Cnt_f", [&] {
+        return exactly(check_separation(contact, region({{265, 160, 395, 400}}), 110, "Cnt_f", "Cont"), 1, "Cnt_f",
+                       "Cont");
+    });
+    run("separation picks the near shape in either order", [&] {
+        const Rect far{-240, -200, -110, 400}, near{265, -200, 395, 400};
+        const std::string first = one_within(check_separation(contact, region({far, near}), 110, "Cnt_f", "Cont"),
+                                             "Cnt_f", "Cont", {0, -200, 395, 400});
+        if (!first.empty()) return first;
+        return one_within(check_separation(contact, region({near, far}), 110, "Cnt_f", "Cont"), "Cnt_f", "Cont",
+                          {0, -200, 395, 400});
+    });
+
+    // -----------------------------------------------------------------------
+    // Enclosure
+    // -----------------------------------------------------------------------
+    run("enclosure 70 at Cnt_c passes", [&] {
+        return none(check_enclosure(contact, region({{-70, -70, 230, 500}}), 70, "Cnt_c", "Cont"));
+    });
+    run("enclosure 65 at Cnt_c fails", [&] {
+        return exactly(check_enclosure(contact, region({{-65, -70, 230, 500}}), 70, "Cnt_c", "Cont"), 1, "Cnt_c",
+                       "Cont");
+    });
+    run("enclosure picks the short side in either order", [] {
+        const Region activ = region({{0, 0, 1000, 300}});
+        const Rect good{70, 70, 230, 230}, bad{775, 70, 935, 230};
+        const std::string first = one_within(check_enclosure(region({good, bad}), activ, 70, "Cnt_c", "Cont"),
+                                             "Cnt_c", "Cont", bad);
+        if (!first.empty()) return first;
+        return one_within(check_enclosure(region({bad, good}), activ, 70, "Cnt_c", "Cont"), "Cnt_c", "Cont", bad);
+    });
+    run("zero enclosure at M1_c: inside passes, 5 nm out fails", [&] {
+        const std::string pass = none(check_enclosure(contact, region({{0, 0, 160, 160}}), 0, "M1_c", "Metal1"));
+        if (!pass.empty()) return pass;
+        return exactly(check_enclosure(contact, region({{5, 0, 160, 160}}), 0, "M1_c", "Metal1"), 1, "M1_c",
+                       "Metal1");
+    });
+
+    // -----------------------------------------------------------------------
+    // Extension
+    // -----------------------------------------------------------------------
+    // Vertical poly across a horizontal Activ, endcaps and diffusion sides given.
+    const auto crossing = [](Coord endcap, Coord diffusion) {
+        return std::make_pair(region({{1000 - diffusion, 0, 1130 + diffusion, 500}}),
+                              region({{1000, -endcap, 1130, 500 + endcap}}));
+    };
+    run("endcap 180 at Gat_c passes", [&] {
+        const auto [activ, poly] = crossing(180, 230);
+        return none(check_extension(poly, activ, 180, "Gat_c", "GatPoly"));
+    });
+    run("endcap 175 at Gat_c fails", [&] {
+        const auto [activ, poly] = crossing(175, 230);
+        return exactly(check_extension(poly, activ, 180, "Gat_c", "GatPoly"), 2, "Gat_c", "GatPoly");
+    });
+    run("diffusion 230 at Act_c passes with a 180 endcap", [&] {
+        const auto [activ, poly] = crossing(180, 230);
+        return none(check_extension(activ, poly, 230, "Act_c", "Activ"));
+    });
+    run("diffusion 225 at Act_c fails", [&] {
+        const auto [activ, poly] = crossing(180, 225);
+        return exactly(check_extension(activ, poly, 230, "Act_c", "Activ"), 2, "Act_c", "Activ");
+    });
+    run("endcap 0 and poly inside Activ fail Gat_c", [] {
+        const Region activ = region({{0, 0, 1000, 500}});
+        const std::string flush = exactly(check_extension(region({{400, -180, 530, 500}}), activ, 180, "Gat_c",
+                                                          "GatPoly"), 1, "Gat_c", "GatPoly");
+        if (!flush.empty()) return flush;
+        return exactly(check_extension(region({{400, 100, 530, 400}}), activ, 180, "Gat_c", "GatPoly"), 1, "Gat_c",
+                       "GatPoly");
+    });
+    run("extension picks the short endcap in either order", [] {
+        const Region activ = region({{0, 0, 2000, 500}});
+        const Rect good{400, -180, 530, 680}, bad{1400, -180, 1530, 675};
+        const std::string first = one_within(check_extension(region({good, bad}), activ, 180, "Gat_c", "GatPoly"),
+                                             "Gat_c", "GatPoly", {1400, 500, 1530, 680});
+        if (!first.empty()) return first;
+        return one_within(check_extension(region({bad, good}), activ, 180, "Gat_c", "GatPoly"), "Gat_c", "GatPoly",
+                          {1400, 500, 1530, 680});
+    });
+
+    // -----------------------------------------------------------------------
+    // Area and enclosed area
+    // -----------------------------------------------------------------------
+    run("area 0.122 um2 at Act_d passes", [] {
+        return none(check_area(region({{0, 0, 305, 400}}), 122000, "Act_d", "Activ"));
+    });
+    run("area 0.120 um2 at Act_d fails", [] {
+        return exactly(check_area(region({{0, 0, 300, 400}}), 122000, "Act_d", "Activ"), 1, "Act_d", "Activ");
+    });
+    run("area picks the small shape in either order", [] {
+        const Rect big{0, 0, 305, 400}, small{1000, 0, 1300, 400};
+        const std::string first = one_within(check_area(region({big, small}), 122000, "Act_d", "Activ"), "Act_d",
+                                             "Activ", small);
+        if (!first.empty()) return first;
+        return one_within(check_area(region({small, big}), 122000, "Act_d", "Activ"), "Act_d", "Activ", small);
+    });
+    const auto ring = [](Coord hole_height) {
+        return region({{0, 0, 700, 200}, {0, 0, 200, 700 + hole_height},
+                       {500, 0, 700, 700 + hole_height}, {0, 200 + hole_height, 700, 700 + hole_height}});
+    };
+    run("enclosed area 0.150 um2 at Act_e passes", [&] {
+        return none(check_hole_area(ring(500), 150000, "Act_e", "Activ"));
+    });
+    run("enclosed area 0.1485 um2 at Act_e fails", [&] {
+        return one_within(check_hole_area(ring(495), 150000, "Act_e", "Activ"), "Act_e", "Activ",
+                          {200, 200, 500, 695});
+    });
+
+    // -----------------------------------------------------------------------
+    // Contact size and Metal1 endcaps
+    // -----------------------------------------------------------------------
+    run("contact 160 at Cnt_a passes", [] {
+        return none(check_cut_size(region({{0, 0, 160, 160}, {500, 0, 660, 160}}), 160, "Cnt_a", "Cont"));
+    });
+    run("contacts 165, 155 and 160 x 320 fail Cnt_a", [] {
+        return exactly(check_cut_size(region({{0, 0, 165, 165}, {500, 0, 655, 155}, {1000, 0, 1160, 320}}), 160,
+                                      "Cnt_a", "Cont"), 3, "Cnt_a", "Cont");
+    });
+    run("Metal1 endcaps 50 at M1_c1 pass on either axis", [&] {
+        const std::string y = none(check_endcap_enclosure(contact, region({{0, -50, 160, 210}}), 50, "M1_c1",
+                                                          "Metal1"));
+        return y.empty() ? none(check_endcap_enclosure(contact, region({{-50, 0, 210, 160}}), 50, "M1_c1", "Metal1"))
+                         : y;
+    });
+    run("Metal1 endcap 45 at M1_c1 fails", [&] {
+        return exactly(check_endcap_enclosure(contact, region({{0, -50, 160, 205}}), 50, "M1_c1", "Metal1"), 1,
+                       "M1_c1", "Metal1");
+    });
+    run("Metal1 over two adjacent sides fails M1_c1", [&] {
+        return exactly(check_endcap_enclosure(contact, region({{-50, 0, 160, 210}}), 50, "M1_c1", "Metal1"), 1,
+                       "M1_c1", "Metal1");
+    });
+
+    // -----------------------------------------------------------------------
+    // GatPoly to Activ away from crossings
+    // -----------------------------------------------------------------------
+    const Region device = region({{0, 0, 1000, 500}});
+    run("straight crossing and pad 70 away pass Gat_d", [&] {
+        const Region poly = region({{400, -180, 530, 870}, {100, 570, 530, 870}});
+        return none(check_crossing_separation(poly, device, 70, "Gat_d", "GatPoly"));
+    });
+    run("pad 65 away fails Gat_d", [&] {
+        const Region poly = region({{400, -180, 530, 870}, {100, 565, 530, 870}});
+        return exactly(check_crossing_separation(poly, device, 70, "Gat_d", "GatPoly"), 1, "Gat_d", "GatPoly");
+    });
+    run("poly widening 30 from Activ fails Gat_d", [&] {
+        const Region poly = region({{400, -180, 530, 870}, {400, 530, 700, 870}});
+        return exactly(check_crossing_separation(poly, device, 70, "Gat_d", "GatPoly"), 1, "Gat_d", "GatPoly");
+    });
+    run("parallel poly at 70 passes, at 65 fails Gat_d", [&] {
+        const std::string pass = none(check_crossing_separation(region({{1070, 0, 1200, 500}}), device, 70, "Gat_d",
+                                                                "GatPoly"));
+        if (!pass.empty()) return pass;
+        return exactly(check_crossing_separation(region({{1065, 0, 1195, 500}}), device, 70, "Gat_d", "GatPoly"), 1,
+                       "Gat_d", "GatPoly");
+    });
+
+    // -----------------------------------------------------------------------
+    // Tie reach
+    // -----------------------------------------------------------------------
+    run("tie 6.000 um past its contact passes LU_d", [&] {
+        return none(check_reach(region({{0, 0, 6160, 160}}), contact, 6000, "LU_d", "Activ"));
+    });
+    run("tie 6.005 um past its contact fails LU_d", [&] {
+        return one_within(check_reach(region({{0, 0, 6165, 160}}), contact, 6000, "LU_d", "Activ"), "LU_d", "Activ",
+                          {6160, 0, 6165, 160});
+    });
+    run("tie corner 4.0 um x 4.0 um away passes, 4.3 x 4.3 fails", [&] {
+        const std::string pass = none(check_reach(region({{0, 0, 4160, 4160}}), contact, 6000, "LU_d", "Activ"));
+        if (!pass.empty()) return pass;
+        return exactly(check_reach(region({{0, 0, 4460, 4460}}), contact, 6000, "LU_d", "Activ"), 1, "LU_d",
+                       "Activ");
+    });
+    run("tie without contact fails LU_d", [] {
+        return exactly(check_reach(region({{0, 0, 1000, 160}}), Region(), 6000, "LU_d", "Activ"), 1, "LU_d",
+                       "Activ");
+    });
+
+    // -----------------------------------------------------------------------
+    // Grid
+    // -----------------------------------------------------------------------
+    run("shapes and labels on the 5 nm grid pass", [] {
+        Cell cell("grid", 1000, 1000);
+        cell.add(layers::Metal1, Rect{-5, 0, 160, 995});
+        cell.label("A", layers::Metal1Text, Point{80, 500});
+        return none(check_grid(cell, 5));
+    });
+    run("off-grid shape and label fail", [] {
+        Cell cell("grid", 1000, 1000);
+        cell.add(layers::Metal1, Rect{0, 0, 162, 1000});
+        cell.label("A", layers::Metal1Text, Point{80, 503});
+        const Violations found = check_grid(cell, 5);
+        if (found.size() != 2) return "expected 2 grid violations, got" + listing(found);
+        if (found[0].rule != "grid" || found[0].layer != "Metal1") return "wrong names:" + listing(found);
+        if (found[1].rule != "grid" || found[1].layer != "Metal1.text") return "wrong names:" + listing(found);
+        return std::string();
+    });
+
+    // -----------------------------------------------------------------------
+    // Device width
+    // -----------------------------------------------------------------------
+    run("W 305 passes Dev_w", [] { return none(check_device_width(gate_cell(305, true))); });
+    run("W 300 fails Dev_w", [] {
+        return exactly(check_device_width(gate_cell(300, true)), 1, "Dev_w", "GatPoly");
+    });
+    run("W 300 on a horizontal poly line fails Dev_w", [] {
+        const std::string pass = none(check_device_width(gate_cell(305, false)));
+        return pass.empty() ? exactly(check_device_width(gate_cell(300, false)), 1, "Dev_w", "GatPoly") : pass;
+    });
+    run("W is measured along the poly, not the least side", [] {
+        return none(check_device_width(gate_cell(1000, true)));
+    });
+    run("Dev_w picks the narrow device in either order", [] {
+        Cell a("two", 5000, 5000), b("two", 5000, 5000);
+        add_cell(a, gate_cell(305, true, 0));
+        add_cell(a, gate_cell(300, true, 2000));
+        add_cell(b, gate_cell(300, true, 2000));
+        add_cell(b, gate_cell(305, true, 0));
+        const Rect narrow{2335, 1000, 2465, 1300};
+        const std::string first = one_within(check_device_width(a), "Dev_w", "GatPoly", narrow);
+        return first.empty() ? one_within(check_device_width(b), "Dev_w", "GatPoly", narrow) : first;
+    });
+
+    // -----------------------------------------------------------------------
+    // Gate shape
+    // -----------------------------------------------------------------------
+    run("straight gate passes Gate_straight", [] { return none(check_gate_shape(gate_cell(500, true))); });
+    run("gate bent inside Activ fails Gate_straight", [] {
+        Cell cell = gate_cell(800, true);
+        cell.add(layers::GatPoly, Rect{465, 1300, 700, 1430});
+        return exactly(check_gate_shape(cell), 1, "Gate_straight", "GatPoly");
+    });
+    run("gate without Activ on one side fails Gate_straight", [] {
+        Cell cell("flush", 4000, 4000);
+        cell.add(layers::Activ, Rect{0, 1000, 465, 1500});
+        cell.add(layers::GatPoly, Rect{335, 820, 465, 1680});
+        return exactly(check_gate_shape(cell), 1, "Gate_straight", "GatPoly");
+    });
+
+    // -----------------------------------------------------------------------
+    // Whole cell in its row
+    // -----------------------------------------------------------------------
+    run("clean cell passes check_cell", [] { return none(check_cell(nmos_cell(1380, 80))); });
+    run("half rail alone fails M1_a, joined in the row it passes", [] {
+        const Cell cell = nmos_cell(1380, 80);
+        return exactly(check_width(Region(cell.on(layers::Metal1)), 160, "M1_a", "Metal1"), 1, "M1_a", "Metal1");
+    });
+    run("planted short endcap fails check_cell with Gat_c", [] {
+        return one_within(check_cell(nmos_cell(1375, 80)), "Gat_c", "GatPoly", {740, 1200, 870, 1380});
+    });
+    run("planted narrow shared rail fails check_cell with M1_a", [] {
+        return exactly(check_cell(nmos_cell(1380, 75)), 1, "M1_a", "Metal1");
+    });
+
+    std::printf("%d cases, %d failed\n", cases, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,49 @@
+# Jotile
+
+Jotile is a library of radiation-tolerant custom cells for IHP SG13G2. It serves the logic block of
+a configurable logic tile for a tracker read-out group, following "Development of SEU-robust,
+radiation-tolerant and industry-compatible programmable logic components" (sections II and IV.A).
+Each cell is drawn by a C++ generator on a guard-ringed template 5.04 um high, and comes with a
+CDL schematic, LEF and a Verilog model.
+
+## 1. Cells
+
+The cells built so far are listed in the following table. Every other cell of the plan stands in
+signoff/pending.
+
+| cell     | function                   | width (um) | area (um2) |
+|----------|----------------------------|-----------:|-----------:|
+| jt_inv_1 | inverter, X1               |       1.92 |      9.677 |
+| jt_tap   | substrate and well tap     |       0.48 |      2.419 |
+
+## 2. Commands
+
+Two commands do all the set-up they need.
+
+| command     | does                                                                          |
+|-------------|-------------------------------------------------------------------------------|
+| `make`      | builds the generators, GDS, LEF and extracted netlists under build/           |
+| `make test` | installs pytest if missing, runs the unit tests (ctest and pytest), then `signoff run signoff/jotile.toml` whole, and prints signoff/pending |
+
+Other targets are `gds` and `extract`. `make` needs cmake, g++ and the Boost headers, and the
+kit in `$PDK_ROOT`.
+
+## 3. Sign-off
+
+The project needs the `signoff` command, which judges the library against the specification in
+signoff/jotile.limits.toml. That file is a locked copy and is never edited here. Only the last
+line SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that fails
+is listed, with its reason, in signoff/pending.
+
+## 4. Folders
+
+| folder           | contents                                                   |
+|------------------|------------------------------------------------------------|
+| core/            | geometry core, rule table, own checks, GDS and LEF writers |
+| cells/           | template.hpp and one generator per cell                    |
+| cdl/, verilog/   | schematics and models                                      |
+| lef/             | site LEF and the committed cell LEF                        |
+| char/            | characterisation and bench decks                           |
+| doc/             | design_review.rst, the project's review table              |
+| signoff/         | jotile.limits.toml (locked), jotile.toml, pending          |
+| tests/           | unit tests, cases/, fixtures/, faults/                     |
