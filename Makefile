@@ -25,7 +25,7 @@ gds:
 	  echo "make: $$cache belongs to another tree, configuring afresh"; rm -rf $(CMAKE_DIR); \
 	fi
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release >/dev/null
-	cmake --build $(CMAKE_DIR) -j $(JOBS)
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target jotile-gen
 	$(CMAKE_DIR)/jotile-gen --gds $(BUILD)/gds --lef $(BUILD)/lef --cdl cdl $(CELLS)
 
 lef: gds
@@ -40,6 +40,7 @@ deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet $(PYTEST_PIN)
 
 unit: gds deps
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure
 	JOTILE_BUILD=$(CMAKE_DIR) $(PYTHON) -m pytest -q -p no:cacheprovider tests
 

@@ -142,6 +142,11 @@ int main(int argc, char** argv) {
         }
     } catch (const std::exception& error) {
         std::cerr << "jotile-gen: " << error.what() << "\n";
+        std::error_code ignored;
+        for (const Built& item : built) {
+            fs::remove(fs::path(options.gds_dir) / (item.cell.name() + ".gds.part"), ignored);
+            fs::remove(fs::path(options.lef_dir) / (item.cell.name() + ".lef.part"), ignored);
+        }
         return 1;
     }
     return 0;
