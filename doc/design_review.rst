@@ -160,20 +160,26 @@ They were found by reading the plan, and none of them has been simulated.
 3. CI Time
 ==========
 
-The run times of this step on 2 cores are entered in the table below. The whole of
-.ci/run must end within 60 minutes.
+The whole of .ci/run must end within 60 minutes on 2 cores. The times below were taken on a
+clean clone with the runs bound to two cores (taskset -c 0,1), with jt_inv_1 and jt_tap as the
+only cells.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30
+   :widths: 30 15 40
 
    * - step
-     - time (min)
+     - time (s)
+     - contents
    * - make
-     - to be measured
-   * - unit tests
-     - to be measured
+     - 10
+     - C++ build, jotile-gen, GDS, LEF, extraction
+   * - make unit
+     - 40
+     - ctest and pytest (125 cases, two copied-tree builds)
    * - signoff run
-     - to be measured
+     - 15
+     - every check, with the tap, devices and inverter benches
    * - .ci/run
-     - to be measured
+     - 66
+     - package install, make test

@@ -8,13 +8,20 @@ CDL schematic, LEF and a Verilog model.
 
 ## 1. Cells
 
-The cells built so far are listed in the following table. Every other cell of the plan stands in
-signoff/pending.
+The cells built so far are listed in the following table, with the kit's inverter for
+comparison. Areas are signoff's CELL.area_um2 figures, and the fanout-of-four delays come from
+the inv_compare bench on the extracted netlists at typ_1p20V_25C, both from `signoff run
+signoff/jotile.toml`. Every other cell of the plan stands in signoff/pending.
 
-| cell     | function                   | width (um) | area (um2) |
-|----------|----------------------------|-----------:|-----------:|
-| jt_inv_1 | inverter, X1               |       1.92 |      9.677 |
-| jt_tap   | substrate and well tap     |       0.48 |      2.419 |
+| cell         | function               | width (um) | area (um2) | FO4 delay (ps) |
+|--------------|------------------------|-----------:|-----------:|---------------:|
+| jt_inv_1     | inverter, X1           |       1.92 |      9.677 |           44.3 |
+| jt_tap       | substrate and well tap |       0.48 |      2.419 |                |
+| sg13g2_inv_1 | kit inverter           |       1.44 |      5.443 |           40.4 |
+
+Each cell is 5.04 um high and carries its own share of the guard rings. One ring side takes
+0.36 um from the cell edge to the device Activ, 0.255 um more than a ringless cell needs, so
+the rings cost every cell 0.51 um of width (cells/template.hpp).
 
 ## 2. Commands
 
