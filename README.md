@@ -15,9 +15,16 @@ signoff/jotile.toml`. Every other cell of the plan stands in signoff/pending.
 
 | cell         | function               | width (um) | area (um2) | FO4 delay (ps) |
 |--------------|------------------------|-----------:|-----------:|---------------:|
-| jt_inv_1     | inverter, X1           |       1.92 |      9.677 |           44.3 |
+| jt_inv_1     | inverter, X1           |       1.92 |      9.677 |           71.0 |
 | jt_tap       | substrate and well tap |       0.48 |      2.419 |                |
-| sg13g2_inv_1 | kit inverter           |       1.44 |      5.443 |           40.4 |
+| sg13g2_inv_1 | kit inverter           |       1.44 |      5.443 |           64.1 |
+
+The inverter's fanout-of-four delay is 1.11 times the kit's at both corners (stretch row
+inv_1_fo4_vs_kit). Its input and output bars are longer than the kit's, because the ringed
+template puts the PMOS above a middle tap strip. They add 0.24 fF of wiring capacitance on A, 0.12
+fF of it between A and Y (signoff extract, against sg13g2_inv_1). The bench's own result for
+sg13g2_inv_1 lies within 6 % of the kit's Liberty at the same slew and load (rows
+kit_inv_rise_vs_liberty and kit_inv_fall_vs_liberty).
 
 Each cell is 5.04 um high and carries its own share of the guard rings. One ring side takes
 0.36 um from the cell edge to the device Activ, 0.255 um more than a ringless cell needs, so
