@@ -106,7 +106,8 @@ that cover them in this step.
      - With 1:1 rows Jotile gets 57 % of the row area for about 93 % of the cell area.
      - low
      - Three JotileSite rows to one CoreSite row.
-     - ROWPATTERN in lef/jotile_site.lef, checked by tests/test_sites.py
+     - ROWPATTERN in lef/jotile_site.lef, checked by tests/test_sites.py. The junction with
+       CoreSite rows passes the kit deck in tests/test_row_junction.py.
 
 2. Cases from the Second Review
 ===============================
@@ -176,7 +177,7 @@ only cells.
      - C++ build, jotile-gen, GDS, LEF, extraction
    * - make unit
      - 40
-     - ctest and pytest (125 cases, two copied-tree builds)
+     - ctest and pytest (two copied-tree builds)
    * - signoff run
      - 15
      - every check, with the tap, devices and inverter benches
