@@ -176,11 +176,11 @@ only cells.
      - 10
      - C++ build, jotile-gen, GDS, LEF, extraction
    * - make unit
-     - 40
+     - 49
      - ctest and pytest (two copied-tree builds)
    * - signoff run
-     - 15
+     - 14
      - every check, with the tap, devices and inverter benches
    * - .ci/run
-     - 66
+     - 77
      - package install, make test
