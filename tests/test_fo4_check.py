@@ -14,7 +14,7 @@ sys.path.insert(0, str(REPO_DIR / "char"))
 import fo4_check  # noqa: E402
 
 LIBERTY = (CASE_DIR / "tiny.lib").read_text()
-LOG     = (CASE_DIR / "run.log").read_text()
+LOG     = (CASE_DIR / "run_output.txt").read_text()
 
 
 # ----------------------------------------------------------------------------
@@ -78,7 +78,7 @@ def test_short_table_fails():
 
 def test_command_line_exit_codes(tmp_path):
     script = REPO_DIR / "char" / "fo4_check.py"
-    done = subprocess.run([sys.executable, script, CASE_DIR / "run.log", CASE_DIR / "tiny.lib"],
+    done = subprocess.run([sys.executable, script, CASE_DIR / "run_output.txt", CASE_DIR / "tiny.lib"],
                           capture_output=True, text=True)
     assert done.returncode == 0
     assert "kit_fall_vs_table = 1.2" in done.stdout
