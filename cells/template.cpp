@@ -56,4 +56,16 @@ void pin(Cell& cell, const std::string& name, const Rect& metal, Point label_at)
     cell.label(name, Metal1Text, label_at);
 }
 
+void pin_bar(Cell& cell, const std::string& name, int k, Coord y0, Coord y1, int label_track) {
+    const Coord x = track_x(k);
+    const Coord y = track_y(label_track);
+    const Rect bar{x - kMetalWidth / 2, y0, x + kMetalWidth / 2, y1};
+    const Rect landing = centred_box(x, y, kLandingWidth, kLandingHeight);
+    cell.add(Metal1, bar);
+    cell.add(Metal1Pin, bar);
+    cell.add(Metal1, landing);
+    cell.add(Metal1Pin, landing);
+    cell.label(name, Metal1Text, Point{x, y});
+}
+
 }  // namespace jotile::tmpl

@@ -20,8 +20,15 @@ constexpr Coord kHeight      = 5040;   // 12 x kTrack
 constexpr Coord kSite        = 480;    // JotileSite width, Metal1 x pitch of the platform
 constexpr int   kTracks      = 12;
 
-// Signal pins are centred on the horizontal tracks y = 0.42 k, k = 1 .. 11.
+// Pin labels sit on the Metal1 tracks y = 0.42 k, k = 1 .. 11. Pin bars are
+// vertical and centred on the Metal2 tracks of the tech LEF, x = 0.48 k.
 constexpr Coord track_y(int k) { return k * kTrack; }
+constexpr Coord track_x(int k) { return k * kSite; }
+
+// Each pin bar widens once to the Metal1 pad of the tech LEF's Via1_YY
+// (0.21 x 0.29 um) on its track, so a Via1 lands without a patch.
+constexpr Coord kLandingWidth  = 210;
+constexpr Coord kLandingHeight = 290;
 
 // ---------------------------------------------------------------------------
 // Rails
@@ -103,6 +110,25 @@ constexpr Coord kEndcap      = 180;                     // Gat_c
 constexpr Coord kPolyToActiv = 70;                      // Gat_d
 constexpr Coord kDiffusionExtension = 230;              // Act_c
 
+// ---------------------------------------------------------------------------
+// Butted sources
+// ---------------------------------------------------------------------------
+// A rail-tied source may butt the ring Activ of its own rail, NMOS to the p
+// ring and PMOS to the n ring, and is then reached through the ring's
+// contacts. The implant edge lies on the ring's pSD line (x = 0.18 um from
+// the cell edge), and the gate keeps pSD_j and pSD_i from it. Magic joins
+// ndiff to ptap and pdiff to ntap where they butt, so signoff's lvs sees the
+// source on its rail.
+//
+// Decided on jt_inv_1, with both sources butted in three sites: the kit's
+// deck (main and maximal, pSD.c1 to pSD.g and LU.c included) is clean on the
+// cell between taps and in every flip of signoff's abutment check, and on
+// the CoreSite junction (tests/test_row_junction.py). Signoff's lvs and pex
+// pass, and the FO4 ratio to sg13g2_inv_1 went from 1.108 to 1.091 (typ).
+// Outer sources of later cells may butt the ring.
+constexpr Coord kButtJunction = kPSideSd;               // 180, on the ring's pSD line
+constexpr Coord kButtToGate   = 300;                    // pSD_j, pSD_i
+
 // Least device width, own rule Dev_w (W > 0.30 um on the 5 nm grid).
 constexpr Coord kMinDeviceWidth = 305;
 
@@ -118,5 +144,9 @@ void contact_column(Cell& cell, Coord x, Coord y0, int count);
 
 // Metal1 pin: drawn shape, pin shape and text.
 void pin(Cell& cell, const std::string& name, const Rect& metal, Point label_at);
+
+// Vertical pin bar on Metal2 track k from y0 to y1, with its Via1 landing
+// and label on Metal1 track label_track.
+void pin_bar(Cell& cell, const std::string& name, int k, Coord y0, Coord y1, int label_track);
 
 }  // namespace jotile::tmpl

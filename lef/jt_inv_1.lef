@@ -6,7 +6,7 @@ MACRO jt_inv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN jt_inv_1 0 0 ;
-  SIZE 1.920 BY 5.040 ;
+  SIZE 1.440 BY 5.040 ;
   SYMMETRY X Y ;
   SITE JotileSite ;
   PIN A
@@ -14,7 +14,9 @@ MACRO jt_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.670 1.310 0.830 3.090 ;
+        RECT 0.400 1.310 0.560 1.955 ;
+        RECT 0.375 1.955 0.585 2.245 ;
+        RECT 0.400 2.245 0.560 3.090 ;
     END
   END A
   PIN Y
@@ -22,7 +24,13 @@ MACRO jt_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.180 0.500 1.340 4.140 ;
+        RECT 0.850 0.500 1.010 1.000 ;
+        RECT 0.850 1.000 1.040 1.100 ;
+        RECT 0.880 1.100 1.040 1.955 ;
+        RECT 0.855 1.955 1.065 2.245 ;
+        RECT 0.880 2.245 1.040 3.200 ;
+        RECT 0.850 3.200 1.040 3.300 ;
+        RECT 0.850 3.300 1.010 4.140 ;
     END
   END Y
   PIN VDD
@@ -31,8 +39,7 @@ MACRO jt_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.670 3.270 0.830 4.820 ;
-        RECT 0.000 4.820 1.920 5.260 ;
+        RECT 0.000 4.820 1.440 5.260 ;
     END
   END VDD
   PIN VSS
@@ -41,8 +48,7 @@ MACRO jt_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 1.920 0.220 ;
-        RECT 0.670 0.220 0.830 1.100 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
     END
   END VSS
 END jt_inv_1

@@ -29,7 +29,7 @@ REQUIRED_RULES = (
     "M1_a", "M1_b", "M1_c", "M1_c1", "M1_d",
     "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1",
     "NW_a", "NW_b", "NW_c", "NW_d", "NW_e", "NW_f",
-    "LU_d",
+    "LU_c", "LU_d",
 )
 
 OWN_RULES = {

@@ -26,6 +26,8 @@ struct Direction {
 
 constexpr Direction kDirections[] = {{1, 0, 0, 0}, {0, 1, 0, 0}, {0, 0, 1, 0}, {0, 0, 0, 1}};
 
+Direction opposite(const Direction& d) { return {d.east, d.west, d.north, d.south}; }
+
 Region from_rect(const Rect& rect) { return Region(std::vector<Rect>{rect}); }
 
 Region grown(const Region& region, Coord west, Coord east, Coord south, Coord north) {
@@ -320,6 +322,55 @@ std::vector<Violation> check_enclosure(const Region& inner, const Region& outer,
     return report(bare, rule, layer, "enclosure below " + um(min) + " um");
 }
 
+// Edges of inner whose inside lies in outer start a strip of length min
+// away from inner, which must lie in outer. Edges of inner outside outer are
+// not judged, as in the deck, so an Activ that crosses the implant edge (a
+// butted junction) is measured only along its edges under the implant.
+std::vector<Violation> check_edge_enclosure(const Region& inner, const Region& outer, Coord min,
+                                            const std::string& rule, const std::string& layer) {
+    if (inner.empty() || min <= 0) return {};
+    Region short_of = Region();
+    for (const Direction& direction : kDirections) {
+        const Region outside = pushed(inner, direction, 1) - inner;
+        const Region judged = (pushed(outside, opposite(direction), 1) - outside) & outer;
+        const Region seed = pushed(judged, direction, 1) - inner;
+        const Region strip = min > 1 ? pushed(seed, direction, min - 1) : seed;
+        short_of = short_of | (strip - outer);
+    }
+
+    std::vector<Rect> places;
+    for (const Region& piece : short_of.pieces()) places.push_back(piece.extents());
+
+    // Corners of inner facing a notch of outer, by the euclidean distance
+    std::vector<Corner> inside;
+    for (const Corner& c : only(corners_of(inner), true)) {
+        const Rect probe{c.at.x - (c.facing_x > 0), c.at.y - (c.facing_y > 0), c.at.x + (c.facing_x < 0),
+                         c.at.y + (c.facing_y < 0)};
+        if (covered(probe, outer)) inside.push_back(c);
+    }
+    append(places, facing_pairs(inside, only(corners_of(outer), false), min, false, false));
+    return report_places(places, rule, layer, "enclosure below " + um(min) + " um");
+}
+
+// Strips of length min leave every edge of a that b does not touch, and must
+// miss b. An edge that b touches is a butted junction, which the deck's
+// pSD.d and pSD.d1 do not judge. b over a fails.
+std::vector<Violation> check_butted_separation(const Region& a, const Region& b, Coord min,
+                                               const std::string& rule, const std::string& layer) {
+    if (a.empty() || b.empty() || min <= 0) return {};
+    Region near = a & b;
+    for (const Direction& direction : kDirections) {
+        const Region free = (pushed(a, direction, 1) - a) - b;
+        const Region strip = min > 1 ? pushed(free, direction, min - 1) : free;
+        near = near | (strip & b);
+    }
+
+    std::vector<Rect> places;
+    for (const Region& piece : near.pieces()) places.push_back(piece.extents());
+    append(places, facing_pairs(only(corners_of(a), true), only(corners_of(b), true), min, false, false));
+    return report_places(places, rule, layer, "separation below " + um(min) + " um");
+}
+
 // Each edge of b inside a starts a strip of length min away from b, which
 // must lie in a. An edge where a and b end together counts as no extension.
 std::vector<Violation> check_extension(const Region& a, const Region& b, Coord min,
@@ -534,10 +585,10 @@ std::vector<Violation> check_cell(const Cell& cell) {
     // pSD
     append(found, check_width(psd, rule_nm("pSD_a"), "pSD_a", "pSD"));
     append(found, check_space(psd, rule_nm("pSD_b"), "pSD_b", "pSD"));
-    append(found, check_enclosure(interacting(activ & nwell, psd), psd, rule_nm("pSD_c"), "pSD_c", "pSD"));
-    append(found, check_enclosure(interacting(activ, psd) - nwell, psd, rule_nm("pSD_c1"), "pSD_c1", "pSD"));
-    append(found, check_separation(psd, ndiff, rule_nm("pSD_d"), "pSD_d", "pSD"));
-    append(found, check_separation(psd, ntap, rule_nm("pSD_d1"), "pSD_d1", "pSD"));
+    append(found, check_edge_enclosure(activ & nwell, psd, rule_nm("pSD_c"), "pSD_c", "pSD"));
+    append(found, check_edge_enclosure(activ - nwell, psd, rule_nm("pSD_c1"), "pSD_c1", "pSD"));
+    append(found, check_butted_separation(psd, ndiff, rule_nm("pSD_d"), "pSD_d", "pSD"));
+    append(found, check_butted_separation(psd, ntap, rule_nm("pSD_d1"), "pSD_d1", "pSD"));
 
     // Cont
     append(found, check_cut_size(cont, rule_nm("Cnt_a"), "Cnt_a", "Cont"));
@@ -556,9 +607,11 @@ std::vector<Violation> check_cell(const Cell& cell) {
     append(found, check_endcap_enclosure(cont, metal1, rule_nm("M1_c1"), "M1_c1", "Metal1"));
     append(found, check_area(metal1, rule_nm2("M1_d"), "M1_d", "Metal1"));
 
-    // Latch-up, NWell ties away from any transistor Activ
+    // Latch-up, NWell ties alone and butted to a PMOS source
     const Region tie = ntap & not_interacting(activ, poly);
+    const Region butted_tie = ntap & interacting(activ, poly);
     append(found, check_reach(tie, cont & tie, rule_nm("LU_d"), "LU_d", "Activ"));
+    append(found, check_reach(butted_tie, cont & butted_tie, rule_nm("LU_c"), "LU_c", "Activ"));
 
     // Own rules
     append(found, check_device_width(context));

@@ -82,6 +82,7 @@ const std::vector<Rule>& entries() {
         // -------------------------------------------------------------------
         // Latch-up
         // -------------------------------------------------------------------
+        {"LU_c",          6.0,   false, "Max. extension of an abutted NWell tie beyond Cont"},
         {"LU_d",          6.0,   false, "Max. extension of NWell tie Activ beyond Cont"},
 
         // -------------------------------------------------------------------

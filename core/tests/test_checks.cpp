@@ -280,6 +280,83 @@ int main() {
     });
 
     // -----------------------------------------------------------------------
+    // Implant enclosure and separation at butted junctions
+    // -----------------------------------------------------------------------
+    // A p ring side with an n+ source butted to it; pSD covers the ring and
+    // ends `junction` nm right of the cell edge.
+    const Region butted = region({{0, -500, 150, 2000}, {150, 480, 1080, 1220}});
+    const auto implant = [](Coord junction) { return region({{-180, -530, junction, 2030}}); };
+
+    run("edge enclosure 30 at pSD_c1 passes, 25 fails", [] {
+        const Region activ = region({{0, 0, 1000, 400}});
+        const std::string pass = none(check_edge_enclosure(activ, region({{-30, -30, 1030, 430}}), 30, "pSD_c1",
+                                                           "pSD"));
+        if (!pass.empty()) return pass;
+        return one_within(check_edge_enclosure(activ, region({{-30, -30, 1025, 430}}), 30, "pSD_c1", "pSD"),
+                          "pSD_c1", "pSD", {1000, 0, 1030, 400});
+    });
+    run("edge flush with the implant fails pSD_c1", [] {
+        return exactly(check_edge_enclosure(region({{0, 0, 1000, 400}}), region({{-30, -30, 1000, 430}}), 30,
+                                            "pSD_c1", "pSD"), 1, "pSD_c1", "pSD");
+    });
+    run("butted junction passes pSD_c1, ring 25 inside the implant edge fails", [&] {
+        const std::string pass = none(check_edge_enclosure(butted, implant(180), 30, "pSD_c1", "pSD"));
+        if (!pass.empty()) return pass;
+        return exactly(check_edge_enclosure(butted, implant(175), 30, "pSD_c1", "pSD"), 2, "pSD_c1", "pSD");
+    });
+    run("edge enclosure picks the short side in either order", [] {
+        const Region psd = region({{0, 0, 2000, 600}});
+        const Rect good{180, 180, 600, 420}, bad{1000, 180, 1825, 420};
+        const std::string first = one_within(check_edge_enclosure(region({good, bad}), psd, 180, "pSD_c", "pSD"),
+                                             "pSD_c", "pSD", {1825, 180, 2005, 420});
+        if (!first.empty()) return first;
+        return one_within(check_edge_enclosure(region({bad, good}), psd, 180, "pSD_c", "pSD"), "pSD_c", "pSD",
+                          {1825, 180, 2005, 420});
+    });
+    run("corner facing a notch (22, 22) passes, (20, 20) fails", [] {
+        const Region activ = region({{0, 0, 100, 100}});
+        const auto notched = [](Coord d) {
+            return region({{-200, -200, 300, 100 + d}, {-200, -200, 100 + d, 300}});
+        };
+        const std::string pass = none(check_edge_enclosure(activ, notched(22), 30, "pSD_c1", "pSD"));
+        if (!pass.empty()) return pass;
+        return exactly(check_edge_enclosure(activ, notched(20), 30, "pSD_c1", "pSD"), 1, "pSD_c1", "pSD");
+    });
+
+    run("butted separation 180 at pSD_d passes, 175 fails", [] {
+        const Region psd = region({{0, 0, 500, 500}});
+        const std::string pass = none(check_butted_separation(psd, region({{680, 0, 1000, 500}}), 180, "pSD_d",
+                                                              "pSD"));
+        if (!pass.empty()) return pass;
+        return exactly(check_butted_separation(psd, region({{675, 0, 1000, 500}}), 180, "pSD_d", "pSD"), 1,
+                       "pSD_d", "pSD");
+    });
+    run("source butted to the implant edge passes pSD_d", [&] {
+        const Region source = region({{180, 480, 1080, 1220}});
+        return none(check_butted_separation(implant(180), source, 180, "pSD_d", "pSD"));
+    });
+    run("butted source with the implant 100 above it fails pSD_d", [] {
+        const Region psd = region({{0, 0, 500, 500}, {0, 500, 700, 800}});
+        return one_within(check_butted_separation(psd, region({{500, 100, 900, 400}}), 180, "pSD_d", "pSD"),
+                          "pSD_d", "pSD", {500, 320, 700, 400});
+    });
+    run("implant over n+ Activ fails pSD_d", [] {
+        return exactly(check_butted_separation(region({{0, 0, 500, 500}}), region({{400, 0, 900, 500}}), 180,
+                                               "pSD_d", "pSD"), 1, "pSD_d", "pSD");
+    });
+    run("butted separation picks the near shape in either order", [] {
+        const Region psd = region({{0, 0, 500, 500}});
+        const Rect far{700, 0, 900, 500}, near{500, 700, 900, 900}, close{675, 0, 690, 500};
+        const std::string first = exactly(check_butted_separation(psd, region({far, close}), 180, "pSD_d", "pSD"),
+                                          1, "pSD_d", "pSD");
+        if (!first.empty()) return first;
+        const std::string second = exactly(check_butted_separation(psd, region({close, far}), 180, "pSD_d", "pSD"),
+                                           1, "pSD_d", "pSD");
+        if (!second.empty()) return second;
+        return none(check_butted_separation(psd, region({near, far}), 180, "pSD_d", "pSD"));
+    });
+
+    // -----------------------------------------------------------------------
     // Extension
     // -----------------------------------------------------------------------
     // Vertical poly across a horizontal Activ, endcaps and diffusion sides given.

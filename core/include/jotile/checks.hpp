@@ -32,6 +32,14 @@ std::vector<Violation> check_separation(const Region& a, const Region& b, Coord 
 // outer must enclose inner by min on every side.
 std::vector<Violation> check_enclosure(const Region& inner, const Region& outer, Coord min,
                                        const std::string& rule, const std::string& layer);
+// outer must enclose by min each edge of inner that runs inside it; edges
+// outside outer (a butted junction) are not judged.
+std::vector<Violation> check_edge_enclosure(const Region& inner, const Region& outer, Coord min,
+                                            const std::string& rule, const std::string& layer);
+// Separation between two layers below min, except along edges where b
+// touches a (a butted junction). Overlap fails.
+std::vector<Violation> check_butted_separation(const Region& a, const Region& b, Coord min,
+                                               const std::string& rule, const std::string& layer);
 // a must extend beyond b by min where a crosses b (endcaps, source/drain).
 std::vector<Violation> check_extension(const Region& a, const Region& b, Coord min,
                                        const std::string& rule, const std::string& layer);
