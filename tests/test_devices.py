@@ -86,6 +86,15 @@ def test_bent_gate_counted(tmp_path):
     assert devices.bent_gates(tmp_path / "cell_b.gds", "cell_b") == 2
 
 
+def test_bent_gates_summed_over_cells_in_both_orders(tmp_path):
+    write_gds(tmp_path, "cell_a", [STRAIGHT, BENT])
+    write_gds(tmp_path, "cell_b", [BENT])
+    for order in (["cell_a", "cell_b"], ["cell_b", "cell_a"]):
+        config = write_config(tmp_path, order)
+        _, bent = devices.measure(CASE_DIR / "two_cells.spice", config, tmp_path)
+        assert bent == 2, f"order {order}"
+
+
 # ----------------------------------------------------------------------------
 # Bad inputs
 # ----------------------------------------------------------------------------
