@@ -22,8 +22,8 @@ signoff/jotile.toml`. Every other cell of the plan stands in signoff/pending.
 The inverter's fanout-of-four delay is 1.11 times the kit's at both corners (stretch row
 inv_1_fo4_vs_kit). Its input and output bars are longer than the kit's, because the ringed
 template puts the PMOS above a middle tap strip. They add 0.24 fF of wiring capacitance on A, 0.12
-fF of it between A and Y (signoff extract, against sg13g2_inv_1). The bench's own result for
-sg13g2_inv_1 lies within 6 % of the kit's Liberty at the same slew and load (rows
+fF of it between A and Y (signoff extract, against sg13g2_inv_1). The bench's own delays for
+sg13g2_inv_1 differ from the kit's Liberty by 0.25 % to 6.2 % at the same slew and load (rows
 kit_inv_rise_vs_liberty and kit_inv_fall_vs_liberty).
 
 Each cell is 5.04 um high and carries its own share of the guard rings. One ring side takes
@@ -60,4 +60,4 @@ is listed, with its reason, in signoff/pending.
 | char/            | characterisation and bench decks                           |
 | doc/             | design_review.rst, the project's review table              |
 | signoff/         | jotile.limits.toml (locked), jotile.toml, pending          |
-| tests/           | unit tests, cases/, fixtures/, faults/                     |
+| tests/           | unit tests, cases/, faults/                                |
