@@ -33,7 +33,6 @@ ROW_PATTERN = (
 SITE_HEIGHT_UM = {
     "JotileSite": 5.04,
     "CoreSite":   3.78,
-    "JotileRows": 18.9,
 }
 
 HYBRID_SITE = "JotileRows"
@@ -156,6 +155,34 @@ def check_hybrid_rows(listing):
     assert len(origins_x) == 1, f"row origins x: {sorted(origins_x)}"
 
 
+def check_hybrid_period(listing):
+    rows = pattern_rows(listing)
+    hybrid = sorted((row for row in listing.rows if row.site == HYBRID_SITE),
+                    key=lambda row: row.y)
+    length = len(ROW_PATTERN)
+    summary = "\n".join(f"  {row}" for row in listing.rows)
+
+    assert hybrid and len(rows) > length, \
+        f"{len(hybrid)} {HYBRID_SITE} rows, {len(rows)} pattern rows\n{summary}"
+    assert len(hybrid) == len(rows) // length, \
+        f"{len(hybrid)} {HYBRID_SITE} rows for {len(rows)} pattern rows\n{summary}"
+
+    # Period and member heights as OpenROAD reports them
+    period = hybrid[0].height
+    first_period = rows[:length]
+    assert [row.site for row in first_period] == [site for site, _ in ROW_PATTERN], \
+        f"first period is not the pattern\n{summary}"
+    pattern_height = sum(row.height for row in first_period)
+    assert pattern_height == period, \
+        f"member sites add up to {pattern_height}, {HYBRID_SITE} is {period} high\n{summary}"
+    assert rows[length].y - rows[0].y == period, \
+        f"second period starts {rows[length].y - rows[0].y} above the first\n{summary}"
+
+    for index, row in enumerate(hybrid):
+        assert (row.x, row.y, row.orient, row.height) == \
+            (rows[0].x, rows[0].y + index * period, ODB_ORIENT["N"], period), str(row)
+
+
 # ----------------------------------------------------------------------------
 # OpenROAD runs
 # ----------------------------------------------------------------------------
@@ -251,19 +278,7 @@ def test_hybrid_site_rows_span_whole_periods(hybrid_rows_run):
 
     # OpenROAD also places rows of the hybrid site itself, one per complete
     # period of the pattern, on top of the rows of its member sites.
-    rows = pattern_rows(listing)
-    hybrid = sorted((row for row in listing.rows if row.site == HYBRID_SITE),
-                    key=lambda row: row.y)
-    period = to_dbu(listing, SITE_HEIGHT_UM[HYBRID_SITE])
-    pattern_height = sum(to_dbu(listing, SITE_HEIGHT_UM[site]) for site, _ in ROW_PATTERN)
-
-    assert pattern_height == period
-    assert rows, "no pattern rows"
-    assert len(hybrid) == len(rows) // len(ROW_PATTERN) >= 1, \
-        f"{len(hybrid)} {HYBRID_SITE} rows for {len(rows)} pattern rows"
-    for index, row in enumerate(hybrid):
-        assert (row.x, row.y, row.orient, row.height) == \
-            (rows[0].x, rows[0].y + index * period, ODB_ORIENT["N"], period), str(row)
+    check_hybrid_period(listing)
 
 
 # ----------------------------------------------------------------------------
@@ -331,3 +346,29 @@ def test_check_rejects_no_rows():
     listing = replace(parse_listing(GOOD_LISTING), rows=())
     with pytest.raises(AssertionError):
         check_hybrid_rows(listing)
+
+
+# ----------------------------------------------------------------------------
+# Period check on bad listings
+# ----------------------------------------------------------------------------
+HYBRID_LISTING = GOOD_LISTING.replace(
+    "ROWS 5", "ROW ROW_5 JotileRows R0 10080 18900 18900\nROWS 6")
+
+
+def test_period_check_reads_good_listing():
+    check_hybrid_period(parse_listing(HYBRID_LISTING))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("JotileRows R0 10080 18900 18900", "JotileRows R0 10080 18900 18480"),
+    ("CoreSite MX 10080 34020 3780", "CoreSite MX 10080 34020 3360"),
+    ("CoreSite MX 10080 34020 3780", "JotileSite MX 10080 34020 3780"),
+    ("10080 37800", "10080 38220"),
+    ("JotileRows R0 10080 18900", "JotileRows MX 10080 18900"),
+    ("ROW ROW_5 JotileRows R0 10080 18900 18900\nROWS 6", "ROWS 5"),
+], ids=["hybrid height", "member height", "member site", "step", "orient", "no hybrid row"])
+def test_period_check_rejects_bad_rows(old, new):
+    assert old in HYBRID_LISTING
+    listing = parse_listing(HYBRID_LISTING.replace(old, new))
+    with pytest.raises(AssertionError):
+        check_hybrid_period(listing)
