@@ -3,13 +3,30 @@
 # fo4_check.py  kit inverter bench against the kit's Liberty
 # ============================================================================
 """usage: fo4_check.py RUN_LOG LIBERTY"""
+import math
 import re
 import sys
 from pathlib import Path
 
 CELL    = "sg13g2_inv_1"
 FANOUT  = 4
-FIGURES = ("kit_in_rise_ps", "kit_in_fall_ps", "kit_rise_ps", "kit_fall_ps")
+FIGURES = ("in_rise_ps", "in_fall_ps", "kit_in_rise_ps", "kit_in_fall_ps", "kit_rise_ps", "kit_fall_ps")
+TABLES  = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# The deck measures delays at 50 % and slews from 20 % to 80 % of VDD. A
+# Liberty characterised at other points, or with a slew derate, is refused
+# rather than converted.
+BENCH_THRESHOLDS = {
+    "input_threshold_pct_rise":      50,
+    "input_threshold_pct_fall":      50,
+    "output_threshold_pct_rise":     50,
+    "output_threshold_pct_fall":     50,
+    "slew_lower_threshold_pct_rise": 20,
+    "slew_lower_threshold_pct_fall": 20,
+    "slew_upper_threshold_pct_rise": 80,
+    "slew_upper_threshold_pct_fall": 80,
+    "slew_derate_from_library":      1,
+}
 
 
 class CheckError(Exception):
@@ -25,9 +42,12 @@ def read_figures(text):
         match = re.match(r"^(\w+) = (\S*)$", line.strip())
         if match and match.group(1) in FIGURES:
             try:
-                figures[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
                 raise CheckError(f"{match.group(1)} is no number: {match.group(2)!r}")
+            figures[match.group(1)] = value
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise CheckError(f"bench log lacks {' '.join(missing)}")
@@ -76,7 +96,20 @@ def read_table(body, name):
     return slews, loads, rows
 
 
+def check_thresholds(text):
+    first_cell = re.search(r"\bcell\s*\(", text)
+    header = text[:first_cell.start()] if first_cell else text
+    for name, wanted in BENCH_THRESHOLDS.items():
+        found = re.findall(rf"\b{name}\s*:\s*([^;]*);", header)
+        if len(found) != 1:
+            raise CheckError(f"Liberty header gives {name} {len(found)} times, not once")
+        value = numbers(found[0])
+        if value != [wanted]:
+            raise CheckError(f"Liberty {name} is {found[0].strip()}, the bench measures at {wanted}")
+
+
 def read_liberty(text):
+    check_thresholds(text)
     match = re.search(rf'\bcell\s*\(\s*"?{CELL}"?\s*\)\s*{{', text)
     if not match:
         raise CheckError(f"no cell {CELL}")
@@ -84,7 +117,7 @@ def read_liberty(text):
     capacitance = re.search(r"\bpin\s*\(\s*\"?A\"?\s*\)\s*{[^}]*?\bcapacitance\s*:\s*([-\d.eE+]+)\s*;", body, re.S)
     if not capacitance:
         raise CheckError(f"{CELL} pin A has no capacitance")
-    return float(capacitance.group(1)), read_table(body, "cell_rise"), read_table(body, "cell_fall")
+    return float(capacitance.group(1)), {name: read_table(body, name) for name in TABLES}
 
 
 def interpolate(table, slew, load):
@@ -110,17 +143,28 @@ def interpolate(table, slew, load):
 # ----------------------------------------------------------------------------
 def check(log_text, liberty_text):
     figures = read_figures(log_text)
-    capacitance, rise, fall = read_liberty(liberty_text)
+    capacitance, tables = read_liberty(liberty_text)
     load = FANOUT * capacitance
 
+    def lookup(table, slew_ps):
+        return interpolate(tables[table], slew_ps / 1000, load) * 1000
+
     # The output rises after the input falls, so each edge takes the other's slew.
-    table_rise = interpolate(rise, figures["kit_in_fall_ps"] / 1000, load) * 1000
-    table_fall = interpolate(fall, figures["kit_in_rise_ps"] / 1000, load) * 1000
+    # Delays are the DUT's (XK1) at the slews at KA. Slews are the driver's (XK0)
+    # at KA, after the source's ideal edges at IN. Both drive four kit inverters.
+    table_rise = lookup("cell_rise", figures["kit_in_fall_ps"])
+    table_fall = lookup("cell_fall", figures["kit_in_rise_ps"])
+    table_rise_slew = lookup("rise_transition", figures["in_fall_ps"])
+    table_fall_slew = lookup("fall_transition", figures["in_rise_ps"])
     return {
-        "kit_table_rise_ps": table_rise,
-        "kit_table_fall_ps": table_fall,
-        "kit_rise_vs_table": figures["kit_rise_ps"] / table_rise,
-        "kit_fall_vs_table": figures["kit_fall_ps"] / table_fall,
+        "kit_table_rise_ps":       table_rise,
+        "kit_table_fall_ps":       table_fall,
+        "kit_rise_vs_table":       figures["kit_rise_ps"] / table_rise,
+        "kit_fall_vs_table":       figures["kit_fall_ps"] / table_fall,
+        "kit_table_rise_slew_ps":  table_rise_slew,
+        "kit_table_fall_slew_ps":  table_fall_slew,
+        "kit_rise_slew_vs_table":  figures["kit_in_rise_ps"] / table_rise_slew,
+        "kit_fall_slew_vs_table":  figures["kit_in_fall_ps"] / table_fall_slew,
     }
 
 

@@ -15,6 +15,7 @@ import fo4_check  # noqa: E402
 
 LIBERTY = (CASE_DIR / "tiny.lib").read_text()
 LOG     = (CASE_DIR / "run_output.txt").read_text()
+SWAPPED = (CASE_DIR / "run_swapped_output.txt").read_text()
 
 
 # ----------------------------------------------------------------------------
@@ -29,6 +30,28 @@ def test_hand_interpolation():
     assert results["kit_table_fall_ps"] == pytest.approx(50.0)
     assert results["kit_rise_vs_table"] == pytest.approx(1.0)
     assert results["kit_fall_vs_table"] == pytest.approx(1.2)
+
+
+def test_hand_slews():
+    # Rising edge at KA after IN falls in 20 ps: (30 + 70) / 2 = 50 ps, 100 / 50 = 2.
+    # Falling edge at KA after IN rises in 60 ps: (20 + 30) / 2 = 25 ps, 20 / 25 = 0.8.
+    results = fo4_check.check(LOG, LIBERTY)
+    assert results["kit_table_rise_slew_ps"] == pytest.approx(50.0)
+    assert results["kit_table_fall_slew_ps"] == pytest.approx(25.0)
+    assert results["kit_rise_slew_vs_table"] == pytest.approx(2.0)
+    assert results["kit_fall_slew_vs_table"] == pytest.approx(0.8)
+
+
+def test_swapped_edges_invert_slew_figures():
+    # The kit measures of run_output.txt with rise and fall swapped, as
+    # tests/faults/swapped_kit_edges.patch does to the deck. A post step that
+    # exits non-zero leaves every row of the bench unmeasured, so fo4_check
+    # prints these figures and the spec rows reject them.
+    results = fo4_check.check(SWAPPED, LIBERTY)
+    assert results["kit_rise_slew_vs_table"] == pytest.approx(0.4)
+    assert results["kit_fall_slew_vs_table"] == pytest.approx(4.0)
+    assert results["kit_rise_vs_table"] == pytest.approx(60 / 70)
+    assert results["kit_fall_vs_table"] == pytest.approx(40 / 30)
 
 
 def test_swapped_slews_change_the_result():
@@ -66,6 +89,52 @@ def test_garbled_figure_fails():
         fo4_check.check(LOG.replace("kit_rise_ps = 40", "kit_rise_ps = 4O"), LIBERTY)
 
 
+@pytest.mark.parametrize("line", ["in_rise_ps = 60", "in_fall_ps = 20", "kit_in_rise_ps = 100", "kit_in_fall_ps = 20"])
+def test_missing_slew_fails(line):
+    name = line.split()[0]
+    with pytest.raises(fo4_check.CheckError, match=f"lacks {name}"):
+        fo4_check.check(LOG.replace(line + "\n", ""), LIBERTY)
+
+
+@pytest.mark.parametrize("line, garbled", [("in_fall_ps = 20", "in_fall_ps = 2O"),
+                                           ("in_rise_ps = 60", "in_rise_ps = nan"),
+                                           ("kit_in_fall_ps = 20", "kit_in_fall_ps = inf")])
+def test_garbled_slew_fails(line, garbled):
+    with pytest.raises(fo4_check.CheckError, match="no number"):
+        fo4_check.check(LOG.replace(line, garbled), LIBERTY)
+
+
+@pytest.mark.parametrize("table", ["rise_transition", "fall_transition"])
+def test_missing_transition_table_fails(table):
+    with pytest.raises(fo4_check.CheckError, match=f"no {table} table"):
+        fo4_check.check(LOG, LIBERTY.replace(f"{table} (", "internal_power ("))
+
+
+@pytest.mark.parametrize("line, changed", [
+    ("slew_lower_threshold_pct_rise : 20;", "slew_lower_threshold_pct_rise : 20.5;"),
+    ("slew_upper_threshold_pct_fall : 80;", "slew_upper_threshold_pct_fall : 79.5;"),
+    ("slew_derate_from_library : 1;",       "slew_derate_from_library : 0.6;"),
+    ("input_threshold_pct_rise : 50;",      "input_threshold_pct_rise : 40;"),
+])
+def test_other_thresholds_fail(line, changed):
+    with pytest.raises(fo4_check.CheckError, match="the bench measures at"):
+        fo4_check.check(LOG, LIBERTY.replace(line, changed))
+
+
+@pytest.mark.parametrize("line", ["slew_lower_threshold_pct_fall : 20;", "slew_derate_from_library : 1;",
+                                  "output_threshold_pct_fall : 50;"])
+def test_missing_or_repeated_threshold_fails(line):
+    with pytest.raises(fo4_check.CheckError, match="0 times"):
+        fo4_check.check(LOG, LIBERTY.replace(line, ""))
+    with pytest.raises(fo4_check.CheckError, match="2 times"):
+        fo4_check.check(LOG, LIBERTY.replace(line, line + "\n  " + line))
+
+
+def test_garbled_threshold_fails():
+    with pytest.raises(fo4_check.CheckError, match="garbled"):
+        fo4_check.check(LOG, LIBERTY.replace("slew_derate_from_library : 1;", "slew_derate_from_library : one;"))
+
+
 def test_missing_cell_fails():
     with pytest.raises(fo4_check.CheckError, match="no cell"):
         fo4_check.check(LOG, LIBERTY.replace("sg13g2_inv_1", "nokit_inv_1"))
@@ -82,6 +151,7 @@ def test_command_line_exit_codes(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 0
     assert "kit_fall_vs_table = 1.2" in done.stdout
+    assert "kit_fall_slew_vs_table = 0.8" in done.stdout
 
     missing = subprocess.run([sys.executable, script, tmp_path / "none.log", CASE_DIR / "tiny.lib"],
                              capture_output=True, text=True)

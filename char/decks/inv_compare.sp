@@ -38,8 +38,12 @@ meas tran kit_fall_s trig v(KA) val=$&half rise=1 targ v(KY) val=$&half fall=1
 meas tran kit_rise_s trig v(KA) val=$&half fall=1 targ v(KY) val=$&half rise=1
 meas tran kit_in_rise_s trig v(KA) val=$&low rise=1 targ v(KA) val=$&high rise=1
 meas tran kit_in_fall_s trig v(KA) val=$&high fall=1 targ v(KA) val=$&low fall=1
+meas tran in_rise_s trig v(IN) val=$&low rise=1 targ v(IN) val=$&high rise=1
+meas tran in_fall_s trig v(IN) val=$&high fall=1 targ v(IN) val=$&low fall=1
 let kit_in_rise_ps = kit_in_rise_s * 1e12
 let kit_in_fall_ps = kit_in_fall_s * 1e12
+let in_rise_ps = in_rise_s * 1e12
+let in_fall_ps = in_fall_s * 1e12
 let kit_rise_ps = kit_rise_s * 1e12
 let kit_fall_ps = kit_fall_s * 1e12
 let jt_fo4_ps = (jt_fall_s + jt_rise_s) / 2 * 1e12
@@ -50,6 +54,8 @@ echo "kit_fo4_ps = $&kit_fo4_ps"
 echo "fo4_ratio = $&fo4_ratio"
 echo "kit_in_rise_ps = $&kit_in_rise_ps"
 echo "kit_in_fall_ps = $&kit_in_fall_ps"
+echo "in_rise_ps = $&in_rise_ps"
+echo "in_fall_ps = $&in_fall_ps"
 echo "kit_rise_ps = $&kit_rise_ps"
 echo "kit_fall_ps = $&kit_fall_ps"
 .endc
