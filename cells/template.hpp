@@ -124,8 +124,8 @@ constexpr Coord kDiffusionExtension = 230;              // Act_c
 // deck (main and maximal, pSD.c1 to pSD.g and LU.c included) is clean on the
 // cell between taps and in every flip of signoff's abutment check, and on
 // the CoreSite junction (tests/test_row_junction.py). Signoff's lvs and pex
-// pass, and the FO4 ratio to sg13g2_inv_1 went from 1.108 to 1.091 (typ).
-// Outer sources of later cells may butt the ring.
+// pass, and the FO4 ratio to sg13g2_inv_1 went from 1.108 to 1.097 (typ) and
+// from 1.111 to 1.099 (slow). Outer sources of later cells may butt the ring.
 constexpr Coord kButtJunction = kPSideSd;               // 180, on the ring's pSD line
 constexpr Coord kButtToGate   = 300;                    // pSD_j, pSD_i
 

@@ -16,14 +16,16 @@ REPO_DIR        = Path(__file__).resolve().parents[1]
 BUILD_DIR       = REPO_DIR / os.environ.get("JOTILE_BUILD", "build/cmake")
 GENERATOR       = BUILD_DIR / "jotile-gen"
 CDL_DIR         = REPO_DIR / "cdl"
-FAULT_PATCH     = REPO_DIR / "tests" / "faults" / "narrow_nmos.patch"
 UNKNOWN_CELL    = "nokit_cell"
 RUN_SECONDS     = 120
 BUILD_SECONDS   = 900
 
-# Rule and layer as check_device_width() reports them (core/src/checks.cpp).
-DEVICE_RULE     = "Dev_w"
-DEVICE_LAYER    = "GatPoly"
+# Planted rule breaks, with the rule and layer that check_cell() must report
+# for each (core/src/checks.cpp).
+RULE_BREAKS = {
+    "narrow_nmos":       ("Dev_w", "GatPoly"),
+    "implant_near_gate": ("pSD_i", "pSD"),
+}
 
 OUTER_MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES",
                         "CMAKE_BUILD_PARALLEL_LEVEL")
@@ -95,7 +97,7 @@ def test_missing_cdl_refused(generator, tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Generator that breaks Dev_w
+# Generators that break a rule
 # ----------------------------------------------------------------------------
 # Sources only, so the copy is configured afresh and never sees the
 # original tree's cache.
@@ -106,20 +108,21 @@ def skip_build_and_history(folder, names):
     return [name for name in names if name in skipped]
 
 
-@pytest.fixture(scope="module")
-def narrow_generator(tmp_path_factory):
+@pytest.fixture(scope="module", params=sorted(RULE_BREAKS))
+def broken_generator(request, tmp_path_factory):
     for tool in ("patch", "cmake"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} not found on PATH")
-    if not FAULT_PATCH.is_file():
-        pytest.fail(f"{FAULT_PATCH} missing")
+    fault_patch = REPO_DIR / "tests" / "faults" / f"{request.param}.patch"
+    if not fault_patch.is_file():
+        pytest.fail(f"{fault_patch} missing")
 
-    copy = (tmp_path_factory.mktemp("narrow") / "tree").resolve()
+    copy = (tmp_path_factory.mktemp(request.param) / "tree").resolve()
     shutil.copytree(REPO_DIR, copy, symlinks=True, ignore=skip_build_and_history)
     build = copy / "build" / "cmake"
 
     steps = [
-        ["patch", "-p1", "--forward", "--batch", "--fuzz=0", "-i", FAULT_PATCH],
+        ["patch", "-p1", "--forward", "--batch", "--fuzz=0", "-i", fault_patch],
         ["cmake", "-S", copy, "-B", build, "-DCMAKE_BUILD_TYPE=Release"],
         ["cmake", "--build", build, "-j", "1", "--target", "jotile-gen"],
     ]
@@ -128,24 +131,25 @@ def narrow_generator(tmp_path_factory):
         if result.returncode != 0:
             pytest.fail(f"{' '.join(map(str, command))} exit code {result.returncode}\n"
                         f"{result.stdout}\n{result.stderr}")
-    return {"executable": build / "jotile-gen", "cdl": copy / "cdl"}
+    rule, layer = RULE_BREAKS[request.param]
+    return {"executable": build / "jotile-gen", "cdl": copy / "cdl", "rule": rule, "layer": layer}
 
 
 @pytest.mark.parametrize("cells", [["jt_inv_1"], ["jt_tap", "jt_inv_1"]],
                          ids=["alone", "after a good cell"])
-def test_rule_break_refused(narrow_generator, tmp_path, cells):
-    result, before, after = generate(narrow_generator["executable"], cells, tmp_path,
-                                     narrow_generator["cdl"])
+def test_rule_break_refused(broken_generator, tmp_path, cells):
+    result, before, after = generate(broken_generator["executable"], cells, tmp_path,
+                                     broken_generator["cdl"])
 
     assert_refused(result, before, after)
-    line = re.compile(rf"^jotile-gen: jt_inv_1: {DEVICE_RULE} {DEVICE_LAYER} ", re.MULTILINE)
-    assert line.search(result.stderr), \
-        f"stderr names no {DEVICE_RULE} violation on {DEVICE_LAYER}\n{result.stderr}"
+    rule, layer = broken_generator["rule"], broken_generator["layer"]
+    line = re.compile(rf"^jotile-gen: jt_inv_1: {rule} {layer} ", re.MULTILINE)
+    assert line.search(result.stderr), f"stderr names no {rule} violation on {layer}\n{result.stderr}"
 
 
-def test_rule_break_spares_other_cells(narrow_generator, tmp_path):
-    result, _, after = generate(narrow_generator["executable"], ["jt_tap"], tmp_path,
-                                narrow_generator["cdl"])
+def test_rule_break_spares_other_cells(broken_generator, tmp_path):
+    result, _, after = generate(broken_generator["executable"], ["jt_tap"], tmp_path,
+                                broken_generator["cdl"])
 
     assert result.returncode == 0, f"exit code {result.returncode}\n{result.stderr}"
     assert after == ["gds", "gds/jt_tap.gds", "lef", "lef/jt_tap.lef"], f"files: {after}"

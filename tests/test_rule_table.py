@@ -27,7 +27,7 @@ REQUIRED_RULES = (
     "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Gat_e",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
     "M1_a", "M1_b", "M1_c", "M1_c1", "M1_d",
-    "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1",
+    "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i", "pSD_j",
     "NW_a", "NW_b", "NW_c", "NW_d", "NW_e", "NW_f",
     "LU_c", "LU_d",
 )

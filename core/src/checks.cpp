@@ -589,6 +589,8 @@ std::vector<Violation> check_cell(const Cell& cell) {
     append(found, check_edge_enclosure(activ - nwell, psd, rule_nm("pSD_c1"), "pSD_c1", "pSD"));
     append(found, check_butted_separation(psd, ndiff, rule_nm("pSD_d"), "pSD_d", "pSD"));
     append(found, check_butted_separation(psd, ntap, rule_nm("pSD_d1"), "pSD_d1", "pSD"));
+    append(found, check_enclosure(activ & poly & psd, psd, rule_nm("pSD_i"), "pSD_i", "pSD"));
+    append(found, check_separation(psd, (activ & poly) - psd, rule_nm("pSD_j"), "pSD_j", "pSD"));
 
     // Cont
     append(found, check_cut_size(cont, rule_nm("Cnt_a"), "Cnt_a", "Cont"));

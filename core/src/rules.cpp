@@ -57,6 +57,8 @@ const std::vector<Rule>& entries() {
         {"pSD_c1",        0.03,  false, "Min. pSD enclosure of P+Activ in PWell"},
         {"pSD_d",         0.18,  false, "Min. pSD space to N+Activ in PWell"},
         {"pSD_d1",        0.03,  false, "Min. pSD space to N+Activ in NWell"},
+        {"pSD_i",         0.3,   false, "Min. pSD enclosure of PFET gate not inside ThickGateOx"},
+        {"pSD_j",         0.3,   false, "Min. pSD space to NFET gate not inside ThickGateOx"},
 
         // -------------------------------------------------------------------
         // Cont
