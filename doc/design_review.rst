@@ -158,7 +158,63 @@ They were found by reading the plan, and none of them has been simulated.
      - latch hit bench, one_clock_buffer fault for jt_dicelatch_1
      - not built yet
 
-3. CI Time
+3. Findings of the First Code Review
+====================================
+
+The first review of the code read the generators, tests and benches and planted changes in
+copies of the tree. Its findings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Half ring sides and source contacts put jt_inv_1 in four sites (9.68 um2, 1.78 times
+       sg13g2_inv_1).
+     - medium
+     - Rail-tied sources butt the ring Activ of their rail and reach it through the ring's
+       contacts. jt_inv_1 fits three sites. The run that decided it is recorded in
+       cells/template.hpp.
+     - signoff drc, abutment, lvs and pex, tests/test_row_junction.py, own pSD_c, pSD_c1,
+       pSD_d, pSD_d1, pSD_i, pSD_j and LU_c checks in core/tests/test_checks.cpp,
+       tests/faults/implant_near_gate.patch in tests/test_generator_errors.py
+   * - F2
+     - Pin A of jt_inv_1 spanned x 0.67 to 0.83 um and covered no Metal2 track, so no Via1
+       could land on a track.
+     - medium
+     - Pin bars are centred on x = 0.48 k and widen once to the Via1 pad (0.21 x 0.29 um).
+     - tests/test_readback.py, pin access test on every committed LEF
+   * - F3
+     - SYMMETRY Y in the LEF passed every test, yet such cells cannot be placed in FS rows.
+     - medium
+     - The read-back compares SYMMETRY, SHAPE ABUTMENT and every pin rectangle.
+     - tests/test_readback.py with tests/cases/readback/*.toml
+   * - F4
+     - A bare call of bent_gates() in char/devices.py dropped the count unnoticed.
+     - medium
+     - A test sums the count over two cells in both orders.
+     - tests/test_devices.py
+   * - F5
+     - With the kit's rise and fall measures swapped in the inverter bench, the delay rows
+       passed at the slow corner.
+     - low
+     - The bench's slews are held to the kit's rise_transition and fall_transition.
+     - spec rows kit_inv_rise_slew_vs_liberty and kit_inv_fall_slew_vs_liberty, faults
+       swapped_kit_edges_rise and swapped_kit_edges_fall in signoff
+   * - F6
+     - The tap bench was described as a rail check, the README rounded 6.2 % to 6 %, and the
+       site test compared two of its own constants.
+     - low
+     - Comments say that LVS keeps the rails apart. The site test reads the row period from
+       OpenROAD's rows.
+     - signoff lvs, tests/test_sites.py
+
+4. CI Time
 ==========
 
 The whole of .ci/run must end within 60 minutes on 2 cores. The times below were taken on a

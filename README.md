@@ -15,20 +15,26 @@ signoff/jotile.toml`. Every other cell of the plan stands in signoff/pending.
 
 | cell         | function               | width (um) | area (um2) | FO4 delay (ps) |
 |--------------|------------------------|-----------:|-----------:|---------------:|
-| jt_inv_1     | inverter, X1           |       1.92 |      9.677 |           71.0 |
+| jt_inv_1     | inverter, X1           |       1.44 |      7.258 |           70.3 |
 | jt_tap       | substrate and well tap |       0.48 |      2.419 |                |
 | sg13g2_inv_1 | kit inverter           |       1.44 |      5.443 |           64.1 |
 
-The inverter's fanout-of-four delay is 1.11 times the kit's at both corners (stretch row
-inv_1_fo4_vs_kit). Its input and output bars are longer than the kit's, because the ringed
-template puts the PMOS above a middle tap strip. They add 0.24 fF of wiring capacitance on A, 0.12
-fF of it between A and Y (signoff extract, against sg13g2_inv_1). The bench's own delays for
-sg13g2_inv_1 differ from the kit's Liberty by 0.25 % to 6.2 % at the same slew and load (rows
-kit_inv_rise_vs_liberty and kit_inv_fall_vs_liberty).
+The inverter's fanout-of-four delay is 1.097 times the kit's at typ_1p20V_25C and 1.099 times at
+slow_1p08V_125C (stretch row inv_1_fo4_vs_kit). Its input bar is longer than the kit's, because
+the ringed template puts the PMOS above a middle tap strip and the gate is joined in Metal1. The
+bar adds 0.18 fF of wiring capacitance on A, 0.14 fF of it between A and Y (signoff extract,
+against sg13g2_inv_1). The bench's own delays for sg13g2_inv_1 differ from the kit's Liberty by
+0.25 % to 6.2 % at the same slew and load (rows kit_inv_rise_vs_liberty and
+kit_inv_fall_vs_liberty).
 
 Each cell is 5.04 um high and carries its own share of the guard rings. One ring side takes
-0.36 um from the cell edge to the device Activ, 0.255 um more than a ringless cell needs, so
-the rings cost every cell 0.51 um of width (cells/template.hpp).
+0.36 um from the cell edge to the device Activ, 0.255 um more than a ringless cell needs
+(cells/template.hpp). A rail-tied source may butt the ring Activ of its own rail and is then
+reached through the ring's contacts, which saves its contact column. With both sources butted,
+jt_inv_1 takes three sites, 1.33 times the area of sg13g2_inv_1.
+
+Every signal pin is a vertical Metal1 bar centred on a Metal2 track (x = 0.48 k um) and widens
+once to the Metal1 pad of a Via1 (0.21 x 0.29 um), so the router lands a via on the track.
 
 ## 2. Commands
 
