@@ -34,7 +34,10 @@ class ReadbackError(Exception):
 
 
 def nm(value_um):
-    return round(value_um * 1000)
+    value = value_um * 1000
+    if abs(value - round(value)) > 1e-6:
+        raise ReadbackError(f"{value_um} um is off the 1 nm grid")
+    return round(value)
 
 
 def load_case(cell):
@@ -290,6 +293,13 @@ def only_macro(macros, cell):
     return macros[0]
 
 
+CASE_PIN_KEYS = {"name", "direction", "use", "shape", "layer", "rects_um"}
+
+
+def case_rects(listed):
+    return sorted((listed["layer"], *(nm(value) for value in rect)) for rect in listed["rects_um"])
+
+
 def check_lef(macro, case):
     lef = case["lef"]
     statements = macro.statements
@@ -300,10 +310,18 @@ def check_lef(macro, case):
     assert size == tuple(nm(value) for value in lef["size_um"]), f"SIZE {statements['size']}"
     assert size == tuple(nm(value) for value in case["box_um"][2:]), "SIZE differs from the box"
     assert statements.get("foreign", (None,))[0] == case["cell"], f"FOREIGN {statements.get('foreign')}"
+    assert statements.get("symmetry") == (lef["symmetry"],), f"SYMMETRY {statements.get('symmetry')}"
 
-    pins = [(pin.name, pin.direction, pin.use) for pin in macro.pins]
-    expected = [(pin["name"], pin["direction"], pin["use"]) for pin in lef["pins"]]
+    for listed in lef["pins"]:
+        assert set(listed) <= CASE_PIN_KEYS, f"case pin keys {sorted(set(listed) - CASE_PIN_KEYS)}"
+    pins = [(pin.name, pin.direction, pin.use, pin.shape) for pin in macro.pins]
+    expected = [(pin["name"], pin["direction"], pin["use"], pin.get("shape")) for pin in lef["pins"]]
     assert pins == expected, f"pins {pins}, expected {expected}"
+
+    # Sorted lists leave the order free but still catch a doubled RECT
+    for pin, listed in zip(macro.pins, lef["pins"]):
+        rects, wanted = sorted(pin.rects), case_rects(listed)
+        assert rects == wanted, f"PIN {pin.name} RECTs {rects} nm, expected {wanted} nm"
     assert bool(macro.obstruction) == lef["obs"], f"OBS present: {bool(macro.obstruction)}"
 
 
@@ -378,6 +396,12 @@ def test_lef_readback(cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
+def test_committed_lef_readback(cell):
+    macro = only_macro(read_lef(LEF_DIR / f"{cell}.lef"), cell)
+    check_lef(macro, load_case(cell))
+
+
+@pytest.mark.parametrize("cell", CELLS)
 def test_lef_pins_follow_cdl_ports(cell):
     macro = only_macro(read_lef(built(BUILD_LEF / f"{cell}.lef")), cell)
     ports = parse_cdl_ports((CDL_DIR / f"{cell}.cdl").read_text(), cell)
@@ -444,13 +468,149 @@ def test_helpers_accept_good_text():
     ("SIZE 1.920 BY 5.040 ;", "SIZE 1.920 BY 5.040 ;\n  SIZE 1.920 BY 5.040 ;"),
     ("VERSION 5.8 ;", "VERSION 5.8"),
     ("  PIN Y\n", "  PIN A\n"),
+    ("SYMMETRY X Y ;", "SYMMETRY X Z ;"),
+    ("SYMMETRY X Y ;", "SYMMETRY ;"),
+    ("SYMMETRY X Y ;", "SYMMETRY X Y"),
+    ("SYMMETRY X Y ;", "SYMMETRY X Y ;\n  SYMMETRY X Y ;"),
+    ("SHAPE ABUTMENT ;", "SHAPE ABUTTING ;"),
+    ("SHAPE ABUTMENT ;", "SHAPE ABUTMENT"),
+    ("SHAPE ABUTMENT ;", "SHAPE ABUTMENT ;\n    SHAPE ABUTMENT ;"),
+    ("    USE SIGNAL ;\n    PORT\n", "    USE SIGNAL ;\n    PORT\n      SHAPE ABUTMENT ;\n"),
+    ("RECT 0.670 1.310 0.830 3.090 ;", "RECT 0.670 1.310 0.830 3.O90 ;"),
+    ("RECT 0.670 1.310 0.830 3.090 ;", "RECT 0.670 1.310 0.830 3.090 3.100 ;"),
+    ("RECT 0.670 1.310 0.830 3.090 ;", "RECT 0.670 1.310 0.830 3.090"),
+    ("RECT 0.670 1.310 0.830 3.090 ;", "RECT 0.670 1.310 0.8305 3.090 ;"),
+    ("        RECT 0.670 1.310 0.830 3.090 ;\n", ""),
 ], ids=["keyword", "no end", "after end", "pin end", "macro end", "rect first", "short rect",
         "inverted rect", "class", "no site", "no use", "size twice", "no semicolon",
-        "pin twice"])
+        "pin twice", "symmetry word", "symmetry empty", "symmetry semicolon", "symmetry twice",
+        "shape word", "shape semicolon", "shape twice", "shape in port", "rect letter",
+        "long rect", "rect semicolon", "rect off grid", "empty port"])
 def test_lef_parser_rejects_garbled_text(old, new):
     assert old in GOOD_LEF
     with pytest.raises(ReadbackError):
         parse_lef(GOOD_LEF.replace(old, new, 1))
+
+
+EXTRA_PIN = """  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.500 1.310 1.660 3.090 ;
+    END
+  END B
+END jt_inv_1
+"""
+
+
+@pytest.mark.parametrize("old, new", [
+    ("SYMMETRY X Y ;", "SYMMETRY Y ;"),
+    ("SYMMETRY X Y ;", "SYMMETRY X Y R90 ;"),
+    ("  SYMMETRY X Y ;\n", ""),
+    ("    USE POWER ;\n    SHAPE ABUTMENT ;\n", "    USE POWER ;\n"),
+    ("    USE GROUND ;\n    SHAPE ABUTMENT ;\n", "    USE GROUND ;\n"),
+    ("    USE SIGNAL ;\n", "    USE SIGNAL ;\n    SHAPE ABUTMENT ;\n"),
+    ("END jt_inv_1\n", EXTRA_PIN),
+], ids=["symmetry y", "symmetry r90", "no symmetry", "vdd shape", "vss shape", "signal shape",
+        "extra pin"])
+def test_lef_check_rejects_doctored_text(old, new):
+    assert old in GOOD_LEF
+    macro = only_macro(parse_lef(GOOD_LEF.replace(old, new, 1)), "jt_inv_1")
+    with pytest.raises(AssertionError):
+        check_lef(macro, load_case("jt_inv_1"))
+
+
+# Pins in CDL order (A, Y, VDD, VSS), rects as (layer, x0, y0, x1, y1) in nm
+def lef_rect_moved(pins):
+    layer, x0, y0, x1, y1 = pins[0].rects[0]
+    pins[0].rects[0] = (layer, x0, y0 + 5, x1, y1 + 5)
+
+
+def lef_rect_wider(pins):
+    layer, x0, y0, x1, y1 = pins[2].rects[-1]
+    pins[2].rects[-1] = (layer, x0, y0, x1 + 5, y1)
+
+
+def lef_rect_dropped(pins):
+    del pins[2].rects[0]
+
+
+def lef_rect_added(pins):
+    pins[1].rects.append((PIN_LAYER, 0, 2000, 160, 2160))
+
+
+def lef_rect_doubled(pins):
+    pins[1].rects.append(pins[1].rects[0])
+
+
+def lef_other_layer(pins):
+    pins[1].rects = [("Metal2", *rect[1:]) for rect in pins[1].rects]
+
+
+def lef_other_pin_rects(pins):
+    pins[0].rects = list(pins[1].rects)
+
+
+def lef_missing_pin(pins):
+    del pins[1]
+
+
+@pytest.mark.parametrize("change", [lef_rect_moved, lef_rect_wider, lef_rect_dropped, lef_rect_added,
+                                    lef_rect_doubled, lef_other_layer, lef_other_pin_rects,
+                                    lef_missing_pin])
+def test_lef_check_rejects_doctored_pins(change):
+    macro = only_macro(parse_lef(GOOD_LEF), "jt_inv_1")
+    change(macro.pins)
+    with pytest.raises(AssertionError):
+        check_lef(macro, load_case("jt_inv_1"))
+
+
+def case_symmetry_x(lef):
+    lef["symmetry"] = "X"
+
+
+def case_extra_pin(lef):
+    lef["pins"].append({"name": "B", "direction": "INPUT", "use": "SIGNAL", "layer": "Metal1",
+                        "rects_um": [[1.5, 1.31, 1.66, 3.09]]})
+
+
+def case_missing_pin(lef):
+    del lef["pins"][1]
+
+
+def case_signal_shape(lef):
+    lef["pins"][0]["shape"] = "ABUTMENT"
+
+
+def case_extra_rect(lef):
+    lef["pins"][0]["rects_um"].append([0.67, 3.09, 0.83, 3.2])
+
+
+def case_missing_rect(lef):
+    del lef["pins"][3]["rects_um"][1]
+
+
+def case_rect_moved(lef):
+    lef["pins"][2]["rects_um"][0][1] += 0.005
+
+
+def case_other_layer(lef):
+    lef["pins"][1]["layer"] = "Metal2"
+
+
+def case_misspelt_key(lef):
+    lef["pins"][0]["shapes"] = "ABUTMENT"
+
+
+@pytest.mark.parametrize("change", [case_symmetry_x, case_extra_pin, case_missing_pin,
+                                    case_signal_shape, case_extra_rect, case_missing_rect,
+                                    case_rect_moved, case_other_layer, case_misspelt_key])
+def test_lef_check_rejects_other_case(change):
+    case = load_case("jt_inv_1")
+    change(case["lef"])
+    with pytest.raises(AssertionError):
+        check_lef(only_macro(parse_lef(GOOD_LEF), "jt_inv_1"), case)
 
 
 @pytest.mark.parametrize("text", ["", "\n", "garbage ;\n", GOOD_LEF[:len(GOOD_LEF) // 2]],

@@ -43,27 +43,42 @@ at_um = [1.26, 2.1]
 # LEF
 # ----------------------------------------------------------------------------
 [lef]
-class   = "CORE"
-size_um = [1.92, 5.04]
-site    = "JotileSite"
-obs     = false
+class    = "CORE"
+size_um  = [1.92, 5.04]
+site     = "JotileSite"
+symmetry = "X Y"
+obs      = false
 
+# RECTs are the merged Metal1 of a pin cut into horizontal slices, so a
+# strap that overlaps its rail is listed from the rail edge on.
 [[lef.pins]]
 name      = "A"
 direction = "INPUT"
 use       = "SIGNAL"
+layer     = "Metal1"
+rects_um  = [[0.67, 1.31, 0.83, 3.09]]
 
 [[lef.pins]]
 name      = "Y"
 direction = "OUTPUT"
 use       = "SIGNAL"
+layer     = "Metal1"
+rects_um  = [[1.18, 0.50, 1.34, 4.14]]
 
 [[lef.pins]]
 name      = "VDD"
 direction = "INOUT"
 use       = "POWER"
+shape     = "ABUTMENT"
+layer     = "Metal1"
+rects_um  = [[0.67,  3.27, 0.83, 4.82],    # PMOS source strap
+             [0.00,  4.82, 1.92, 5.26]]    # rail
 
 [[lef.pins]]
 name      = "VSS"
 direction = "INOUT"
 use       = "GROUND"
+shape     = "ABUTMENT"
+layer     = "Metal1"
+rects_um  = [[0.00, -0.22, 1.92, 0.22],    # rail
+             [0.67,  0.22, 0.83, 1.10]]    # NMOS source strap

@@ -32,17 +32,28 @@ at_um = [0.24, 5.04]
 # LEF
 # ----------------------------------------------------------------------------
 [lef]
-class   = "CORE WELLTAP"
-size_um = [0.48, 5.04]
-site    = "JotileSite"
-obs     = false
+class    = "CORE WELLTAP"
+size_um  = [0.48, 5.04]
+site     = "JotileSite"
+symmetry = "X Y"
+obs      = false
 
+# RECTs are the merged Metal1 of a pin cut into horizontal slices, so a
+# strap that overlaps its rail is listed from the rail edge on.
 [[lef.pins]]
 name      = "VDD"
 direction = "INOUT"
 use       = "POWER"
+shape     = "ABUTMENT"
+layer     = "Metal1"
+rects_um  = [[0.16,  2.87, 0.32, 4.82],    # n column strap
+             [0.00,  4.82, 0.48, 5.26]]    # rail
 
 [[lef.pins]]
 name      = "VSS"
 direction = "INOUT"
 use       = "GROUND"
+shape     = "ABUTMENT"
+layer     = "Metal1"
+rects_um  = [[0.00, -0.22, 0.48, 0.22],    # rail
+             [0.16,  0.22, 0.32, 1.83]]    # p column strap
