@@ -188,7 +188,8 @@ copies of the tree. Its findings are given in the table below.
        could land on a track.
      - medium
      - Pin bars are centred on x = 0.48 k and widen once to the Via1 pad (0.21 x 0.29 um).
-     - tests/test_readback.py, pin access test on every committed LEF
+     - test_committed_lef_pins_reach_metal2_tracks and test_via1_landing in
+       tests/test_readback.py
    * - F3
      - SYMMETRY Y in the LEF passed every test, yet such cells cannot be placed in FS rows.
      - medium
