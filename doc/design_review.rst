@@ -180,9 +180,10 @@ copies of the tree. Its findings are given in the table below.
      - Rail-tied sources butt the ring Activ of their rail and reach it through the ring's
        contacts. jt_inv_1 fits three sites. The run that decided it is recorded in
        cells/template.hpp.
-     - signoff drc, abutment, lvs and pex, tests/test_row_junction.py, own pSD_c, pSD_c1,
-       pSD_d, pSD_d1, pSD_i, pSD_j and LU_c checks in core/tests/test_checks.cpp,
-       tests/faults/implant_near_gate.patch in tests/test_generator_errors.py
+     - signoff drc, abutment, lvs and pex, tests/test_row_junction.py, the butted-junction
+       cases of check_edge_enclosure and check_butted_separation in
+       core/tests/test_checks.cpp, tests/faults/implant_near_gate.patch (own pSD_i) in
+       tests/test_generator_errors.py
    * - F2
      - Pin A of jt_inv_1 spanned x 0.67 to 0.83 um and covered no Metal2 track, so no Via1
        could land on a track.
@@ -230,14 +231,14 @@ only cells.
      - time (s)
      - contents
    * - make
-     - 10
+     - 13
      - C++ build, jotile-gen, GDS, LEF, extraction
    * - make unit
-     - 49
-     - ctest and pytest (two copied-tree builds)
+     - 83
+     - ctest and pytest (three copied-tree builds)
    * - signoff run
-     - 14
-     - every check, with the tap, devices and inverter benches
+     - 17
+     - every check, with the tap, devices and inverter benches and two faults
    * - .ci/run
-     - 77
-     - package install, make test
+     - 95
+     - make test, as timed by .ci/run after the package install
