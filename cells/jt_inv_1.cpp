@@ -39,6 +39,11 @@ constexpr Coord kPDrainY0    = kPmosY0 + kContInActiv;                      // 3
 constexpr int   kNDrainCount = 2;
 constexpr int   kPDrainCount = 3;
 
+// Y bar between the drain straps, overlapping each by 0.1 um
+constexpr Coord kOutputY0    = 1000;
+constexpr Coord kOutputY1    = 3300;
+constexpr Coord kStrapJoin   = 100;
+
 Cell build() {
     Cell cell = frame("jt_inv_1", kSites);
 
@@ -66,13 +71,13 @@ Cell build() {
     const Coord pStrapY1 = kPDrainY0 + (kPDrainCount - 1) * kContPitch + kCont + kMetalEnd;  // 4140
     contact_column(cell, kDrainX, kNDrainY0, kNDrainCount);
     contact_column(cell, kDrainX, kPDrainY0, kPDrainCount);
-    cell.add(Metal1, Rect{kDrainX - kCont / 2, nStrapY0, kDrainX + kCont / 2, 1100});
-    cell.add(Metal1, Rect{kDrainX - kCont / 2, 3200, kDrainX + kCont / 2, pStrapY1});
+    cell.add(Metal1, Rect{kDrainX - kCont / 2, nStrapY0, kDrainX + kCont / 2, kOutputY0 + kStrapJoin});
+    cell.add(Metal1, Rect{kDrainX - kCont / 2, kOutputY1 - kStrapJoin, kDrainX + kCont / 2, pStrapY1});
 
     // Pins. Y leaves the drain column for its own track, which also keeps it
     // farther from A and cuts the Miller capacitance between them.
     pin_bar(cell, "A", kInput, nPadY0 + kContInPoly - kMetalEnd, pPadY1 - kContInPoly + kMetalEnd, 5);
-    pin_bar(cell, "Y", kOutput, 1000, 3300, 5);
+    pin_bar(cell, "Y", kOutput, kOutputY0, kOutputY1, 5);
     return cell;
 }
 
