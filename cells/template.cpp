@@ -3,6 +3,9 @@
 // ============================================================================
 #include "template.hpp"
 
+#include <algorithm>
+#include <stdexcept>
+
 namespace jotile::tmpl {
 
 using namespace jotile::layers;
@@ -66,6 +69,143 @@ void pin_bar(Cell& cell, const std::string& name, int k, Coord y0, Coord y1, int
     cell.add(Metal1, landing);
     cell.add(Metal1Pin, landing);
     cell.label(name, Metal1Text, Point{x, y});
+}
+
+// ---------------------------------------------------------------------------
+// Device columns
+// ---------------------------------------------------------------------------
+namespace {
+
+// Contacts that fit a column of width w, keeping Cnt_c from the far edge and
+// kPadClear from the edge towards the middle.
+int contacts_in(Coord w) {
+    int count = 0;
+    while (kContInActiv + (count + 1) * kCont + count * kContSpace + kPadClear <= w) ++count;
+    if (count == 0) throw std::invalid_argument("device too narrow for a contact");
+    return count;
+}
+
+}  // namespace
+
+PlacedColumns device_columns(Cell& cell, const DeviceColumns& spec) {
+    PlacedColumns placed;
+    const std::string& p = spec.pattern;
+    if (p.empty() || p.front() == 'G' || p.back() == 'G')
+        throw std::invalid_argument(cell.name() + ": columns must start and end on a diffusion");
+
+    Coord x = spec.x0;
+    placed.x0 = spec.x0;
+    for (size_t i = 0; i < p.size(); ++i) {
+        const bool first = i == 0;
+        const bool last = i + 1 == p.size();
+        switch (p[i]) {
+            case 'G':
+                placed.gates.push_back(x);
+                x += kGateLength;
+                break;
+            case 'C':
+                if (first) {
+                    placed.contacts.push_back(x + kContInActiv + kCont / 2);
+                    x += kEndDiffusion;
+                } else if (last) {
+                    placed.contacts.push_back(x + kContToGate + kCont / 2);
+                    x += kEndDiffusion;
+                } else {
+                    placed.contacts.push_back(x + kContToGate + kCont / 2);
+                    x += kMidDiffusion;
+                }
+                break;
+            case 'S':
+                if (first || last) throw std::invalid_argument(cell.name() + ": 'S' at a strip end");
+                x += kSeriesSpace;
+                break;
+            case 'B':
+                // A leading butted source takes x0 as its gate's left edge.
+                if (first) {
+                    if (spec.x0 < kButtJunction + kButtToGate)
+                        throw std::invalid_argument(cell.name() + ": gate too close to the butted junction");
+                    placed.x0 = kSideHalf;
+                } else if (last) {
+                    if (cell.width() - kButtJunction - x < kButtToGate)
+                        throw std::invalid_argument(cell.name() + ": gate too close to the butted junction");
+                    x = cell.width() - kSideHalf;
+                } else {
+                    throw std::invalid_argument(cell.name() + ": 'B' inside a strip");
+                }
+                break;
+            default:
+                throw std::invalid_argument(cell.name() + ": unknown column '" + std::string(1, p[i]) + "'");
+        }
+    }
+    placed.x1 = x;
+
+    // Diffusion
+    placed.n_top = kNmosY0 + spec.n_width;
+    placed.p_bottom = kPmosY0;
+    const Coord p_top = kPmosY0 + spec.p_width;
+    if (spec.n_width < kMinDeviceWidth || spec.p_width < kMinDeviceWidth ||
+        placed.n_top > kNmosY1Max || p_top > kPmosY1Max)
+        throw std::invalid_argument(cell.name() + ": device width outside the template");
+    cell.add(Activ, Rect{placed.x0, kNmosY0, placed.x1, placed.n_top});
+    cell.add(Activ, Rect{placed.x0, kPmosY0, placed.x1, p_top});
+
+    // Gates
+    for (Coord g : placed.gates) {
+        cell.add(GatPoly, Rect{g, kNmosY0 - kEndcap, g + kGateLength, placed.n_top + kEndcap});
+        cell.add(GatPoly, Rect{g, kPmosY0 - kEndcap, g + kGateLength, p_top + kEndcap});
+    }
+
+    // Contact columns, NMOS from the bottom and PMOS from the top
+    const int n_count = contacts_in(spec.n_width);
+    const int p_count = contacts_in(spec.p_width);
+    for (Coord c : placed.contacts) {
+        const Coord n_y0 = kNmosY0 + kContInActiv;
+        const Coord n_y1 = n_y0 + n_count * kContPitch - kContSpace;
+        const Coord p_y1 = p_top - kContInActiv;
+        const Coord p_y0 = p_y1 - p_count * kContPitch + kContSpace;
+        contact_column(cell, c, n_y0, n_count);
+        contact_column(cell, c, p_y0, p_count);
+        const Rect n_strap{c - kMetalWidth / 2, n_y0 - kMetalEnd, c + kMetalWidth / 2, n_y1 + kMetalEnd};
+        const Rect p_strap{c - kMetalWidth / 2, p_y0 - kMetalEnd, c + kMetalWidth / 2, p_y1 + kMetalEnd};
+        cell.add(Metal1, n_strap);
+        cell.add(Metal1, p_strap);
+        placed.n_straps.push_back(n_strap);
+        placed.p_straps.push_back(p_strap);
+    }
+    return placed;
+}
+
+Point gate_pad(Cell& cell, const PlacedColumns& columns, int gate, Row row, Coord contact_x) {
+    const Coord g0 = columns.gates.at(gate);
+    const Coord g1 = g0 + kGateLength;
+    const Coord y0 = row == Row::Nmos ? columns.n_top + kPolyToActiv : columns.p_bottom - kPolyToActiv - kPad;
+    const Coord x0 = std::min(g0, contact_x - kPad / 2);
+    const Coord x1 = std::max(g1, contact_x + kPad / 2);
+    cell.add(GatPoly, Rect{x0, y0, x1, y0 + kPad});
+    if (row == Row::Nmos) cell.add(GatPoly, Rect{g0, columns.n_top, g1, y0 + kPad});
+    else cell.add(GatPoly, Rect{g0, y0, g1, columns.p_bottom});
+
+    const Point at{contact_x, y0 + kPad / 2};
+    cell.add(Cont, centred_box(at.x, at.y, kCont, kCont));
+    cell.add(Metal1, centred_box(at.x, at.y, kMetalWidth, kCont + 2 * kMetalEnd));
+    return at;
+}
+
+void rail_strap(Cell& cell, const PlacedColumns& columns, int contact, Row row) {
+    const Coord c = columns.contacts.at(contact);
+    if (row == Row::Nmos) {
+        const Rect& strap = columns.n_straps.at(contact);
+        cell.add(Metal1, Rect{c - kMetalWidth / 2, kVssY, c + kMetalWidth / 2, strap.y1});
+    } else {
+        const Rect& strap = columns.p_straps.at(contact);
+        cell.add(Metal1, Rect{c - kMetalWidth / 2, strap.y0, c + kMetalWidth / 2, kVddY});
+    }
+}
+
+void via1(Cell& cell, Point at) {
+    cell.add(Via1, centred_box(at.x, at.y, kVia, kVia));
+    cell.add(Metal1, centred_box(at.x, at.y, kViaMetal1X, kViaMetal1Y));
+    cell.add(Metal2, centred_box(at.x, at.y, kMetal2Width, kVia + 2 * kViaMetal2End));
 }
 
 }  // namespace jotile::tmpl

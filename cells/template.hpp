@@ -4,6 +4,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "jotile/geometry.hpp"
 
@@ -131,6 +132,69 @@ constexpr Coord kButtToGate   = 300;                    // pSD_j, pSD_i
 
 // Least device width, own rule Dev_w (W > 0.30 um on the 5 nm grid).
 constexpr Coord kMinDeviceWidth = 305;
+
+// ---------------------------------------------------------------------------
+// Device columns
+// ---------------------------------------------------------------------------
+// Diffusion widths along x, between gates or at a strip end.
+constexpr Coord kContPitch    = kCont + kContSpace;                       // 340
+constexpr Coord kEndDiffusion = kContInActiv + kCont + kContToGate;       // 340, Cnt_c Cnt_f
+constexpr Coord kMidDiffusion = kContToGate + kCont + kContToGate;        // 380, Cnt_f
+constexpr Coord kSeriesSpace  = 180;                                      // Gat_b
+constexpr Coord kActivSpace   = 210;                                      // Act_b
+
+// Gate pads sit next to the Activ edge that faces the middle strips. The
+// contacts of a column keep 0.14 um from that edge, so the pad's Metal1 keeps
+// M1_b from the column's Metal1.
+constexpr Coord kPad          = kContInPoly + kCont + kContInPoly;        // 300
+constexpr Coord kPadClear     = 140;
+
+// Via1 and its Metal1 and Metal2 pads, endcaps along y (V1_c1, M2.c1).
+constexpr Coord kVia          = 190;                                      // V1_a
+constexpr Coord kViaSpace     = 220;                                      // V1_b
+constexpr Coord kViaMetal1X   = kVia + 2 * 10;                            // V1_c
+constexpr Coord kViaMetal1Y   = kVia + 2 * 50;                            // V1_c1
+constexpr Coord kMetal2Width  = 200;                                      // Mn_a
+constexpr Coord kMetal2Space  = 210;                                      // Mn_b
+constexpr Coord kViaMetal2End = 50;                                       // M2.c1
+
+enum class Row { Nmos, Pmos };
+
+// An NMOS strip and a PMOS strip with aligned gates, read left to right:
+// 'C' a diffusion with a contact column, 'S' a diffusion shared by two gates
+// in series, 'B' a source butted to the ring side (first or last only) and
+// 'G' a gate. x0 is the left Activ edge, or the first gate's left edge after a
+// leading 'B'.
+struct DeviceColumns {
+    std::string pattern;
+    Coord x0;
+    Coord n_width;
+    Coord p_width;
+};
+
+struct PlacedColumns {
+    std::vector<Coord> gates;       // left edge of each gate
+    std::vector<Coord> contacts;    // centre of each contact column
+    Coord x0 = 0;                   // Activ extent
+    Coord x1 = 0;
+    Coord n_top = 0;                // NMOS Activ edge facing the middle
+    Coord p_bottom = 0;             // PMOS Activ edge facing the middle
+    std::vector<Rect> n_straps;     // Metal1 over each contact column
+    std::vector<Rect> p_straps;
+};
+
+// Draws Activ, straight gates and contact columns with their Metal1.
+PlacedColumns device_columns(Cell& cell, const DeviceColumns& spec);
+
+// Poly pad with one contact at x = contact_x, beside the Activ edge that faces
+// the middle. Returns the contact centre; the pad's Metal1 is drawn.
+Point gate_pad(Cell& cell, const PlacedColumns& columns, int gate, Row row, Coord contact_x);
+
+// Metal1 from a source column to its rail.
+void rail_strap(Cell& cell, const PlacedColumns& columns, int contact, Row row);
+
+// Via1 with its Metal1 and Metal2 pads.
+void via1(Cell& cell, Point at);
 
 // ---------------------------------------------------------------------------
 // Cell frame

@@ -94,9 +94,22 @@ std::string lef_text(const Cell& cell, const std::vector<Port>& ports, const Lef
         if (used[i]) continue;
         for (const Rect& r : pieces[i].rects()) obstruction.push_back(r);
     }
-    if (!obstruction.empty()) {
-        out << "  OBS\n    LAYER Metal1 ;\n";
-        rects_out(out, obstruction, "      ");
+    const std::vector<Rect> via1 = Region(cell.on(layers::Via1)).rects();
+    const std::vector<Rect> metal2 = Region(cell.on(layers::Metal2)).rects();
+    if (!obstruction.empty() || !via1.empty() || !metal2.empty()) {
+        out << "  OBS\n";
+        if (!obstruction.empty()) {
+            out << "    LAYER Metal1 ;\n";
+            rects_out(out, obstruction, "      ");
+        }
+        if (!via1.empty()) {
+            out << "    LAYER Via1 ;\n";
+            rects_out(out, via1, "      ");
+        }
+        if (!metal2.empty()) {
+            out << "    LAYER Metal2 ;\n";
+            rects_out(out, metal2, "      ");
+        }
         out << "  END\n";
     }
     out << "END " << cell.name() << "\n";
