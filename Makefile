@@ -47,6 +47,9 @@ unit: gds deps
 signoff: gds
 	signoff run $(CONFIG)
 
+pair-table:
+	$(PYTHON) seu/pair_table.py
+
 test: unit
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
