@@ -85,6 +85,10 @@ class BenchError(Exception):
     pass
 
 
+class SearchError(BenchError):
+    pass
+
+
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
@@ -346,10 +350,10 @@ def search_width(writes, low, high, steps, tolerance):
         raise BenchError(f"search range {low:g} .. {high:g} is empty")
     low_writes, high_writes = writes(low), writes(high)
     if low_writes == high_writes:
-        raise BenchError(f"search ends agree: {'both' if low_writes else 'neither'} {low * 1e12:g} ps "
+        raise SearchError(f"search ends agree: {'both' if low_writes else 'neither'} {low * 1e12:g} ps "
                          f"{'and' if low_writes else 'nor'} {high * 1e12:g} ps write{'' if low_writes else 's'}")
     if low_writes:
-        raise BenchError("search range is inverted: the short end writes and the long end does not")
+        raise SearchError("search range is inverted: the short end writes and the long end does not")
     for _ in range(steps):
         middle = (low + high) / 2
         if writes(middle):
@@ -357,7 +361,7 @@ def search_width(writes, low, high, steps, tolerance):
         else:
             low = middle
     if high - low > tolerance:
-        raise BenchError(f"search ends {high - low:.3g} apart after {steps} steps, wider than {tolerance:.3g}")
+        raise SearchError(f"search ends {high - low:.3g} apart after {steps} steps, wider than {tolerance:.3g}")
     return low, high
 
 
@@ -446,10 +450,10 @@ def search_job(runner, target):
         return judge_write(values, 1 - target, "AC", SLOW, what)["flip"]
 
     # A search that cannot close is a result of the cell, so it is kept for the
-    # report and the run still exits non-zero
+    # report and the run still exits non-zero. Any other error stops the run.
     try:
         return search_width(writes, SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS, SEARCH_TOLERANCE)
-    except BenchError as error:
+    except SearchError as error:
         return str(error)
 
 

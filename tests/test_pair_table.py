@@ -272,19 +272,19 @@ def test_search_closes_on_the_threshold():
 @pytest.mark.parametrize("threshold, message", [(50e-12, "both"), (900e-12, "neither")])
 def test_search_fails_when_both_ends_agree(threshold, message):
     calls = []
-    with pytest.raises(BenchError, match=message):
+    with pytest.raises(pair_table.SearchError, match=message):
         pair_table.search_width(writes_above(threshold, calls), 100e-12, 500e-12, 7, 5e-12)
     assert len(calls) == 2
 
 
 def test_search_fails_on_an_inverted_range():
-    with pytest.raises(BenchError, match="inverted"):
+    with pytest.raises(pair_table.SearchError, match="inverted"):
         pair_table.search_width(lambda width: width < 300e-12, 100e-12, 500e-12, 7, 5e-12)
 
 
 def test_search_fails_when_the_interval_is_too_wide():
     calls = []
-    with pytest.raises(BenchError, match="wider"):
+    with pytest.raises(pair_table.SearchError, match="wider"):
         pair_table.search_width(writes_above(178e-12, calls), 100e-12, 500e-12, 6, 5e-12)
     assert len(calls) == 8
 
@@ -318,3 +318,12 @@ def test_failed_search_gives_no_write_pulse_figure():
     assert "write_pulse_ps" not in figures
     assert "write_pulse_to1_ps" not in figures
     assert figures["write_pulse_to0_ps"] == pytest.approx(178.0)
+
+
+def test_simulation_error_inside_a_search_stops_the_run():
+    class Failing:
+        def run(self, *args):
+            raise BenchError("ngspice exited with 1")
+
+    with pytest.raises(BenchError, match="exited"):
+        pair_table.search_job(Failing(), 1)
