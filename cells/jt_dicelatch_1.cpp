@@ -149,7 +149,7 @@ Cell build() {
     // =======================================================================
     // Ring C and copy 1, mirrored
     // =======================================================================
-    const Coord c0_x0 = d0.gates[0] + kNodeGap - kEndDiffusion - 2 * kGateLength - kSeriesSpace - kMidDiffusion;
+    const Coord c0_x0 = d0.gates[0] + kNodeGap - kEndDiffusion - 2 * kGateLength - kSeriesSpace;
     const PlacedColumns c0 = device_columns(cell, {"CGSGC", c0_x0, kRingN, kRingP});
     const PlacedColumns w1 = device_columns(cell, {"CGSGC", c0.x1 + kActivSpace, kWriteN, kWriteP});
     const PlacedColumns j1 = device_columns(cell, {"CGC", w1.x1 + kActivSpace, kClockN, kClockP});

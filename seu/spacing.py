@@ -6,9 +6,10 @@
 from the labels of each cell's GDS.
 
 usage: spacing.py --gds PATTERN --latch CELL:NODE,NODE[,...] [--latch ...]
-                  [--pair CELL:NET0,NET1 ...]
+                  [--pair CELL:NET0,NET1 ...] [--netlist PATH]
 
-PATTERN may hold {cell}, e.g. build/gds/{cell}.gds.
+PATTERN may hold {cell}, e.g. build/gds/{cell}.gds. With --netlist, every
+traced name must also be a net of that cell's subcircuit in PATH.
 """
 import argparse
 import math
@@ -57,6 +58,7 @@ def parse_arguments(argv):
                         type=lambda text: net_group(text, 2), help="nodes of one latch")
     parser.add_argument("--pair", action="append", default=[], metavar="CELL:NET0,NET1",
                         type=lambda text: net_group(text, 2, 2), help="copy 0 and copy 1 of one buffer")
+    parser.add_argument("--netlist", help="extracted SPICE netlist that holds the cells")
     arguments = parser.parse_args(argv)
     if not arguments.latch and not arguments.pair:
         parser.error("give at least one --latch or --pair")
@@ -224,6 +226,69 @@ class TracedCell:
 
 
 # ----------------------------------------------------------------------------
+# Extracted netlist
+# ----------------------------------------------------------------------------
+def netlist_nets(text, cell_name):
+    """Net names of one subcircuit in lower case, as the extraction writes them."""
+    nets = None
+    inside = False
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        fields = line.split()
+        key = fields[0].lower()
+        if key == ".subckt":
+            if len(fields) < 2:
+                raise SpacingError(f"netlist line {number}: .subckt without a name")
+            inside = fields[1] == cell_name
+            if inside:
+                if nets is not None:
+                    raise SpacingError(f"netlist: subcircuit {cell_name} appears twice")
+                nets = {name.lower() for name in fields[2:]}
+            continue
+        if key.startswith(".ends"):
+            inside = False
+            continue
+        if not inside:
+            continue
+        if line.startswith("+"):
+            raise SpacingError(f"netlist line {number}: continuation lines are not read")
+
+        # Terminals: every token before the first parameter, less the model
+        plain = []
+        for token in fields[1:]:
+            if "=" in token:
+                break
+            plain.append(token)
+        if key[0] in "xm" and len(plain) >= 2:
+            nets.update(name.lower() for name in plain[:-1])
+        elif key[0] in "cr" and len(plain) >= 2:
+            nets.update(name.lower() for name in plain[:2])
+        else:
+            raise SpacingError(f"netlist line {number}: cannot read {fields[0]!r}")
+    if nets is None:
+        raise SpacingError(f"netlist: no subcircuit {cell_name}")
+    return nets
+
+
+def check_names(arguments):
+    """Every traced name must be a net of its cell in the netlist."""
+    try:
+        text = Path(arguments.netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpacingError(f"netlist {arguments.netlist}: {error}") from error
+    groups = {}
+    for cell_name, names in arguments.latch + arguments.pair:
+        groups.setdefault(cell_name, []).extend(names)
+    for cell_name, names in groups.items():
+        nets = netlist_nets(text, cell_name)
+        for name in names:
+            if name.lower() not in nets:
+                raise SpacingError(f"netlist: {cell_name} has no net {name}")
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 def measure(arguments):
@@ -257,6 +322,8 @@ def measure(arguments):
 def main(argv):
     arguments = parse_arguments(argv)
     try:
+        if arguments.netlist:
+            check_names(arguments)
         lines, same_latch, buffer_pair = measure(arguments)
     except (SpacingError, OSError) as error:
         print(f"spacing.py: {error}", file=sys.stderr)

@@ -439,3 +439,51 @@ def test_failing_command_exits_non_zero(tmp_path):
     assert done.returncode == 1
     assert done.stdout == ""
     assert "no such file" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Names against the extracted netlist
+# ----------------------------------------------------------------------------
+NETLIST = REPO_DIR / "tests" / "cases" / "spacing" / "jt_cell.spice"
+
+
+def test_names_found_in_netlist(tmp_path, capsys):
+    gds = two_nodes(tmp_path, 3500)
+    code, figures, _ = measure(capsys, "--gds", gds, "--latch", f"{CELL}:A,B", "--netlist", NETLIST)
+    assert code == 0
+    assert figures["min_same_latch_um"] == "3.500"
+
+
+def test_name_missing_from_netlist_fails(tmp_path, capsys):
+    sketch = Sketch()
+    sketch.node("A", 0, 0)
+    sketch.node("Z", 4500, 0)
+    gds = sketch.write(tmp_path)
+    assert_fails(capsys, "--gds", gds, "--latch", f"{CELL}:A,Z", "--netlist", NETLIST,
+                 message="has no net Z")
+
+
+def test_cell_missing_from_netlist_fails(tmp_path, capsys):
+    gds = two_nodes(tmp_path, 3500)
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(NETLIST.read_text().replace("jt_cell", "jt_other"))
+    assert_fails(capsys, "--gds", gds, "--latch", f"{CELL}:A,B", "--netlist", netlist,
+                 message="no subcircuit jt_cell")
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    gds = two_nodes(tmp_path, 3500)
+    assert_fails(capsys, "--gds", gds, "--latch", f"{CELL}:A,B", "--netlist", tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("line", ["+ w=1u", "Q0 a b c npn", ".subckt"])
+def test_garbled_netlist_fails(tmp_path, capsys, line):
+    gds = two_nodes(tmp_path, 3500)
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text(NETLIST.read_text().replace("Cw0 b VSS 1.2e-16", line))
+    assert_fails(capsys, "--gds", gds, "--latch", f"{CELL}:A,B", "--netlist", netlist)
+
+
+def test_net_only_on_a_capacitor_is_read():
+    nets = spacing.netlist_nets("\n.subckt c P\nCw0 q P 1e-16\n.ends\n", "c")
+    assert nets == {"p", "q"}
