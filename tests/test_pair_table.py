@@ -45,19 +45,19 @@ def values_for(bit, vdd, end_bit=None, **changes):
 def test_cdl_becomes_x_lines_with_ring_ports():
     text = pair_table.convert_cdl(CDL)
     devices = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(devices) == 32
+    assert len(devices) == 36
     assert not any(" m=" in line or " ng=" in line for line in devices)
-    assert "XMPA A D VDD VDD sg13_lv_pmos w=420.00n l=130.00n" in devices
+    assert "XMPA A D HP0 VDD sg13_lv_pmos w=420.00n l=130.00n" in devices
     assert ".SUBCKT jt_dicelatch_1 D0 D1 G0 G1 Q0 Q1 VDD VSS A B C D" in text
 
 
 @pytest.mark.parametrize("old, new", [
-    ("MPA A D VDD VDD sg13_lv_pmos m=1", "MPA A D VDD VDD sg13_lv_pmos m=2"),
+    ("MPA A D HP0 VDD sg13_lv_pmos m=1", "MPA A D HP0 VDD sg13_lv_pmos m=2"),
     ("MNB B C VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1", "MNB B C VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=2"),
     ("D0 D1 G0 G1 Q0 Q1 VDD VSS\n", "D1 D0 G0 G1 Q0 Q1 VDD VSS\n"),
     (".ENDS", "* no end"),
-    ("MPA A D VDD VDD sg13_lv_pmos", "MPA A D VDD VDD sg13_hv_pmos"),
-    ("MPA A D VDD VDD sg13_lv_pmos m=1 w=420.00n", "MPA A D VDD VDD sg13_lv_pmos m=1\n+ w=420.00n"),
+    ("MPA A D HP0 VDD sg13_lv_pmos", "MPA A D HP0 VDD sg13_hv_pmos"),
+    ("MPA A D HP0 VDD sg13_lv_pmos m=1 w=420.00n", "MPA A D HP0 VDD sg13_lv_pmos m=1\n+ w=420.00n"),
 ])
 def test_cdl_changes_the_bench_cannot_drop_fail(old, new):
     assert old in CDL
