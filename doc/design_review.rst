@@ -31,7 +31,10 @@ that cover them in this step.
      - With copy 0 writing A and D, one clock-buffer pulse flips the ring at 10 fC (ss).
      - high
      - Copy 0 writes A, copy 1 writes C. Schematic pair table before layout.
-     - not built yet (schematic pair-table bench for jt_dicelatch_1)
+     - seu/pair_table.py (`make pair-table`), its output seu/pair_table.rst and
+       tests/test_pair_table.py. On the schematic no single hit flips the latch at 1 pC, both
+       copies write it and one copy alone never does, at both corners, so the series fallback
+       is not drawn. The hit bench on the extracted latch is not built yet
    * - R2
      - Simulation alone needs about 116 min on 2 cores, the limit is 60 min.
      - high
@@ -46,7 +49,8 @@ that cover them in this step.
      - Benches read build/extracted, so a planted layout fault simulates clean (0 flips).
      - high
      - Benches read $SIGNOFF_NETLIST and $SIGNOFF_HEADER.
-     - not built yet (hardening benches, latch_links_crossed)
+     - fault latch_links_crossed_lvs in signoff (lvs half). The spec:latch_single_hit half
+       and the hardening benches are not built yet
    * - R5
      - In a copied tree CMake rejects the cache or skips the patched source (clean GDS).
      - high
@@ -61,7 +65,8 @@ that cover them in this step.
      - Internal labels (MA..MD) of storage cells turn into LEF pins and the Liberty check fails.
      - medium
      - LEF pins come from the CDL ports.
-     - core/src/lef.cpp, tests/test_readback.py (labelled storage cells not built yet)
+     - core/src/lef.cpp, tests/test_readback.py with tests/cases/readback/jt_dicelatch_1.toml
+       (eight pins, while A to D and the buffer outputs are labelled and go under OBS)
    * - R8
      - Liberty is written into lib/, so [[rebuilt]] compares a file with itself.
      - medium
@@ -96,7 +101,8 @@ that cover them in this step.
      - Swapping SA with another slave node keeps the alternation and passes spacing.
      - low
      - The patch inserts SA next to MA.
-     - not built yet (sa_next_to_ma, seu/spacing.py)
+     - seu/spacing.py and tests/test_spacing.py are built; sa_next_to_ma waits for
+       jt_dicedff_1
    * - R15
      - OpenROAD 26Q2 refuses `-additional_sites` for 5.04 um beside 3.78 um (IFP-0054).
      - medium
@@ -147,8 +153,9 @@ They were found by reading the plan, and none of them has been simulated.
        one strike on both writes A and C together.
      - high
      - Each copy 0 and copy 1 buffer output pair at least 3.0 um apart.
-     - seu/spacing.py minimum, pair-hit bench
-     - not built yet
+     - seu/spacing.py minimum (own spec row buffer_spacing, 16.44 um in jt_dicelatch_1),
+       tests/test_spacing.py, pair-hit bench
+     - spacing met; the pair-hit bench is not built yet
    * - C4
      - The latch bench need not hit a closed latch whose input is opposite to its stored bit,
        so one clock buffer driving both access paths can pass.
@@ -216,7 +223,45 @@ copies of the tree. Its findings are given in the table below.
        OpenROAD's rows.
      - signoff lvs, tests/test_sites.py
 
-4. CI Time
+4. Findings of the Latch Step
+=============================
+
+The schematic bench and the node-spacing trace found the faults in the table below while
+jt_dicelatch_1 was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The first schematic wrote A and C through two 1.0 um PMOS in series against a 0.42 um
+       ring NMOS. Both copies together could not write a 1 at either corner, even with a 2 ns
+       G pulse, and A and C stopped near 0.27 V.
+     - high
+     - A and C hold through clocked devices (MPH0, MNH0, MPH1, MNH1 on GBB and GB), which let
+       go while their own copy writes. The one-node write rule stands, and a copy that writes
+       alone is still undone by the other three nodes.
+     - seu/pair_table.rst (shortest writing G pulse 121.9 ps at slow_1p08V_125C, no one-copy
+       write), signoff logic on the extracted latch at both corners
+   * - L2
+     - The C ring was placed from a width that counted a mid-strip diffusion, so C sat 3.62 um
+       from D where 4.0 um was meant.
+     - low
+     - The offset counts the strip's items.
+     - spacing bench (spec row node_spacing, 4.000 um)
+   * - L3
+     - The clocked inverter's series pair kept the data gate at the rail side, while the
+       layout had room for its pads only at the node side. LVS found the crossed stack.
+     - low
+     - The schematic puts the clock pair at the rails and the data pair at the node.
+     - signoff lvs
+
+5. CI Time
 ==========
 
 The whole of .ci/run must end within 60 minutes on 2 cores. The times below were taken on a
