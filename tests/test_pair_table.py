@@ -2,6 +2,7 @@
 # test_pair_table.py  DICE pair table decisions and parsing
 # ============================================================================
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -327,3 +328,22 @@ def test_simulation_error_inside_a_search_stops_the_run():
 
     with pytest.raises(BenchError, match="exited"):
         pair_table.search_job(Failing(), 1)
+
+
+# ----------------------------------------------------------------------------
+# Committed table
+# ----------------------------------------------------------------------------
+DIGEST = re.compile(r"^   from cdl/jt_dicelatch_1\.cdl, sha256 ([0-9a-f]{64})$", re.M)
+
+
+def test_committed_table_is_of_the_current_schematic():
+    """A schematic edited after the table was made fails here until `make pair-table` runs."""
+    found = DIGEST.findall((REPO_DIR / "seu" / "pair_table.rst").read_text())
+    assert len(found) == 1, "pair_table.rst names no schematic digest"
+    assert found[0] == pair_table.schematic_digest()
+
+
+def test_digest_changes_with_the_schematic(tmp_path):
+    copy = tmp_path / "jt_dicelatch_1.cdl"
+    copy.write_text(CDL.replace("w=420.00n", "w=425.00n", 1))
+    assert pair_table.schematic_digest(copy) != pair_table.schematic_digest()
