@@ -13,11 +13,13 @@ comparison. Areas are signoff's CELL.area_um2 figures, and the fanout-of-four de
 the inv_compare bench on the extracted netlists at typ_1p20V_25C, both from `signoff run
 signoff/jotile.toml`. Every other cell of the plan stands in signoff/pending.
 
-| cell         | function               | width (um) | area (um2) | FO4 delay (ps) |
-|--------------|------------------------|-----------:|-----------:|---------------:|
-| jt_inv_1     | inverter, X1           |       1.44 |      7.258 |           70.3 |
-| jt_tap       | substrate and well tap |       0.48 |      2.419 |                |
-| sg13g2_inv_1 | kit inverter           |       1.44 |      5.443 |           64.1 |
+| cell           | function                        | width (um) | area (um2) | FO4 delay (ps) |
+|----------------|---------------------------------|-----------:|-----------:|---------------:|
+| jt_inv_1       | inverter, X1                    |       1.44 |      7.258 |           70.3 |
+| jt_tap         | substrate and well tap          |       0.48 |      2.419 |                |
+| jt_dicelatch_1 | 2x-redundant DICE latch         |      22.56 |      113.7 |                |
+| sg13g2_inv_1   | kit inverter                    |       1.44 |      5.443 |           64.1 |
+| sg13g2_dlhq_1  | kit latch, one copy, no DICE    |            |      30.84 |                |
 
 The inverter's fanout-of-four delay is 1.097 times the kit's at typ_1p20V_25C and 1.099 times at
 slow_1p08V_125C (stretch row inv_1_fo4_vs_kit). Its input bar is longer than the kit's, because
@@ -36,6 +38,15 @@ jt_inv_1 takes three sites, 1.33 times the area of sg13g2_inv_1.
 Every signal pin is a vertical Metal1 bar centred on a Metal2 track (x = 0.48 k um) and widens
 once to the Metal1 pad of a Via1 (0.21 x 0.29 um), so the router lands a via on the track.
 
+jt_dicelatch_1 holds its bit in the four interlocked nodes A, B, C and D of a DICE. Copy 0 (D0,
+G0, an input inverter, a two-stage clock buffer and a clocked inverter) writes A alone, and copy
+1 writes C alone. A and C hold through clocked devices that let go while their own copy writes.
+Q0 is buffered from B and Q1 from D. The nodes lie along the cell in the order A B D C, with
+their drain diffusions 4.0 um apart at the least, so the latch takes 3.7 times the area of
+sg13g2_dlhq_1. It uses Metal2 for the ring links that pass another node's drain strap, and the
+cell's generator says where. seu/pair_table.rst gives the schematic's pair table and write
+margin (`make pair-table`), and the legal inputs are D0 = D1 and G0 = G1.
+
 ## 2. Commands
 
 Two commands do all the set-up they need.
@@ -45,7 +56,7 @@ Two commands do all the set-up they need.
 | `make`      | builds the generators, GDS, LEF and extracted netlists under build/           |
 | `make test` | installs pytest if missing, runs the unit tests (ctest and pytest), then `signoff run signoff/jotile.toml` whole, and prints signoff/pending |
 
-Other targets are `gds` and `extract`. `make` needs cmake, g++ and the Boost headers, and the
+Other targets are `gds`, `extract` and `pair-table`. `make` needs cmake, g++ and the Boost headers, and the
 kit in `$PDK_ROOT`.
 
 ## 3. Sign-off
@@ -64,6 +75,7 @@ is listed, with its reason, in signoff/pending.
 | cdl/, verilog/   | schematics and models                                      |
 | lef/             | site LEF and the committed cell LEF                        |
 | char/            | characterisation and bench decks                           |
+| seu/             | pair table, node spacing                                   |
 | doc/             | design_review.rst, the project's review table              |
 | signoff/         | jotile.limits.toml (locked), jotile.toml, pending          |
 | tests/           | unit tests, cases/, faults/                                |
