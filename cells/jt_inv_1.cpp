@@ -15,6 +15,10 @@ constexpr int kSites = 3;
 // ---------------------------------------------------------------------------
 // Columns
 // ---------------------------------------------------------------------------
+// Placed by hand, not by device_columns(). The helper puts the PMOS contacts
+// at the top of the Activ, which lengthens the Y bar by 0.14 um: signoff gave
+// 0.930 fF of wiring against 0.916 fF here, and an FO4 ratio of 1.0977
+// against 1.0965 at typ_1p20V_25C.
 // Both sources butt the left ring side. Drain contacts, gate and poly pads
 // are placed from the right ring side inwards.
 constexpr Coord kActivX1  = kSites * kSite - kDeviceEdge;                   // 1080
