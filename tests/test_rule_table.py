@@ -20,13 +20,15 @@ KIT_JSON        = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rul
 TOLERANCE       = 1e-9
 TIMEOUT_SECONDS = 30
 
-# Rules that jt_inv_1 and jt_tap touch, in the kit deck's names.
+# Rules that jt_inv_1, jt_tap and jt_dicelatch_1 touch, in the kit deck's names.
 REQUIRED_RULES = (
     "grid",
     "Act_a", "Act_b", "Act_c", "Act_d", "Act_e",
     "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Gat_e",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
     "M1_a", "M1_b", "M1_c", "M1_c1", "M1_d",
+    "V1_a", "V1_b", "V1_c", "V1_c1",
+    "Mn_a", "Mn_b", "Mn_c", "Mn_d",
     "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i", "pSD_j",
     "NW_a", "NW_b", "NW_c", "NW_d", "NW_e", "NW_f",
     "LU_c", "LU_d",
@@ -35,6 +37,7 @@ REQUIRED_RULES = (
 OWN_RULES = {
     "Dev_w":         0.305,
     "Gate_straight": 0.0,
+    "M2_endcap":     0.05,
 }
 
 TABLE_LINE = re.compile(r"([A-Za-z][A-Za-z0-9_]*) (-?\d+(?:\.\d+)?) (own|kit)")
@@ -172,14 +175,15 @@ def test_values_print_exact_digits(table_text, kit_rules):
 # ----------------------------------------------------------------------------
 # Doctored tables must fail
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("name", ["M1_b", "grid", "LU_d", "Dev_w"])
+@pytest.mark.parametrize("name", ["M1_b", "grid", "LU_d", "V1_c1", "Mn_d", "Dev_w", "M2_endcap"])
 def test_missing_rule_fails(table_text, kit_rules, name):
     with pytest.raises(TableMismatch, match=name):
         compare(parse_table(without_line(table_text, name)), kit_rules)
 
 
 @pytest.mark.parametrize("line", ["Act_d 0.12 kit", "Gat_c 0.185 kit", "M1_c 0.005 kit",
-                                  "Dev_w 0.3 own"])
+                                  "V1_b 0.215 kit", "Mn_c 0.0 kit", "Mn_d 0.143 kit",
+                                  "Dev_w 0.3 own", "M2_endcap 0.045 own"])
 def test_differing_value_fails(table_text, kit_rules, line):
     name = line.split(" ", 1)[0]
     with pytest.raises(TableMismatch, match=name):

@@ -548,6 +548,8 @@ std::vector<Violation> check_cell(const Cell& cell) {
     const Region poly(context.on(layers::GatPoly));
     const Region cont(context.on(layers::Cont));
     const Region metal1(context.on(layers::Metal1));
+    const Region via1(context.on(layers::Via1));
+    const Region metal2(context.on(layers::Metal2));
     const Region psd(context.on(layers::pSD));
     const Region nwell(context.on(layers::NWell));
 
@@ -608,6 +610,19 @@ std::vector<Violation> check_cell(const Cell& cell) {
     append(found, check_enclosure(cont, metal1, rule_nm("M1_c"), "M1_c", "Metal1"));
     append(found, check_endcap_enclosure(cont, metal1, rule_nm("M1_c1"), "M1_c1", "Metal1"));
     append(found, check_area(metal1, rule_nm2("M1_d"), "M1_d", "Metal1"));
+
+    // Via1
+    append(found, check_cut_size(via1, rule_nm("V1_a"), "V1_a", "Via1"));
+    append(found, check_space(via1, rule_nm("V1_b"), "V1_b", "Via1"));
+    append(found, check_enclosure(via1, metal1, rule_nm("V1_c"), "V1_c", "Via1"));
+    append(found, check_endcap_enclosure(via1, metal1, rule_nm("V1_c1"), "V1_c1", "Via1"));
+
+    // Metal2
+    append(found, check_width(metal2, rule_nm("Mn_a"), "Mn_a", "Metal2"));
+    append(found, check_space(metal2, rule_nm("Mn_b"), "Mn_b", "Metal2"));
+    append(found, check_enclosure(via1, metal2, rule_nm("Mn_c"), "Mn_c", "Metal2"));
+    append(found, check_endcap_enclosure(via1, metal2, rule_nm("M2_endcap"), "M2_endcap", "Metal2"));
+    append(found, check_area(metal2, rule_nm2("Mn_d"), "Mn_d", "Metal2"));
 
     // Latch-up, NWell ties alone and butted to a PMOS source
     const Region tie = ntap & not_interacting(activ, poly);

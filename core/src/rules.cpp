@@ -82,6 +82,22 @@ const std::vector<Rule>& entries() {
         {"M1_d",          0.09,  false, "Min. Metal1 area (um2)"},
 
         // -------------------------------------------------------------------
+        // Via1
+        // -------------------------------------------------------------------
+        {"V1_a",          0.19,  false, "Min. and max. Via1 width"},
+        {"V1_b",          0.22,  false, "Min. Via1 space"},
+        {"V1_c",          0.01,  false, "Min. Metal1 enclosure of Via1"},
+        {"V1_c1",         0.05,  false, "Min. Metal1 endcap enclosure of Via1"},
+
+        // -------------------------------------------------------------------
+        // Metal2
+        // -------------------------------------------------------------------
+        {"Mn_a",          0.2,   false, "Min. Metal2 width"},
+        {"Mn_b",          0.21,  false, "Min. Metal2 space or notch"},
+        {"Mn_c",          0.005, false, "Min. Metal2 enclosure of Via1"},
+        {"Mn_d",          0.144, false, "Min. Metal2 area (um2)"},
+
+        // -------------------------------------------------------------------
         // Latch-up
         // -------------------------------------------------------------------
         {"LU_c",          6.0,   false, "Max. extension of an abutted NWell tie beyond Cont"},
@@ -93,6 +109,9 @@ const std::vector<Rule>& entries() {
         // Dev_w asks for W > 0.30 um, which is 0.305 um on the 5 nm grid.
         {"Dev_w",         0.305, true,  "Min. transistor width, W > 0.30 um"},
         {"Gate_straight", 0.0,   true,  "Every gate a straight GatPoly rectangle across Activ"},
+        // The JSON has no entry for the deck's M2.c1, so its value is taken
+        // from the rule text in sg13g2_maximal.drc.
+        {"M2_endcap",     0.05,  true,  "Min. Metal2 endcap enclosure of Via1, value of the deck's M2.c1"},
     };
     return list;
 }

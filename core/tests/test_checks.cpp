@@ -104,6 +104,68 @@ Cell gate_cell(Coord w, bool vertical, Coord offset = 0) {
     return cell;
 }
 
+// ---------------------------------------------------------------------------
+// Small Via1 cell
+// ---------------------------------------------------------------------------
+// Two vias in one Metal1 and Metal2 pad with endcaps along y, a Metal2 run up
+// from the pad's left end and a lone Metal2 piece right of the pad. Every
+// default sits exactly at its rule.
+struct ViaCell {
+    Coord via          = 190;   // V1_a
+    Coord via_space    = 220;   // V1_b
+    Coord metal1_side  = 10;    // V1_c
+    Coord metal1_end   = 50;    // V1_c1
+    Coord metal2_side  = 5;     // Mn_c
+    Coord metal2_end   = 50;    // M2_endcap
+    Coord run_width    = 200;   // Mn_a
+    Coord piece_space  = 210;   // Mn_b
+    Coord piece_height = 720;   // Mn_d, 200 wide
+    bool  metal2       = true;
+};
+
+constexpr Coord kViaX = 800;
+constexpr Coord kViaY = 1000;
+
+Rect first_via(const ViaCell& spec) { return {kViaX, kViaY, kViaX + spec.via, kViaY + spec.via}; }
+
+Rect second_via(const ViaCell& spec) {
+    const Coord x0 = kViaX + spec.via + spec.via_space;
+    return {x0, kViaY, x0 + spec.via, kViaY + spec.via};
+}
+
+Rect metal2_pad(const ViaCell& spec) {
+    return {kViaX - spec.metal2_side, kViaY - spec.metal2_end, second_via(spec).x1 + spec.metal2_side,
+            kViaY + spec.via + spec.metal2_end};
+}
+
+Rect metal2_piece(const ViaCell& spec) {
+    const Rect pad = metal2_pad(spec);
+    return {pad.x1 + spec.piece_space, pad.y0, pad.x1 + spec.piece_space + 200, pad.y0 + spec.piece_height};
+}
+
+Cell via_cell(const ViaCell& spec) {
+    using namespace layers;
+    Cell cell("via", 2600, 2600);
+    const Rect a = first_via(spec), b = second_via(spec);
+    cell.add(Via1, a);
+    cell.add(Via1, b);
+    cell.add(Metal1, Rect{a.x0 - spec.metal1_side, a.y0 - spec.metal1_end, b.x1 + spec.metal1_side,
+                          a.y1 + spec.metal1_end});
+    if (spec.metal2) {
+        const Rect pad = metal2_pad(spec);
+        cell.add(Metal2, pad);
+        cell.add(Metal2, Rect{pad.x0, pad.y1, pad.x0 + spec.run_width, pad.y1 + 600});
+        cell.add(Metal2, metal2_piece(spec));
+    }
+    return cell;
+}
+
+ViaCell with(Coord ViaCell::*field, Coord value) {
+    ViaCell spec;
+    spec.*field = value;
+    return spec;
+}
+
 void add_cell(Cell& to, const Cell& from) {
     for (const auto& [layer, rects] : from.shapes()) {
         for (const Rect& r : rects) to.add(layer, r);
@@ -130,6 +192,8 @@ int main() {
         if (rule_nm("grid") != 5) return std::string("grid");
         if (rule_nm2("Act_d") != 122000) return std::string("Act_d");
         if (rule_nm2("Gat_e") != 90000) return std::string("Gat_e");
+        if (rule_nm("Mn_c") != 5) return std::string("Mn_c");
+        if (rule_nm2("Mn_d") != 144000) return std::string("Mn_d");
         return std::string();
     });
     run("describe names rule, layer and place", [] {
@@ -570,6 +634,60 @@ int main() {
     });
     run("planted narrow shared rail fails check_cell with M1_a", [] {
         return exactly(check_cell(nmos_cell(1380, 75)), 1, "M1_a", "Metal1");
+    });
+
+    // -----------------------------------------------------------------------
+    // Via1 and Metal2 in a whole cell
+    // -----------------------------------------------------------------------
+    run("via cell at every Via1 and Metal2 limit passes check_cell", [] {
+        return none(check_cell(via_cell(ViaCell{})));
+    });
+    run("vias 195 and 185 fail check_cell with V1_a", [] {
+        const std::string over = exactly(check_cell(via_cell(with(&ViaCell::via, 195))), 2, "V1_a", "Via1");
+        if (!over.empty()) return over;
+        return exactly(check_cell(via_cell(with(&ViaCell::via, 185))), 2, "V1_a", "Via1");
+    });
+    run("via space 215 fails check_cell with V1_b", [] {
+        const ViaCell spec = with(&ViaCell::via_space, 215);
+        const Rect gap{first_via(spec).x1, kViaY, second_via(spec).x0, kViaY + spec.via};
+        return one_within(check_cell(via_cell(spec)), "V1_b", "Via1", gap);
+    });
+    run("Metal1 side enclosure 5 fails check_cell with V1_c", [] {
+        return exactly(check_cell(via_cell(with(&ViaCell::metal1_side, 5))), 2, "V1_c", "Via1");
+    });
+    run("Metal1 endcap 45 fails check_cell with V1_c1", [] {
+        return exactly(check_cell(via_cell(with(&ViaCell::metal1_end, 45))), 2, "V1_c1", "Via1");
+    });
+    run("Metal2 run 195 wide fails check_cell with Mn_a", [] {
+        const ViaCell spec = with(&ViaCell::run_width, 195);
+        const Rect pad = metal2_pad(spec);
+        return one_within(check_cell(via_cell(spec)), "Mn_a", "Metal2", {pad.x0, pad.y1, pad.x0 + 195, pad.y1 + 600});
+    });
+    run("Metal2 space 205 fails check_cell with Mn_b", [] {
+        const ViaCell spec = with(&ViaCell::piece_space, 205);
+        const Rect pad = metal2_pad(spec);
+        return one_within(check_cell(via_cell(spec)), "Mn_b", "Metal2", {pad.x1, pad.y0, pad.x1 + 205, pad.y1});
+    });
+    run("Metal2 side enclosure 0 fails check_cell with Mn_c", [] {
+        return exactly(check_cell(via_cell(with(&ViaCell::metal2_side, 0))), 2, "Mn_c", "Metal2");
+    });
+    run("Metal2 endcap 45 fails check_cell with M2_endcap", [] {
+        return exactly(check_cell(via_cell(with(&ViaCell::metal2_end, 45))), 2, "M2_endcap", "Metal2");
+    });
+    run("Metal2 piece of 0.145 um2 passes, 0.143 um2 fails check_cell with Mn_d", [] {
+        const std::string pass = none(check_cell(via_cell(with(&ViaCell::piece_height, 725))));
+        if (!pass.empty()) return pass;
+        const ViaCell spec = with(&ViaCell::piece_height, 715);
+        return one_within(check_cell(via_cell(spec)), "Mn_d", "Metal2", metal2_piece(spec));
+    });
+    run("vias without Metal2 fail check_cell with Mn_c and M2_endcap", [] {
+        ViaCell spec;
+        spec.metal2 = false;
+        const Violations found = check_cell(via_cell(spec));
+        Violations enclosure, endcap;
+        for (const Violation& v : found) (v.rule == "Mn_c" ? enclosure : endcap).push_back(v);
+        const std::string first = exactly(enclosure, 2, "Mn_c", "Metal2");
+        return first.empty() ? exactly(endcap, 2, "M2_endcap", "Metal2") : first;
     });
 
     std::printf("%d cases, %d failed\n", cases, failed);
