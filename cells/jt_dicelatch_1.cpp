@@ -64,6 +64,10 @@ constexpr Coord kPadGrowth   = 140;
 constexpr Coord kPadMetalX   = 260;
 constexpr Coord kPadMetalY   = 350;
 
+// The D0 gate moves right of the butted junction's least distance, so the D0
+// landing on track 1 keeps M1_b from the DB0 strap.
+constexpr Coord kInputSlack = 50;
+
 // A gate bar beside a drain strap keeps M1_b from it.
 constexpr Coord kBarToStrap = kMetalWidth + kMetalSpace;                 // 340, centre to centre
 
@@ -122,7 +126,7 @@ Cell build() {
     // =======================================================================
     // Copy 0: D0 inverter, G0 buffer, clocked inverter writing A
     // =======================================================================
-    const PlacedColumns in0 = device_columns(cell, {"BGC", kButtJunction + kButtToGate + 50, kWriteN, kWriteP});
+    const PlacedColumns in0 = device_columns(cell, {"BGC", kButtJunction + kButtToGate + kInputSlack, kWriteN, kWriteP});
     const PlacedColumns k0 = device_columns(cell, {"CGC", in0.x1 + kActivSpace, kClockN, kClockP});
     const PlacedColumns j0 = device_columns(cell, {"CGC", k0.x1 + kActivSpace, kClockN, kClockP});
     const PlacedColumns w0 = device_columns(cell, {"CGSGC", j0.x1 + kActivSpace, kWriteN, kWriteP});
