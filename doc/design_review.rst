@@ -265,8 +265,8 @@ jt_dicelatch_1 was drawn.
 ==========
 
 The whole of .ci/run must end within 60 minutes on 2 cores. The times below were taken on a
-clean clone with the runs bound to two cores (taskset -c 0,1), with jt_inv_1 and jt_tap as the
-only cells.
+clean clone with the runs bound to two cores (taskset -c 0,1), with jt_inv_1, jt_tap and
+jt_dicelatch_1 as the cells.
 
 .. list-table::
    :header-rows: 1
@@ -279,11 +279,14 @@ only cells.
      - 13
      - C++ build, jotile-gen, GDS, LEF, extraction
    * - make unit
-     - 83
-     - ctest and pytest (three copied-tree builds)
+     - 86
+     - ctest (87 cases in test_checks) and pytest (361 tests)
    * - signoff run
-     - 17
-     - every check, with the tap, devices and inverter benches and two faults
+     - 61
+     - every check, with the tap, devices, inverter and spacing benches and three faults
    * - .ci/run
-     - 95
+     - 149
      - make test, as timed by .ci/run after the package install
+   * - make pair-table
+     - 46
+     - not part of CI; 68 transient runs on two workers
