@@ -5,6 +5,7 @@
 """usage: hits.py latch|pairs|edges --netlist FILE --header FILE --dir DIR --vdd V"""
 import argparse
 import math
+import os
 import queue
 import re
 import subprocess
@@ -341,7 +342,7 @@ def hit_measures(sites, hit, check):
 
 def simulate(session, run, sites):
     """Fill in run.values; every site of the deck gets its sense, zero where not struck."""
-    params, check = stimulus(run.phase, run.bit if run.phase != "edge" else run.expected, run.hit)
+    params, check = stimulus(run.phase, run.expected, run.hit)
     params["q"] = run.charge
     for site in sites:
         params[f"s{site.lower()}"] = run.senses.get(site, 0)
@@ -495,15 +496,15 @@ def in_parallel(jobs):
 
 
 def hold_senses(context, session, phase, bit, sites):
-    values, end = reference(session, phase, bit, sites, [HIT_START - BEFORE])
-    wrong = held(end, "end", bit if phase != "edge" else bit, context.vdd)
-    return {site: sense(values[(site, 0)], context.vdd) for site in sites}, values, wrong
+    """Sense of each site from its voltage just before the pulse time, with no pulse."""
+    values, _ = reference(session, phase, bit, sites, [HIT_START - BEFORE])
+    return {site: sense(values[(site, 0)], context.vdd) for site in sites}
 
 
 def latch_job(context, phase, bit):
     session = context.session(f"latch_{phase}_{bit}")
     try:
-        senses, _, _ = hold_senses(context, session, phase, bit, context.sites)
+        senses = hold_senses(context, session, phase, bit, context.sites)
         runs = []
         for site in context.sites:
             run = Run("seu_latch", site, bit, phase, CHARGE, {site: senses[site]}, HIT_START, CHECK, bit)
@@ -521,9 +522,9 @@ def bench_latch(context):
     flips = 0
     unsound = len(context.missing)
     worst_charge = 0.0
-    print(f"{'site':5} {'stored':6} {'phase':6} {'before':>7} {'swing':>6} {'flip':4}  notes")
+    print(f"    {'site':5} {'stored':6} {'phase':6} {'before':>7} {'swing':>6} {'flip':4}  notes")
     for site in context.missing:
-        print(f"{site:5} {'-':6} {'-':6} {'':>7} {'':>6} {'':4}  missing from the netlist, not hit")
+        print(f"hit {site:5} {'-':6} {'-':6} {'-':>7} {'-':>6} {'-':4}  missing from the netlist, not hit")
     for run in runs:
         verdict = judge(run, context.vdd)
         flips += verdict.flip
@@ -554,7 +555,7 @@ def pair_search(context, session, bit, site, senses):
 def pairs_job(context, bit, sites):
     session = context.session(f"pairs_{bit}_{sites[0]}")
     try:
-        senses, _, _ = hold_senses(context, session, "closed", bit, NODES)
+        senses = hold_senses(context, session, "closed", bit, NODES)
         return [(bit, site) + pair_search(context, session, bit, site, senses) for site in sites]
     finally:
         session.close()
@@ -568,11 +569,20 @@ def bench_pairs(context):
     groups = [NODES, PAIRS[:3], PAIRS[3:]]
     jobs = [lambda bit=bit, group=group: pairs_job(context, bit, group) for bit in BITS for group in groups]
     results = [entry for group in in_parallel(jobs) for entry in group]
-    print(f"{'site':5} {'stored':6} {'qcrit_fC':>9} {'holds_fC':>9}")
+    print(f"      {'site':5} {'stored':6} {'qcrit_fC':>9} {'holds_fC':>9}")
     for bit, site, found, below in results:
         print(f"qcrit {site:5} {bit:<6} {found:9.2f} {'-' if below is None else f'{below:.2f}':>9}")
-    return {"min_pair_qcrit_fC": min(found for _, site, found, _ in results if len(site) == 2),
-            "min_single_qcrit_fC": min(found for _, site, found, _ in results if len(site) == 1)}
+    return pair_figures(results)
+
+
+def pair_figures(results):
+    """Least critical charge of the pairs and of the single nodes."""
+    pairs = [found for _, site, found, _ in results if len(site) == 2]
+    singles = [found for _, site, found, _ in results if len(site) == 1]
+    if len(pairs) != 2 * len(PAIRS) or len(singles) != 2 * len(NODES):
+        raise BenchError(f"{len(pairs)} pair and {len(singles)} single results, expected "
+                         f"{2 * len(PAIRS)} and {2 * len(NODES)}")
+    return {"min_pair_qcrit_fC": min(pairs), "min_single_qcrit_fC": min(singles)}
 
 
 def edge_job(context, bit, sites):
@@ -602,7 +612,9 @@ def bench_edges(context):
     runs = [entry for group in in_parallel(jobs) for entry in group]
     errors = 0
     unsound = len(context.missing)
-    print(f"{'site':5} {'capture':7} {'offset_ps':>9} {'before':>7} {'swing':>6} {'error':5}  notes")
+    print(f"     {'site':5} {'capture':7} {'offset_ps':>9} {'before':>7} {'swing':>6} {'error':5}  notes")
+    for site in context.missing:
+        print(f"edge {site:5} {'-':7} {'-':>9} {'-':>7} {'-':>6} {'-':5}  missing from the netlist, not hit")
     for offset, run in runs:
         verdict = judge(run, context.vdd, check_rail=False)
         errors += verdict.flip
@@ -629,7 +641,6 @@ def main(argv):
     args = parser.parse_args(argv[1:])
     started = time.monotonic()
     try:
-        import os
         pdk_root = args.pdk_root or os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise BenchError("PDK_ROOT is not set")

@@ -211,7 +211,7 @@ def main(argv):
         session = hits.Session(Path(args.dir) / "hand", write_deck(header, netlist), pdk_root)
         if not 0.2 * args.vdd < trip < 0.8 * args.vdd:
             raise BenchError(f"trip point {trip:.3f} V is not inside the supply")
-        print(f"C({NODE}) = {capacitance * 1e15:.3f} fF: wiring {parts['wiring'] * 1e15:.3f}, "
+        print(f"C({NODE}): {capacitance * 1e15:.3f} fF, wiring {parts['wiring'] * 1e15:.3f}, "
               f"junction {parts['junction'] * 1e15:.3f}, gate {parts['gate'] * 1e15:.3f}")
         print(f"trip point {trip:.4f} V")
         figures = {}
