@@ -39,7 +39,7 @@ extract: gds
 deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet $(PYTEST_PIN)
 
-unit: gds deps
+unit: gds extract deps
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure
 	JOTILE_BUILD=$(CMAKE_DIR) $(PYTHON) -m pytest -q -p no:cacheprovider tests
