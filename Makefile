@@ -6,10 +6,11 @@ BUILD      := build
 CMAKE_DIR  := $(BUILD)/cmake
 JOBS       ?= 2
 CELLS      := jt_inv_1 jt_tap jt_dicelatch_1
+KIT_CELLS  := sg13g2_dlhq_1
 CONFIG     := signoff/jotile.toml
 PYTEST_PIN := pytest==8.3.4
 
-.PHONY: all gds lef extract test deps unit pytest-unit signoff clean
+.PHONY: all gds lef extract test deps unit pytest-unit signoff pair-table seu-report clean
 
 all: gds extract
 
@@ -31,7 +32,7 @@ gds:
 lef: gds
 
 extract: gds
-	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -49,6 +50,10 @@ signoff: gds
 
 pair-table:
 	$(PYTHON) seu/pair_table.py
+
+# After a whole signoff run, from its spec/values.csv and bench logs
+seu-report:
+	$(PYTHON) seu/report.py
 
 test: unit
 	@status=0; signoff run $(CONFIG) || status=$$?; \

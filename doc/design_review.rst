@@ -34,23 +34,28 @@ that cover them in this step.
      - seu/pair_table.py (`make pair-table`), its output seu/pair_table.rst and
        tests/test_pair_table.py. On the schematic no single hit flips the latch at 1 pC, both
        copies write it and one copy alone never does, at both corners, so the series fallback
-       is not drawn. The hit bench on the extracted latch is not built yet
+       is not drawn. On the extracted latch the seu_latch bench (seu/hits.py, spec row
+       latch_single_hit) finds 0 flips in 40 hits a corner at both corners, and seu_pairs finds
+       the same flipping pairs as the schematic (seu/report.rst, from the signoff run named there)
    * - R2
      - Simulation alone needs about 116 min on 2 cores, the limit is 60 min.
      - high
      - 60 min budget, one ngspice process per arc or search, 1 pC single hits.
-     - see section 3
+     - section 6, from the clean-clone .ci/run named there
    * - R3
      - The hardening sweep runs in make seu, in the spec rows and again in fault copies.
      - high
      - Signoff [[bench]] entries are the only full sweep.
-     - not built yet (hardening benches, seu/report.rst)
+     - seu_latch, seu_pairs and seu_edges run only as signoff benches, and fault copies run
+       seu_latch alone. seu/report.py writes seu/report.rst from the run's spec/values.csv and
+       bench logs, and tests/test_report.py holds the logs to the row figures
    * - R4
      - Benches read build/extracted, so a planted layout fault simulates clean (0 flips).
      - high
      - Benches read $SIGNOFF_NETLIST and $SIGNOFF_HEADER.
-     - fault latch_links_crossed_lvs in signoff (lvs half). The spec:latch_single_hit half
-       and the hardening benches are not built yet
+     - faults latch_links_crossed_lvs (lvs) and latch_links_crossed_hit (12 flips at each
+       corner on the faulted netlist), and one_clock_buffer_latch (6 flips at each corner), in
+       the signoff run
    * - R5
      - In a copied tree CMake rejects the cache or skips the patched source (clean GDS).
      - high
@@ -76,17 +81,21 @@ that cover them in this step.
      - A strike on an unresolved net name makes a floating node and reports 0 flips.
      - high
      - Every site labelled. A site not starting at a rail or swinging under 0.3 V fails.
-     - not built yet (hardening benches)
+     - seu/hits.py strikes only nets of the extracted netlist and counts a missing site, a
+       start off a rail or a swing under 0.3 V in own rows latch_hit_sites and edge_hit_sites
+       (0 at both corners). tests/test_hits.py covers each limit
    * - R10
      - Mid-phase hits miss the capture edge. A sense from the stored bit can aid the node.
      - medium
      - Hits across each clock edge with changing data. Sense from the node voltage.
-     - not built yet (edge_hit_errors bench)
+     - seu_edges bench, own row edge_hit_errors: 0 at typ_1p20V_25C and 3 at
+       slow_1p08V_125C, listed in signoff/pending (finding H1)
    * - R11
      - A search ended by step count can leave its range and put the range end into Liberty.
      - medium
      - Both ends simulated first, final interval checked, no flip at 1 pC gives 1000 fC.
-     - not built yet (characteriser searches)
+     - search_charge in seu/hits.py and tests/test_hits.py for the critical charge. The
+       characteriser's searches are not built yet
    * - R12
      - The kit-only build merges the copies, so the 5 % area target compares unequal logic.
      - medium
@@ -154,16 +163,17 @@ They were found by reading the plan, and none of them has been simulated.
      - high
      - Each copy 0 and copy 1 buffer output pair at least 3.0 um apart.
      - seu/spacing.py minimum (own spec row buffer_spacing, 16.44 um in jt_dicelatch_1),
-       tests/test_spacing.py, pair-hit bench
-     - spacing met; the pair-hit bench is not built yet
+       tests/test_spacing.py, 1 pC hits on every buffer output in seu_latch
+     - met for jt_dicelatch_1; the register cells are not built yet
    * - C4
      - The latch bench need not hit a closed latch whose input is opposite to its stored bit,
        so one clock buffer driving both access paths can pass.
      - medium
      - Hit every site of every storage cell in both phases with the closed latch's input
        opposite to its bit.
-     - latch hit bench, one_clock_buffer fault for jt_dicelatch_1
-     - not built yet
+     - seu_latch closed phase (0 flips at both corners), fault one_clock_buffer_latch caught
+       by spec:latch_single_hit, in the signoff run named in seu/report.rst
+     - met for jt_dicelatch_1; the register cells are not built yet
 
 3. Findings of the First Code Review
 ====================================
@@ -261,7 +271,47 @@ jt_dicelatch_1 was drawn.
      - The schematic puts the clock pair at the rails and the data pair at the node.
      - signoff lvs
 
-5. CI Time
+5. Findings of the Hardening Step
+=================================
+
+The benches on the extracted latch and the hand check on the kit's latch found the faults in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - At slow_1p08V_125C a 1 pC hit on A or C 300 ps before the falling edge, and 300 ps after
+       the data change, leaves the wrong bit (3 of 180 edge hits). A probe of the A case shows B
+       and D still near 0.5 V at the hit, and the ring resolving to the wrong bit 7 ns later.
+     - medium
+     - Not fixed in this step. The write of B and D must settle sooner at the slow corner.
+     - own row edge_hit_errors, listed in signoff/pending
+   * - H2
+     - With 5 ps time steps, the integrated current of a 1 ps and 3 ps pulse into the kit
+       latch's node came out 26 % above the set charge.
+     - medium
+     - Each run integrates the pulse's current again and fails beyond 1 %. The short-pulse
+       runs take steps of at most 0.2 ps.
+     - judge() in seu/hits.py and hit() in seu/qcrit_hand.py, tests/test_hits.py, own row
+       hit_charge_error (0.092 % at both corners)
+   * - H3
+     - The critical charge of sg13g2_dlhq_1's qint under a 1 ps and 3 ps pulse is 1.64 (stored
+       1) and 1.89 (stored 0) times C x (swing to the trip point), outside 30 %. The node must
+       swing 1.05 to 1.14 V before the loop takes over, because the restoring devices keep
+       pulling while qint_b moves.
+     - low
+     - The charge is held to C x (swing at the critical charge) instead, within 7 %, which
+       still catches a factor of 2 or a wrong sense. The trip-point form stays as a listed miss.
+     - tests/test_qcrit_hand.py (strict xfail for the trip-point form), signoff/pending
+
+6. CI Time
 ==========
 
 The whole of .ci/run must end within 60 minutes on 2 cores. The times below were taken on a

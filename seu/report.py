@@ -1,0 +1,300 @@
+#!/usr/bin/env python3
+# ============================================================================
+# report.py  hardening report from a signoff run
+# ============================================================================
+"""usage: report.py [--run build/signoff/jotile] [--rst seu/report.rst]"""
+import argparse
+import csv
+import json
+import re
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
+
+REPO_DIR = Path(__file__).resolve().parents[1]
+RUN_DIR  = REPO_DIR / "build" / "signoff" / "jotile"
+RST      = REPO_DIR / "seu" / "report.rst"
+CORNERS  = ("typ_1p20V_25C", "slow_1p08V_125C")
+BITS     = ("0", "1")
+PHASES   = ("closed", "open")
+ROWS     = ("latch_single_hit", "latch_hit_sites", "hit_charge_error", "pair_qcrit",
+            "edge_hit_errors", "edge_hit_sites")
+INPUTS   = ("cdl/jt_dicelatch_1.cdl", "build/gds/jt_dicelatch_1.gds")
+
+NUMBER   = r"-?[0-9.]+(?:e[-+]?\d+)?"
+HIT      = re.compile(rf"^hit (\S+)\s+([01])\s+(closed|open)\s+({NUMBER})\s+({NUMBER})\s+(yes|no)\b\s*(.*)$")
+MISSING  = re.compile(r"^(hit|edge) (\S+)\s+-.*missing from the netlist")
+QCRIT    = re.compile(rf"^qcrit (\S+)\s+([01])\s+({NUMBER})\s+(\S+)\s*$")
+EDGE     = re.compile(rf"^edge (\S+)\s+([01])\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+(yes|no)\b\s*(.*)$")
+RUNS     = re.compile(r"^transient runs (\d+), ([0-9.]+) s$")
+
+
+class ReportError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+def read_values(path):
+    """Row figures by (row, corner) from spec/values.csv; every hardening row at both corners."""
+    if not path.is_file():
+        raise ReportError(f"missing {path}")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ReportError(f"{path}: no row, where and value columns")
+        for line, record in enumerate(reader, 2):
+            if record["row"] in ROWS:
+                try:
+                    values[(record["row"], record["where"])] = float(record["value"])
+                except (TypeError, ValueError):
+                    raise ReportError(f"{path} line {line}: {record['value']!r} is no number")
+    missing = [f"{row} at {corner}" for row in ROWS for corner in CORNERS if (row, corner) not in values]
+    if missing:
+        raise ReportError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def read_log(path, pattern, prefix):
+    """Result lines of one bench log; a line with the prefix that does not parse fails."""
+    if not path.is_file():
+        raise ReportError(f"missing {path}")
+    entries, missing, runs = [], [], None
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.rstrip()
+        match = MISSING.match(line)
+        if match:
+            missing.append(match.group(2))
+            continue
+        match = RUNS.match(line)
+        if match:
+            runs = (int(match.group(1)), float(match.group(2)))
+            continue
+        if not line.startswith(prefix + " "):
+            continue
+        match = pattern.match(line)
+        if not match:
+            raise ReportError(f"{path} line {number}: unparsed {line!r}")
+        entries.append(match.groups())
+    if not entries:
+        raise ReportError(f"{path} has no {prefix} lines")
+    if runs is None:
+        raise ReportError(f"{path} has no count of transient runs")
+    return entries, missing, runs
+
+
+def run_name(run_dir):
+    """What identifies the run: verdict, version, input digests and the commit."""
+    path = run_dir / "report.json"
+    if not path.is_file():
+        raise ReportError(f"missing {path}")
+    report = json.loads(path.read_text())
+    digests = report.get("inputs", {})
+    absent = [name for name in INPUTS if name not in digests]
+    if absent:
+        raise ReportError(f"{path} names no digest of {' '.join(absent)}")
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=run_dir, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=run_dir,
+                             capture_output=True, text=True).stdout.strip()
+    if done.returncode != 0:
+        commit = "unknown, outside a git tree"
+    else:
+        commit = done.stdout.strip() + (" with uncommitted changes" if changed else "")
+    return {"version": report.get("version", "unknown"), "verdict": report.get("verdict", "unknown"),
+            "commit": commit, "digests": {name: digests[name] for name in INPUTS}}
+
+
+def read_run(run_dir):
+    spec = run_dir / "spec"
+    data = {"values": read_values(spec / "values.csv"), "name": run_name(run_dir), "logs": {}}
+    for corner in CORNERS:
+        data["logs"][("latch", corner)] = read_log(spec / "seu_latch" / corner / "command.log", HIT, "hit")
+        data["logs"][("pairs", corner)] = read_log(spec / "seu_pairs" / corner / "command.log", QCRIT, "qcrit")
+        data["logs"][("edges", corner)] = read_log(spec / "seu_edges" / corner / "command.log", EDGE, "edge")
+    return data
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+def paragraph(text):
+    return textwrap.wrap(text, 100) + [""]
+
+
+def table(intro, header, rows):
+    lines = paragraph(intro) + [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def single_table(data):
+    results = {}
+    for corner in CORNERS:
+        for site, bit, phase, _, swing, flip, _ in data["logs"][("latch", corner)][0]:
+            key = (site, corner, phase, bit)
+            if key in results:
+                raise ReportError(f"seu_latch {corner}: {site} stored {bit} {phase} given twice")
+            results[key] = (flip, float(swing))
+    sites = list(dict.fromkeys(site for site, *_ in results))
+    header = ("site",) + tuple(f"{corner}, {phase} {bit}" for corner in CORNERS for phase in PHASES for bit in BITS)
+    rows = []
+    for site in sites:
+        cells = []
+        for corner in CORNERS:
+            for phase in PHASES:
+                for bit in BITS:
+                    if (site, corner, phase, bit) not in results:
+                        raise ReportError(f"seu_latch {corner}: no hit on {site} stored {bit} {phase}")
+                    flip, swing = results[(site, corner, phase, bit)]
+                    cells.append(f"{'flip' if flip == 'yes' else 'holds'} ({swing:.2f} V)")
+        rows.append((site,) + tuple(cells))
+    return rows, min(results.values(), key=lambda result: result[1])[1]
+
+
+def pair_table(data):
+    results = {}
+    for corner in CORNERS:
+        for site, bit, found, _ in data["logs"][("pairs", corner)][0]:
+            results[(site, corner, bit)] = float(found)
+    sites = list(dict.fromkeys(site for site, *_ in results))
+    rows = []
+    for site in sites:
+        cells = []
+        for corner in CORNERS:
+            for bit in BITS:
+                if (site, corner, bit) not in results:
+                    raise ReportError(f"seu_pairs {corner}: no result for {site} stored {bit}")
+                value = results[(site, corner, bit)]
+                cells.append("no flip" if value >= 1000 else f"{value:.1f}")
+        rows.append((site,) + tuple(cells))
+    least = {}
+    for corner in CORNERS:
+        pairs = [(value, site, bit) for (site, where, bit), value in results.items() if where == corner and len(site) == 2]
+        least[corner] = min(pairs)
+    return rows, least
+
+
+def edge_errors(data):
+    errors, counts, offsets = [], {}, set()
+    for corner in CORNERS:
+        entries = data["logs"][("edges", corner)][0]
+        counts[corner] = sum(entry[5] == "yes" for entry in entries)
+        offsets.update(float(entry[2]) for entry in entries)
+        errors += [(corner, site, bit, f"{float(offset):.0f}", notes) for site, bit, offset, _, _, flag, notes in entries
+                   if flag == "yes"]
+    return errors, counts, sorted(offsets)
+
+
+def off_nodes(notes):
+    match = re.search(r"ends off [01] \(([^)]*)\)", notes)
+    if not match:
+        raise ReportError(f"edge error without the nodes that ended off: {notes!r}")
+    return match.group(1)
+
+
+def check_figures(data, counts, least):
+    """The logs must agree with the row figures of the same run."""
+    values = data["values"]
+    for corner in CORNERS:
+        flips = sum(entry[5] == "yes" for entry in data["logs"][("latch", corner)][0])
+        if flips != values[("latch_single_hit", corner)]:
+            raise ReportError(f"{corner}: {flips} flips in the log, {values[('latch_single_hit', corner)]:g} in values.csv")
+        if counts[corner] != values[("edge_hit_errors", corner)]:
+            raise ReportError(f"{corner}: {counts[corner]} edge errors in the log, "
+                              f"{values[('edge_hit_errors', corner)]:g} in values.csv")
+        if abs(least[corner][0] - values[("pair_qcrit", corner)]) > 0.01:
+            raise ReportError(f"{corner}: least pair charge {least[corner][0]:g} fC in the log, "
+                              f"{values[('pair_qcrit', corner)]:g} in values.csv")
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+def render(data):
+    single_rows, least_swing = single_table(data)
+    pair_rows, least = pair_table(data)
+    errors, counts, offsets = edge_errors(data)
+    check_figures(data, counts, least)
+    values, name = data["values"], data["name"]
+    rule = "   " + "=" * 74
+    lines = ["..", rule, "   report.rst  generated by seu/report.py from a signoff run", rule, "",
+             "=================================", "jt_dicelatch_1 Hardening Report", "=================================", ""]
+
+    lines += ["1. Run", "======", ""]
+    lines += paragraph(
+        f"The figures come from `signoff run signoff/jotile.toml` (signoff {name['version']}, verdict "
+        f"{name['verdict']}) on the tree at commit {name['commit']}, read from its spec/values.csv and from the logs "
+        "of the seu_latch, seu_pairs and seu_edges benches in the same output folder. Every bench "
+        "simulates the netlist that signoff extracted from the GDS. The inputs of the run are named by "
+        "their digests in the table below.")
+    lines += table("The digests are sha256 values from the run's report.json.", ("input", "sha256"),
+                   [(path, digest) for path, digest in name["digests"].items()])
+    runs = [(corner, bench, str(data["logs"][(bench, corner)][2][0]), f"{data['logs'][(bench, corner)][2][1]:.1f}")
+            for corner in CORNERS for bench in ("latch", "pairs", "edges")]
+    lines += table("Each bench ran once for each corner, with the transient run counts and times below.",
+                   ("corner", "bench", "transient runs", "time (s)"), runs)
+
+    lines += ["2. Single Hits", "==============", ""]
+    lines += paragraph(
+        "Every memory node, input buffer output and clock buffer output is hit with a 1 pC double "
+        "exponential pulse (10 ps and 200 ps), pushing it away from the rail it holds just before the "
+        "pulse. The closed phase holds the bit with both data inputs opposite to it, and the open phase "
+        "hits the transparent latch, which then closes. A flip is any node or output off its value "
+        "3 ns after the pulse.")
+    summary = [(corner, f"{values[('latch_single_hit', corner)]:g}", f"{values[('latch_hit_sites', corner)]:g}",
+                f"{values[('hit_charge_error', corner)]:.3f}") for corner in CORNERS]
+    lines += table("The row figures are given below.",
+                   ("corner", "single_hit_flips", "bad sites", "largest charge error (%)"), summary)
+    lines += table("The result of each hit, with the struck node's largest swing, is given below by "
+                   "corner, phase and stored bit.", ("site",) + tuple(
+                       f"{corner}, {phase} {bit}" for corner in CORNERS for phase in PHASES for bit in BITS),
+                   single_rows)
+    lines += paragraph(f"Every struck node started within 10 % of a rail. The least swing is {least_swing:.2f} V.")
+
+    lines += ["3. Critical Charge", "==================", ""]
+    lines += table("The least charge that flips the closed latch, found by nine steps of geometric bisection "
+                   "between 1 fC and 1 pC (2 % tolerance), is given in fC below for every node and every "
+                   "pair of nodes hit together. No flip means that 1 pC does not flip it.",
+                   ("site",) + tuple(f"{corner}, stored {bit}" for corner in CORNERS for bit in BITS), pair_rows)
+    lines += paragraph(" ".join(
+        f"At {corner} the least pair charge is {least[corner][0]:.1f} fC (pair {least[corner][1]}, stored "
+        f"{least[corner][2]})." for corner in CORNERS) + " The stretch row pair_qcrit asks for 50 fC.")
+
+    lines += ["4. Edge Hits", "============", ""]
+    lines += paragraph(
+        "The latch is open with the old bit, the data change to the new bit 0.6 ns before the falling "
+        "edge of G0 and G1, and change back 0.2 ns after it. Every site is hit with 1 pC at offsets of "
+        f"{', '.join(f'{offset:.0f}' for offset in offsets)} ps from the edge. An error is a cell that "
+        "does not hold the new bit 3 ns after the edge.")
+    lines += table("The errors by corner are given below.", ("corner", "edge_hit_errors"),
+                   [(corner, str(counts[corner])) for corner in CORNERS])
+    if errors:
+        lines += table("The hits that ended at the wrong bit are listed below.",
+                       ("corner", "site", "captured bit", "offset (ps)", "nodes off at the end"),
+                       [(corner, site, bit, offset, off_nodes(notes)) for corner, site, bit, offset, notes in errors])
+        lines += paragraph("A question mark marks a node between the rails, which counts as an error.")
+    return "\n".join(lines)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="hardening report from a signoff run")
+    parser.add_argument("--run", default=str(RUN_DIR))
+    parser.add_argument("--rst", default=str(RST))
+    args = parser.parse_args(argv[1:])
+    try:
+        text = render(read_run(Path(args.run)))
+    except (ReportError, OSError, ValueError) as error:
+        print(f"report.py: {error}", file=sys.stderr)
+        return 1
+    Path(args.rst).write_text(text)
+    print(f"wrote {args.rst}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

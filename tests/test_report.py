@@ -1,0 +1,167 @@
+# ============================================================================
+# test_report.py  hardening report parsing and cross-checks
+# ============================================================================
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO_DIR = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO_DIR / "seu"))
+
+import report  # noqa: E402
+from report import ReportError  # noqa: E402
+
+SITES = ("A", "B", "GB0")
+PAIRS = ("A", "AB", "CD")
+
+
+def latch_log(flip_site=None, flip_corner=None, corner=""):
+    lines = ["    site  stored phase   before  swing flip  notes"]
+    for phase in report.PHASES:
+        for bit in report.BITS:
+            for site in SITES:
+                flip = "yes" if (site, corner) == (flip_site, flip_corner) and (phase, bit) == ("closed", "0") else "no"
+                lines.append(f"hit {site:5} {bit:<6} {phase:6} {0.0 if bit == '0' else 1.2:7.3f}  2.216 {flip:4}  ")
+    return "\n".join(lines + ["single_hit_flips = 0", "transient runs 44, 10.7 s", ""])
+
+
+def pairs_log(least):
+    lines = ["      site  stored  qcrit_fC  holds_fC"]
+    for bit in report.BITS:
+        for site in PAIRS:
+            value = least[bit] if site == "AB" else 1000.0
+            holds = "-" if value >= 1000 else f"{value * 0.99:.2f}"
+            lines.append(f"qcrit {site:5} {bit:<6} {value:9.2f} {holds:>9}")
+    return "\n".join(lines + ["transient runs 114, 39.0 s", ""])
+
+
+def edges_log(errors):
+    lines = ["     site  capture offset_ps  before  swing error  notes"]
+    for site in SITES:
+        for offset in (-300, 0, 300):
+            error = (site, offset) in errors
+            notes = "ends off 0 (C? D?)" if error else ""
+            lines.append(f"edge {site:5} 0       {offset:9d}   0.020  2.197 {'yes' if error else 'no':5}  {notes}")
+    return "\n".join(lines + ["transient runs 184, 48.2 s", ""])
+
+
+def make_run(folder, flips=None, least=None, errors=None):
+    flips = flips or {}
+    least = least or {corner: {"0": 14.4, "1": 12.7} for corner in report.CORNERS}
+    errors = errors or {corner: set() for corner in report.CORNERS}
+    spec = folder / "spec"
+    rows = ["row,where,value,unit,netlist"]
+    for corner in report.CORNERS:
+        pair = min(least[corner].values())
+        rows += [f"latch_single_hit,{corner},{float(flips.get(corner, 0))},flips,layout",
+                 f"latch_hit_sites,{corner},0.0,sites,layout",
+                 f"hit_charge_error,{corner},0.092,%,layout",
+                 f"pair_qcrit,{corner},{pair},fC,layout",
+                 f"edge_hit_errors,{corner},{float(len(errors[corner]))},errors,layout",
+                 f"edge_hit_sites,{corner},0.0,sites,layout"]
+        for bench, text in (("seu_latch", latch_log("A" if flips.get(corner) else None, corner, corner)),
+                            ("seu_pairs", pairs_log(least[corner])),
+                            ("seu_edges", edges_log(errors[corner]))):
+            (spec / bench / corner).mkdir(parents=True)
+            (spec / bench / corner / "command.log").write_text(text)
+    (spec / "values.csv").write_text("\n".join(rows) + "\n")
+    (folder / "report.json").write_text(json.dumps({"version": "1.6c", "verdict": "OPEN", "inputs": {
+        name: "0" * 64 for name in report.INPUTS}}))
+    return folder
+
+
+def test_report_of_a_clean_run(tmp_path):
+    text = report.render(report.read_run(make_run(tmp_path)))
+    assert "At typ_1p20V_25C the least pair charge is 12.7 fC (pair AB, stored 1)." in text
+    assert "   * - GB0\n     - holds (2.22 V)" in text
+    assert "The hits that ended at the wrong bit" not in text
+
+
+@pytest.mark.parametrize("first, second", [(14.4, 12.7), (12.7, 14.4)])
+def test_least_pair_in_both_orders(tmp_path, first, second):
+    least = {corner: {"0": first, "1": second} for corner in report.CORNERS}
+    text = report.render(report.read_run(make_run(tmp_path, least=least)))
+    assert "least pair charge is 12.7 fC" in text
+
+
+def test_edge_errors_are_listed(tmp_path):
+    errors = {"typ_1p20V_25C": set(), "slow_1p08V_125C": {("A", -300)}}
+    text = report.render(report.read_run(make_run(tmp_path, errors=errors)))
+    assert "   * - slow_1p08V_125C\n     - A\n     - 0\n     - -300\n     - C? D?" in text
+
+
+def test_single_flip_must_agree_with_values(tmp_path):
+    data = report.read_run(make_run(tmp_path, flips={"slow_1p08V_125C": 1}))
+    assert "flip (2.22 V)" in report.render(data)
+    data["values"][("latch_single_hit", "slow_1p08V_125C")] = 0.0
+    with pytest.raises(ReportError, match="flips in the log"):
+        report.render(data)
+
+
+def test_pair_figure_must_agree_with_values(tmp_path):
+    data = report.read_run(make_run(tmp_path))
+    data["values"][("pair_qcrit", "typ_1p20V_25C")] = 14.4
+    with pytest.raises(ReportError, match="least pair charge"):
+        report.render(data)
+
+
+def test_missing_log_fails(tmp_path):
+    run = make_run(tmp_path)
+    (run / "spec" / "seu_edges" / "slow_1p08V_125C" / "command.log").unlink()
+    with pytest.raises(ReportError, match="missing"):
+        report.read_run(run)
+
+
+def test_garbled_log_line_fails(tmp_path):
+    run = make_run(tmp_path)
+    log = run / "spec" / "seu_latch" / "typ_1p20V_25C" / "command.log"
+    log.write_text(log.read_text().replace("hit A     0      closed", "hit A     0      shut", 1))
+    with pytest.raises(ReportError, match="unparsed"):
+        report.read_run(run)
+
+
+def test_log_without_run_count_fails(tmp_path):
+    run = make_run(tmp_path)
+    log = run / "spec" / "seu_pairs" / "typ_1p20V_25C" / "command.log"
+    log.write_text(log.read_text().replace("transient runs 114, 39.0 s", ""))
+    with pytest.raises(ReportError, match="count of transient runs"):
+        report.read_run(run)
+
+
+def test_missing_row_fails(tmp_path):
+    run = make_run(tmp_path)
+    values = run / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines()
+                                if not line.startswith("edge_hit_errors,slow")) + "\n")
+    with pytest.raises(ReportError, match="edge_hit_errors at slow_1p08V_125C"):
+        report.read_run(run)
+
+
+def test_garbled_value_fails(tmp_path):
+    run = make_run(tmp_path)
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("0.092", "n/a", 1))
+    with pytest.raises(ReportError, match="no number"):
+        report.read_run(run)
+
+
+def test_run_without_digest_fails(tmp_path):
+    run = make_run(tmp_path)
+    (run / "report.json").write_text(json.dumps({"inputs": {}}))
+    with pytest.raises(ReportError, match="digest"):
+        report.read_run(run)
+
+
+def test_missing_hit_in_table_fails(tmp_path):
+    run = make_run(tmp_path)
+    log = run / "spec" / "seu_latch" / "slow_1p08V_125C" / "command.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("hit B     1      open")))
+    with pytest.raises(ReportError, match="no hit on B stored 1 open"):
+        report.render(report.read_run(run))
+
+
+def test_main_fails_without_a_run(tmp_path, capsys):
+    assert report.main(["report.py", "--run", str(tmp_path / "none"), "--rst", str(tmp_path / "out.rst")]) == 1
+    assert "missing" in capsys.readouterr().err

@@ -47,6 +47,15 @@ sg13g2_dlhq_1. It uses Metal2 for the ring links that pass another node's drain 
 cell's generator says where. seu/pair_table.rst gives the schematic's pair table and write
 margin (`make pair-table`), and the legal inputs are D0 = D1 and G0 = G1.
 
+The hardening benches strike the netlist that signoff extracts, with a 1 pC double-exponential
+pulse (10 ps and 200 ps) on every ring node and every buffer output, in both clock phases and at
+both stored values. No single hit flips the latch at either corner. Two nodes hit together flip
+it from 12.8 fC (typ_1p20V_25C) and 9.1 fC (slow_1p08V_125C), against the stretch goal of 50 fC.
+Hits across the falling clock edge leave the wrong bit 3 times in 180 at slow_1p08V_125C, which
+is listed as a miss. seu/report.rst gives every result and names the run (`make seu-report` after
+a whole signoff run). With copies that disagree, the latch keeps its bit (verilog/jt_dicelatch_1.v
+and seu/copies.py).
+
 ## 2. Commands
 
 Two commands do all the set-up they need.
@@ -56,7 +65,7 @@ Two commands do all the set-up they need.
 | `make`      | builds the generators, GDS, LEF and extracted netlists under build/           |
 | `make test` | installs pytest if missing, runs the unit tests (ctest and pytest), then `signoff run signoff/jotile.toml` whole, and prints signoff/pending |
 
-Other targets are `gds`, `extract` and `pair-table`. `make` needs cmake, g++ and the Boost headers, and the
+Other targets are `gds`, `extract`, `pair-table` and `seu-report`. `make` needs cmake, g++ and the Boost headers, and the
 kit in `$PDK_ROOT`.
 
 ## 3. Sign-off
@@ -75,7 +84,7 @@ is listed, with its reason, in signoff/pending.
 | cdl/, verilog/   | schematics and models                                      |
 | lef/             | site LEF and the committed cell LEF                        |
 | char/            | characterisation and bench decks                           |
-| seu/             | pair table, node spacing                                   |
+| seu/             | pair table, node spacing, hit benches, hardening report    |
 | doc/             | design_review.rst, the project's review table              |
 | signoff/         | jotile.limits.toml (locked), jotile.toml, pending          |
 | tests/           | unit tests, cases/, faults/                                |
