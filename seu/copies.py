@@ -15,6 +15,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from deck_tools import CORNERS, fill_deck
+
 REPO_DIR = Path(__file__).resolve().parents[1]
 CELL     = "jt_dicelatch_1"
 NETLIST  = REPO_DIR / "build" / "extracted" / f"{CELL}.spice"
@@ -30,18 +32,6 @@ SIGNALS   = tuple(name.lower() for name in OUTPUTS + NODES)
 UNDECIDED = "x"
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    section: str
-    vdd: float
-    temp: float
-
-
-CORNERS = (
-    Corner("typ_1p20V_25C",   "mos_tt", 1.20,  25),
-    Corner("slow_1p08V_125C", "mos_ss", 1.08, 125),
-)
 
 # Stimulus and decisions, times in ps
 EDGE_PS          = 50
@@ -229,13 +219,7 @@ def write_deck(corner, cases, netlist, pdk_root):
         "SOURCES": sources(count),
         "RUNS":    control_block(cases, count),
     }
-    text = DECK.read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise CopiesError(f"{DECK.name}: no value for {' '.join(sorted(set(left)))}")
-    return text
+    return fill_deck(DECK, fields, CopiesError)
 
 
 def read_spice(text, cases):

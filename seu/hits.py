@@ -16,6 +16,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from deck_tools import fill_deck
+
 REPO_DIR = Path(__file__).resolve().parents[1]
 DECK     = REPO_DIR / "seu" / "decks" / "hit_latch.sp"
 CELL     = "jt_dicelatch_1"
@@ -281,13 +283,7 @@ def write_deck(header, netlist, sites):
         "SENSES":   f".param {senses}" if senses else "",
         "SOURCES":  "\n".join(sources),
     }
-    text = DECK.read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise BenchError(f"{DECK.name}: no value for {' '.join(sorted(set(left)))}")
-    return text
+    return fill_deck(DECK, fields, BenchError)
 
 
 @dataclass
@@ -354,16 +350,16 @@ def simulate(session, run, sites):
     return run
 
 
-def reference(session, phase, bit, sites, times):
-    """Voltages of every site at the given times with no pulse."""
+def reference(session, phase, bit, sites, probes, times):
+    """Voltages of the probed sites at the given times, with every pulse of the deck off."""
     params, check = stimulus(phase, bit)
     params["q"] = 0.0
     params.update({f"s{site.lower()}": 0 for site in sites})
     measures = [Measure(f"{site.lower()}_at{index}", "at", probe(site), at)
-                for index, at in enumerate(times) for site in sites]
+                for index, at in enumerate(times) for site in probes]
     measures += state_measures("end", check)
     values = session.run(params, check + 0.1e-9, measures)
-    return {(site, index): values[f"{site.lower()}_at{index}"] for index in range(len(times)) for site in sites}, values
+    return {(site, index): values[f"{site.lower()}_at{index}"] for index in range(len(times)) for site in probes}, values
 
 
 # ----------------------------------------------------------------------------
@@ -495,10 +491,10 @@ def in_parallel(jobs):
         return [future.result() for future in futures]
 
 
-def hold_senses(context, session, phase, bit, sites):
+def hold_senses(context, session, phase, bit, probes):
     """Sense of each site from its voltage just before the pulse time, with no pulse."""
-    values, _ = reference(session, phase, bit, sites, [HIT_START - BEFORE])
-    return {site: sense(values[(site, 0)], context.vdd) for site in sites}
+    values, _ = reference(session, phase, bit, context.sites, probes, [HIT_START - BEFORE])
+    return {site: sense(values[(site, 0)], context.vdd) for site in probes}
 
 
 def latch_job(context, phase, bit):
@@ -589,7 +585,7 @@ def edge_job(context, bit, sites):
     session = context.session(f"edges_{bit}_{sites[0]}")
     try:
         times = [EDGE_CLOSE + EDGE / 2 + offset - BEFORE for offset in EDGE_OFFSETS]
-        levels, end = reference(session, "edge", bit, sites, times)
+        levels, end = reference(session, "edge", bit, context.sites, sites, times)
         wrong = held(end, "end", bit, context.vdd)
         if wrong:
             raise BenchError(f"edge reference: the cell does not capture {bit} with no pulse ({' '.join(wrong)})")

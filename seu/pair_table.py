@@ -11,12 +11,13 @@ import re
 import shutil
 import subprocess
 import sys
-import textwrap
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+from deck_tools import CORNERS, fill_deck, paragraph, rst_table
 
 REPO_DIR = Path(__file__).resolve().parents[1]
 CELL     = "jt_dicelatch_1"
@@ -33,18 +34,6 @@ SITES      = ("A", "B", "C", "D", "AB", "AC", "AD", "BC", "BD", "CD")
 BITS       = (0, 1)
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    section: str
-    vdd: float
-    temp: float
-
-
-CORNERS = (
-    Corner("typ_1p20V_25C",   "mos_tt", 1.20,  25),
-    Corner("slow_1p08V_125C", "mos_ss", 1.08, 125),
-)
 SLOW = CORNERS[1]
 
 # Hits
@@ -224,13 +213,7 @@ def write_deck(corner, bit, cases, pdk_root):
         "RUNS":       control_block(cases),
     }
     fields.update({f"IC_{node}": f"{value * corner.vdd:g}" for node, value in ic.items()})
-    text = DECK.read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise BenchError(f"{DECK.name}: no value for {' '.join(sorted(set(left)))}")
-    return text
+    return fill_deck(DECK, fields, BenchError)
 
 
 # ----------------------------------------------------------------------------
@@ -513,18 +496,6 @@ def hit_rows(hits):
                                       f"{values[node.lower() + '_before']:6.3f}/{result['swings'][node]:5.3f}"
                                       for node in NODES)))
     return rows
-
-
-def paragraph(text):
-    return textwrap.wrap(text, 100) + [""]
-
-
-def rst_table(intro, header, rows):
-    lines = paragraph(intro) + [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
 
 
 def flipping_sites(table, size):

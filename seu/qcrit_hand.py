@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import hits
+from deck_tools import fill_deck
 from hits import BenchError, Measure
 
 DECK  = hits.REPO_DIR / "seu" / "decks" / "hit_dlhq.sp"
@@ -120,12 +121,7 @@ def node_capacitance(text, node=NODE, cell=CELL):
 def write_deck(header, netlist):
     fields = {"HEADER": str(header), "NETLIST": str(netlist), "HIT": f"{HIT:.6g}",
               "TAU_RISE": f"{TAU_RISE:.6g}", "TAU_FALL": f"{TAU_FALL:.6g}"}
-    text = DECK.read_text()
-    for key, text_value in fields.items():
-        text = text.replace(f"@{key}@", text_value)
-    if re.search(r"@[A-Z_]+@", text):
-        raise BenchError(f"{DECK.name}: a field is left")
-    return text
+    return fill_deck(DECK, fields, BenchError)
 
 
 def trip_point(session, vdd):

@@ -9,8 +9,10 @@ import json
 import re
 import subprocess
 import sys
-import textwrap
 from pathlib import Path
+
+from deck_tools import paragraph
+from deck_tools import rst_table as table
 
 REPO_DIR = Path(__file__).resolve().parents[1]
 RUN_DIR  = REPO_DIR / "build" / "signoff" / "jotile"
@@ -120,18 +122,6 @@ def read_run(run_dir):
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
-def paragraph(text):
-    return textwrap.wrap(text, 100) + [""]
-
-
-def table(intro, header, rows):
-    lines = paragraph(intro) + [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
 def single_table(data):
     results = {}
     for corner in CORNERS:
