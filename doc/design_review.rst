@@ -315,8 +315,9 @@ the table below.
 ==========
 
 The whole of .ci/run must end within 60 minutes on 2 cores. The times below were taken on a
-clean clone with the runs bound to two cores (taskset -c 0,1), with jt_inv_1, jt_tap and
-jt_dicelatch_1 as the cells.
+clean clone of commit aa74fa5 with the runs bound to two cores (taskset -c 0,1), with
+jt_inv_1, jt_tap and jt_dicelatch_1 as the cells. The signoff groups overlap, so their times do
+not add up to the whole.
 
 .. list-table::
    :header-rows: 1
@@ -325,18 +326,21 @@ jt_dicelatch_1 as the cells.
    * - step
      - time (s)
      - contents
-   * - make
-     - 13
-     - C++ build, jotile-gen, GDS, LEF, extraction
-   * - make unit
-     - 86
-     - ctest (87 cases in test_checks) and pytest (361 tests)
-   * - signoff run
-     - 61
-     - every check, with the tap, devices, inverter and spacing benches and three faults
+   * - pytest in make unit
+     - 97
+     - 546 tests and 2 listed misses, with the disagreeing-copies replay and the sg13g2_dlhq_1
+       hand check
+   * - signoff spec group
+     - 177
+     - every bench, with seu_latch, seu_pairs and seu_edges at both corners (684 transient
+       runs)
+   * - signoff faults group
+     - 81
+     - five faults, two of them running seu_latch on a faulted latch
    * - .ci/run
-     - 149
+     - 372
      - make test, as timed by .ci/run after the package install
-   * - make pair-table
-     - 46
-     - not part of CI; 68 transient runs on two workers
+   * - seu_latch, seu_pairs, seu_edges
+     - 167
+     - not part of CI as such; the three benches run one after another at both corners on the
+       same netlists, 342 transient runs a corner

@@ -532,11 +532,7 @@ def bench_latch(context):
 
 
 def pair_search(context, session, bit, site, senses):
-    count = 0
-
     def flips(charge):
-        nonlocal count
-        count += 1
         struck = {node: senses[node] for node in site}
         run = Run("seu_pairs", site, bit, "closed", charge, struck, HIT_START, CHECK, bit)
         simulate(session, run, context.sites)

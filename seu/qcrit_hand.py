@@ -22,13 +22,13 @@ NODE  = "qint"
 OTHER = "qint_b"
 
 # A pulse far shorter than the loop, which takes tens of picoseconds
-TAU_RISE  = 1e-12
-TAU_FALL  = 3e-12
-HIT       = 50e-12
-CHECK     = 1.0e-9
+TAU_RISE    = 1e-12
+TAU_FALL    = 3e-12
+HIT         = 50e-12
+CHECK       = 1.0e-9
 PEAK_WINDOW = 50e-12
-MAX_STEP  = 0.2e-12
-TRIP_STEP = 1e-3
+MAX_STEP    = 0.2e-12
+TRIP_STEP   = 1e-3
 
 SEARCH_LOW       = 0.5e-15
 SEARCH_HIGH      = 50e-15
