@@ -82,11 +82,10 @@ class SearchError(BenchError):
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
-def subckt_nets(text, cell=CELL, ports=PORTS):
-    """Nets of the cell's devices and capacitors, lower case; the ports must be as given."""
-    nets = set()
-    inside = False
-    seen = False
+def cell_body(text, cell=CELL, ports=None):
+    """(line number, fields) of every element line of one .subckt; ports are checked when given."""
+    body = []
+    inside = seen = False
     for number, raw in enumerate(text.splitlines(), 1):
         fields = raw.split()
         if not fields or fields[0].startswith("*"):
@@ -96,16 +95,29 @@ def subckt_nets(text, cell=CELL, ports=PORTS):
             if len(fields) > 1 and fields[1] == cell:
                 if seen:
                     raise BenchError(f"netlist line {number}: a second .subckt {cell}")
-                if tuple(fields[2:]) != ports:
+                if ports is not None and tuple(fields[2:]) != ports:
                     raise BenchError(f"netlist line {number}: ports {' '.join(fields[2:])}, "
                                      f"the bench expects {' '.join(ports)}")
                 inside = seen = True
             continue
         if head.startswith(".ends"):
             inside = False
-            continue
-        if not inside:
-            continue
+        elif inside and head.startswith("+"):
+            raise BenchError(f"netlist line {number}: continuation lines are not read")
+        elif inside:
+            body.append((number, fields))
+    if not seen:
+        raise BenchError(f"netlist has no .subckt {cell}")
+    if inside:
+        raise BenchError(f"netlist: .subckt {cell} has no .ends")
+    return body
+
+
+def subckt_nets(text, cell=CELL, ports=PORTS):
+    """Nets of the cell's devices and capacitors, lower case; the ports must be as given."""
+    nets = set()
+    for number, fields in cell_body(text, cell, ports):
+        head = fields[0].lower()
         if head[0] in "xm":
             if len(fields) < 6:
                 raise BenchError(f"netlist line {number}: device {fields[0]} has too few fields")
@@ -114,12 +126,6 @@ def subckt_nets(text, cell=CELL, ports=PORTS):
             if len(fields) < 4:
                 raise BenchError(f"netlist line {number}: {fields[0]} has too few fields")
             nets.update(net.lower() for net in fields[1:3])
-        elif head.startswith("+"):
-            raise BenchError(f"netlist line {number}: continuation lines are not read")
-    if not seen:
-        raise BenchError(f"netlist has no .subckt {cell}")
-    if inside:
-        raise BenchError(f"netlist: .subckt {cell} has no .ends")
     return nets
 
 

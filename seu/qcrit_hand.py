@@ -71,19 +71,8 @@ def value(text):
 def node_capacitance(text, node=NODE, cell=CELL):
     """Wiring, junction (zero bias) and gate capacitance on a net, in farads, by part."""
     parts = {"wiring": 0.0, "junction": 0.0, "gate": 0.0}
-    inside = found = False
-    for number, raw in enumerate(text.splitlines(), 1):
-        fields = raw.split()
-        if not fields or fields[0].startswith("*"):
-            continue
+    for number, fields in hits.cell_body(text, cell):
         head = fields[0].lower()
-        if head == ".subckt":
-            inside = len(fields) > 1 and fields[1] == cell
-            found = found or inside
-            continue
-        if head.startswith(".ends") or not inside:
-            inside = False if head.startswith(".ends") else inside
-            continue
         if head[0] == "c":
             if len(fields) < 4:
                 raise BenchError(f"netlist line {number}: {fields[0]} has too few fields")
@@ -106,10 +95,6 @@ def node_capacitance(text, node=NODE, cell=CELL):
                                               + card.gate * width)
             except KeyError as missing:
                 raise BenchError(f"netlist line {number}: {fields[0]} has no {missing.args[0]}")
-        elif head.startswith("+"):
-            raise BenchError(f"netlist line {number}: continuation lines are not read")
-    if not found:
-        raise BenchError(f"netlist has no .subckt {cell}")
     if parts["wiring"] == 0 and parts["gate"] == 0:
         raise BenchError(f"net {node} has no capacitance in the netlist")
     return parts

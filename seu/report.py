@@ -11,13 +11,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import deck_tools
 from deck_tools import paragraph
 from deck_tools import rst_table as table
 
 REPO_DIR = Path(__file__).resolve().parents[1]
 RUN_DIR  = REPO_DIR / "build" / "signoff" / "jotile"
 RST      = REPO_DIR / "seu" / "report.rst"
-CORNERS  = ("typ_1p20V_25C", "slow_1p08V_125C")
+CORNERS  = tuple(corner.name for corner in deck_tools.CORNERS)
 BITS     = ("0", "1")
 PHASES   = ("closed", "open")
 ROWS     = ("latch_single_hit", "latch_hit_sites", "hit_charge_error", "pair_qcrit",

@@ -52,10 +52,17 @@ def test_gate_capacitance_is_near_fifteen_ff_per_square_micron():
     ("sg13_lv_pmos ad=0.3p", "sg13_hv_pmos ad=0.3p", "is not a"),
     ("sg13g2_dlhq_1 Q D", "sg13g2_other Q D", "no .subckt"),
     ("Cw1 qb qint 0.5f", "Cw1 qb", "too few"),
+    (".ends sg13g2_dlhq_1\n", "", "no .ends"),
+    ("Cw2 qb VSS 2e-15", "+ w=1u", "continuation"),
 ])
 def test_garbled_netlist_fails(old, new, message):
     with pytest.raises(BenchError, match=message):
         qcrit_hand.node_capacitance(NETLIST.replace(old, new))
+
+
+def test_second_cell_definition_fails():
+    with pytest.raises(BenchError, match="second"):
+        qcrit_hand.node_capacitance(NETLIST + NETLIST)
 
 
 def test_net_without_capacitance_fails():
