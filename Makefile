@@ -10,9 +10,12 @@ KIT_CELLS  := sg13g2_dlhq_1
 CONFIG     := signoff/jotile.toml
 PYTEST_PIN := pytest==8.3.4
 
-.PHONY: all gds lef extract test deps unit pytest-unit signoff pair-table seu-report clean
+CORNERS    := typ_1p20V_25C slow_1p08V_125C
+CHAR_CELLS := jt_inv_1,jt_dicelatch_1,jt_tap
 
-all: gds extract
+.PHONY: all gds lef extract lib specify test deps unit pytest-unit signoff pair-table seu-report clean
+
+all: gds extract lib
 
 # ----------------------------------------------------------------------------
 # Generators, GDS and LEF
@@ -35,6 +38,20 @@ extract: gds
 	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
 # ----------------------------------------------------------------------------
+# Liberty from the extracted netlists, one corner after the other
+# ----------------------------------------------------------------------------
+lib: extract
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target jotile-char
+	@for corner in $(CORNERS); do \
+	  $(CMAKE_DIR)/jotile-char --corner $$corner --cells $(CHAR_CELLS) --jobs $(JOBS) \
+	    --lib $(BUILD)/lib/jotile_$$corner.lib --report $(BUILD)/lib/jotile_$$corner.txt || exit 1; \
+	done
+
+# Verilog specify blocks from the committed typical Liberty
+specify:
+	$(PYTHON) char/specify.py lib/jotile_typ_1p20V_25C.lib verilog
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 deps:
@@ -55,7 +72,7 @@ pair-table:
 seu-report:
 	$(PYTHON) seu/report.py
 
-test: unit
+test: unit lib
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
