@@ -95,6 +95,7 @@ PlacedColumns device_columns(Cell& cell, const DeviceColumns& spec) {
 
     Coord x = spec.x0;
     placed.x0 = spec.x0;
+    size_t wide_index = 0;
     for (size_t i = 0; i < p.size(); ++i) {
         const bool first = i == 0;
         const bool last = i + 1 == p.size();
@@ -115,6 +116,17 @@ PlacedColumns device_columns(Cell& cell, const DeviceColumns& spec) {
                     x += kMidDiffusion;
                 }
                 break;
+            case 'W': {
+                if (first || last) throw std::invalid_argument(cell.name() + ": 'W' at a strip end");
+                if (wide_index >= spec.wide.size())
+                    throw std::invalid_argument(cell.name() + ": no width for 'W'");
+                const Coord width = spec.wide[wide_index++];
+                if (width < kMidDiffusion || width % 10 != 0)
+                    throw std::invalid_argument(cell.name() + ": 'W' narrower than 'C' or off the grid");
+                placed.contacts.push_back(x + width / 2);
+                x += width;
+                break;
+            }
             case 'S':
                 if (first || last) throw std::invalid_argument(cell.name() + ": 'S' at a strip end");
                 x += kSeriesSpace;
@@ -138,6 +150,8 @@ PlacedColumns device_columns(Cell& cell, const DeviceColumns& spec) {
         }
     }
     placed.x1 = x;
+    if (wide_index != spec.wide.size())
+        throw std::invalid_argument(cell.name() + ": more widths than 'W' columns");
 
     // Diffusion
     placed.n_top = kNmosY0 + spec.n_width;

@@ -163,13 +163,16 @@ enum class Row { Nmos, Pmos };
 // An NMOS strip and a PMOS strip with aligned gates, read left to right:
 // 'C' a diffusion with a contact column, 'S' a diffusion shared by two gates
 // in series, 'B' a source butted to the ring side (first or last only) and
-// 'G' a gate. x0 is the left Activ edge, or the first gate's left edge after a
-// leading 'B'.
+// 'G' a gate. 'W' is a 'C' between two gates made wider, to the next entry of
+// `wide`, with its contact column in the middle. It leaves room for a gate
+// pad beside a strap. x0 is the left Activ edge, or the first gate's left
+// edge after a leading 'B'.
 struct DeviceColumns {
     std::string pattern;
     Coord x0;
     Coord n_width;
     Coord p_width;
+    std::vector<Coord> wide = {};
 };
 
 struct PlacedColumns {
