@@ -14,7 +14,7 @@ using namespace jotile::tmpl;
 // with the A1 inverter, TG1, the node N, TG0, the A0 inverter, a rail column
 // shared with the select inverter, and the select inverter. The output
 // inverter is placed at the left end, two gates from TG1, so N's runs stay
-// short. N's wiring sets most of the A-to-X delay in a LUT tree.
+// short. N's wiring weighs heavily on the A-to-X delay in a LUT tree.
 //
 // Both transmission gates lie between full-height drain straps (A1B and A0B),
 // so their four gate pads sit in a widened N diffusion, and N joins its NMOS

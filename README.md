@@ -18,8 +18,10 @@ signoff/jotile.toml`. Every other cell of the plan stands in signoff/pending.
 | jt_inv_1       | inverter, X1                    |       1.44 |      7.258 |           70.3 |
 | jt_tap         | substrate and well tap          |       0.48 |      2.419 |                |
 | jt_dicelatch_1 | 2x-redundant DICE latch         |      22.56 |      113.7 |                |
+| jt_mux2_1      | transmission-gate 2:1 mux, X1   |       4.80 |      24.19 |                |
 | sg13g2_inv_1   | kit inverter                    |       1.44 |      5.443 |           64.1 |
 | sg13g2_dlhq_1  | kit latch, one copy, no DICE    |            |      30.84 |                |
+| sg13g2_mux2_1  | kit mux, clocked inverters      |            |      18.14 |                |
 
 The inverter's fanout-of-four delay is 1.097 times the kit's at typ_1p20V_25C and 1.099 times at
 slow_1p08V_125C (stretch row inv_1_fo4_vs_kit). Its input bar is longer than the kit's, because
@@ -46,6 +48,15 @@ their drain diffusions 4.0 um apart at the least, so the latch takes 3.7 times t
 sg13g2_dlhq_1. It uses Metal2 for the ring links that pass another node's drain strap, and the
 cell's generator says where. seu/pair_table.rst gives the schematic's pair table and write
 margin (`make pair-table`), and the legal inputs are D0 = D1 and G0 = G1.
+
+jt_mux2_1 is the multiplexer of the LUT tree (X = S ? A1 : A0). Each data input drives an
+inverter, a transmission gate pair passes one of them to the node N, and an output inverter
+restores the level and the sense. The select inverter drives the gates of the pair. Every
+transistor is 0.74 um (NMOS) or 1.12 um (PMOS) wide, as in sg13g2_inv_1. The cell takes ten
+sites, 1.33 times the area of sg13g2_mux2_1, because both gates of the pair lie between drain
+straps and their pads need a widened N diffusion. S, SB and N use Metal2, and the generator
+says where. The output inverter sits two gates from the pair to keep N's wiring short, which
+weighs heavily on the delay through a chain of these cells.
 
 The hardening benches strike the netlist that signoff extracts, with a 1 pC double-exponential
 pulse (10 ps and 200 ps) on every ring node and every buffer output, in both clock phases and at
