@@ -19,7 +19,7 @@ TIMEOUT    = 300
 
 JOTILE_HEIGHT = 5040
 KIT_HEIGHT    = 3780
-JOTILE_ROW    = ("jt_tap", "jt_inv_1", "jt_inv_1", "jt_tap", "jt_inv_1", "jt_tap")
+JOTILE_ROW    = ("jt_tap", "jt_inv_1", "jt_mux2_1", "jt_tap", "jt_inv_1", "jt_tap")
 KIT_ROW       = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_fill_1", "sg13g2_dfrbp_1")
 
 

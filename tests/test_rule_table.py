@@ -20,7 +20,7 @@ KIT_JSON        = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rul
 TOLERANCE       = 1e-9
 TIMEOUT_SECONDS = 30
 
-# Rules that jt_inv_1, jt_tap and jt_dicelatch_1 touch, in the kit deck's names.
+# Rules that jt_inv_1, jt_tap, jt_dicelatch_1 and jt_mux2_1 touch, in the kit deck's names.
 REQUIRED_RULES = (
     "grid",
     "Act_a", "Act_b", "Act_c", "Act_d", "Act_e",
