@@ -11,9 +11,10 @@ CONFIG     := signoff/jotile.toml
 PYTEST_PIN := pytest==8.3.4
 
 CORNERS    := typ_1p20V_25C slow_1p08V_125C
+comma      := ,
 CHAR_CELLS := jt_inv_1,jt_mux2_1,jt_dicelatch_1,jt_tap
 
-.PHONY: all gds lef extract lib specify test deps unit pytest-unit signoff pair-table seu-report clean
+.PHONY: all gds lef extract lib specify kit-compare test deps unit pytest-unit signoff pair-table seu-report clean
 
 all: gds extract lib
 
@@ -46,6 +47,17 @@ lib: extract
 	  $(CMAKE_DIR)/jotile-char --corner $$corner --cells $(CHAR_CELLS) --jobs $(JOBS) \
 	    --lib $(BUILD)/lib/jotile_$$corner.lib --report $(BUILD)/lib/jotile_$$corner.txt || exit 1; \
 	done
+
+# Kit cells through the same benches, and the comparison report
+KIT_COMPARE := sg13g2_inv_1,sg13g2_mux2_1,sg13g2_dlhq_1
+
+kit-compare: lib
+	signoff extract $(CONFIG) $(subst $(comma), ,$(KIT_COMPARE))
+	@for corner in $(CORNERS); do \
+	  $(CMAKE_DIR)/jotile-char --corner $$corner --cells $(KIT_COMPARE) --jobs $(JOBS) --library kit_$$corner \
+	    --lib $(BUILD)/lib/kit_$$corner.lib --report $(BUILD)/lib/kit_$$corner.txt || exit 1; \
+	done
+	$(PYTHON) char/compare.py --out char/compare.rst --run "make kit-compare at commit $$(git rev-parse --short HEAD)"
 
 # Verilog specify blocks from the committed typical Liberty
 specify:

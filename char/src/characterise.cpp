@@ -354,6 +354,10 @@ void comb_jobs(const Context& context, const CellRow& row, CellFigures& figures,
                         arc.type = "combinational";
                         arc.sense = sense > 0 ? "positive_unate" : "negative_unate";
                         arc.when = when;
+                        // Jobs end in any order; near-equal delays must pick the same state each time
+                        std::sort(runs->begin(), runs->end(), [](const SideRun& a, const SideRun& b) {
+                            return side_text(a.side) < side_text(b.side);
+                        });
                         take_slowest(*runs, arc.rise, arc.fall);
                         figures.arcs.push_back(arc);
                     });
