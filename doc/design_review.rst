@@ -41,7 +41,7 @@ that cover them in this step.
      - Simulation alone needs about 116 min on 2 cores, the limit is 60 min.
      - high
      - 60 min budget, one ngspice process per arc or search, 1 pC single hits.
-     - section 6, from the clean-clone .ci/run named there
+     - section 7, from the clean-clone .ci/run named there
    * - R3
      - The hardening sweep runs in make seu, in the spec rows and again in fault copies.
      - high
@@ -76,7 +76,8 @@ that cover them in this step.
      - Liberty is written into lib/, so [[rebuilt]] compares a file with itself.
      - medium
      - Write to build/lib and compare with lib/.
-     - not built yet (characteriser, [[rebuilt]] entry)
+     - `make lib` writes build/lib/jotile_*.lib, and the [[rebuilt]] entry holds
+       lib/jotile_*.lib to it in every signoff run. It caught K3
    * - R9
      - A strike on an unresolved net name makes a floating node and reports 0 flips.
      - high
@@ -94,8 +95,9 @@ that cover them in this step.
      - A search ended by step count can leave its range and put the range end into Liberty.
      - medium
      - Both ends simulated first, final interval checked, no flip at 1 pC gives 1000 fC.
-     - search_charge in seu/hits.py and tests/test_hits.py for the critical charge. The
-       characteriser's searches are not built yet
+     - search_charge in seu/hits.py and tests/test_hits.py for the critical charge.
+       bracket_search in char/src/search.cpp for setup, hold and pulse width, with the cases in
+       char/tests/test_char.cpp (equal ends, one step short of the tolerance)
    * - R12
      - The kit-only build merges the copies, so the 5 % area target compares unequal logic.
      - medium
@@ -155,8 +157,13 @@ They were found by reading the plan, and none of them has been simulated.
      - high
      - Characterise with skewed copies. Setup from each D pin to both clocks, clock-to-Q and
        recovery from both clocks.
-     - skewed-copy arcs in the characteriser
-     - not built yet (characteriser, storage cells)
+     - setup job of char/src/characterise.cpp. At typ_1p20V_25C and 0.0186 ns slews the
+       skewed setup of D0 rising is 89.9 ps to G0 and -71.7 ps to G1, against 108.7 ps with the
+       copies together. The skewed copies store at the aligned setup at every further grid
+       point except 5 (typ) and 3 (slow) of the 15 for D1 falling to G1, where the skewed setup
+       is searched and the larger written (build/lib/jotile_*.txt of `make lib`). Signoff arcs
+       passes the written setups with the copies together
+     - met for jt_dicelatch_1; recovery and the registers are not built yet
    * - C3
      - Copy 0 and copy 1 buffer outputs (clock, data, set, reset) may sit side by side, and
        one strike on both writes A and C together.
@@ -311,13 +318,71 @@ the table below.
        still catches a factor of 2 or a wrong sense. The trip-point form stays as a listed miss.
      - tests/test_qcrit_hand.py (strict xfail for the trip-point form), signoff/pending
 
-6. CI Time
+6. Findings of the Characterisation Step
+========================================
+
+Signoff's liberty, arcs and rebuilt checks and the hand checks found the faults in the table
+below while jotile-char was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - Leakage read from the last 0.75 ns of a 3 ns hold gave 15.3 nW for jt_dicelatch_1 in
+       the state D0&D1&!G0&!G1&!Q0 at typ_1p20V_25C, against 0.65 nW at the operating point.
+       Internal nodes that only leakage charges were still settling.
+     - medium
+     - Each state is held 1 us with steps of at most 5 ns, and the last quarter is averaged.
+     - leakage items of signoff arcs at both corners, and tests/test_char_hand.py, where
+       jt_inv_1 agrees with an operating point of the same netlist to 0.1 %
+   * - K2
+     - With ngspice's default truncation error, the falling slew of jt_inv_1 at 96.6 ps and
+       1 fF read 33.1 ps at slow_1p08V_125C, against 29.7 ps in signoff (11 %).
+     - medium
+     - Delay and slew tables run with trtol=0.15, the setting of signoff's own runs. Searches
+       run at the default, where the crossing moved by 0.24 ps at most.
+     - delay and slew items of signoff arcs
+   * - K3
+     - Side states whose delays nearly tie were merged in the order their jobs ended, so the
+       energy tables of jt_mux2_1 changed by up to 5 % from one run to the next.
+     - low
+     - Side states are merged in a fixed order.
+     - signoff rebuilt, and three runs of jt_mux2_1 that gave equal files
+   * - K4
+     - A straight ramp cannot make a pulse shorter than itself. At clock slews of 0.516 ns and
+       more, the shortest pulse that can be drawn already writes the latch (6 of the 8
+       searches of each corner).
+     - low
+     - The least pulse width is then written as 1.02 times the ramp, and the report of `make
+       lib` counts these points. Signoff checks the first slew, where the search runs.
+     - pulse items of signoff arcs, build/lib/jotile_*.txt
+   * - K5
+     - The internal energy of jt_inv_1 at 0.0186 ns and 0.0234 pF is 2.29 times C V2 of the
+       output's wiring and junctions alone.
+     - low
+     - The own capacitance counts the coupling and gate overlap to the input twice, because
+       the input swings the other way. The energy is then 0.889 times C V2 of 3.17 fF.
+     - tests/test_char_hand.py and char/hand_check.py
+   * - K6
+     - In jt_mux2_1 the Metal2 runs of S and SB cross the A0 and S pin tracks, so a router
+       that lands a Via1 on those pins has a short Metal2 stub only.
+     - low
+     - Not fixed in this step. The routed block will show whether the pins can be reached.
+     - not built yet (routed block, listed in signoff/pending)
+
+7. CI Time
 ==========
 
 The whole of .ci/run must end within 60 minutes on 2 cores. The times below were taken on a
-clean clone of commit aa74fa5 with the runs bound to two cores (taskset -c 0,1), with
-jt_inv_1, jt_tap and jt_dicelatch_1 as the cells. The signoff groups overlap, so their times do
-not add up to the whole.
+clean clone of commit 983dfb7 with the runs bound to two cores (taskset -c 0,1), with
+jt_inv_1, jt_tap, jt_dicelatch_1 and jt_mux2_1 as the cells. The signoff groups overlap, so
+their times do not add up to the whole.
 
 .. list-table::
    :header-rows: 1
@@ -327,20 +392,21 @@ not add up to the whole.
      - time (s)
      - contents
    * - pytest in make unit
-     - 97
-     - 546 tests and 2 listed misses, with the disagreeing-copies replay and the sg13g2_dlhq_1
-       hand check
+     - 114
+     - 589 tests and 2 listed misses, with the inverter energy and leakage hand checks
+   * - make lib
+     - 365
+     - jotile-char at typ_1p20V_25C (185 s, 1685 transient runs) and slow_1p08V_125C (180 s,
+       1659 runs), two workers each
+   * - signoff arcs group
+     - 195
+     - every cell at both corners, 194 items
    * - signoff spec group
-     - 177
-     - every bench, with seu_latch, seu_pairs and seu_edges at both corners (684 transient
-       runs)
+     - 194
+     - every bench, with seu_latch, seu_pairs and seu_edges at both corners
    * - signoff faults group
-     - 81
-     - five faults, two of them running seu_latch on a faulted latch
+     - 104
+     - six faults, mux2_select_swapped among them
    * - .ci/run
-     - 372
+     - 814
      - make test, as timed by .ci/run after the package install
-   * - seu_latch, seu_pairs, seu_edges
-     - 167
-     - not part of CI as such; the three benches run one after another at both corners on the
-       same netlists, 342 transient runs a corner

@@ -659,6 +659,25 @@ double race_search(RaceBench& bench, const Race& race, const RacePoint& point) {
     return bracket_search(passes, failing, point.safe, search_steps(point.safe - failing), kTolerance).value;
 }
 
+// Setup or hold over the constraint grid, in ns
+Table race_table(RaceBench& bench, const Race& race) {
+    Table table(constraint_index(), constraint_index());
+    for (size_t i = 0; i < constraint_index().size(); ++i) {
+        for (size_t j = 0; j < constraint_index().size(); ++j) table.at(i, j) = race_search(bench, race, race_point(i, j)) / kNs;
+    }
+    return table;
+}
+
+// The constraint of a data and clock pin, added when first asked for
+Constraint& constraint_entry(CellFigures& figures, const std::string& data, const std::string& clock,
+                             const std::string& type) {
+    for (auto& one : figures.constraints) {
+        if (one.pin == data && one.related == clock && one.type == type) return one;
+    }
+    figures.constraints.push_back({data, clock, type, Table(), Table()});
+    return figures.constraints.back();
+}
+
 // Least clock pulse that writes: clocks close, data moves, then one pulse
 double pulse_width(const Context& context, const CellRow& row, Bench& bench, int data_edge, double clock_ramp,
                    bool& edge_bound) {
@@ -785,14 +804,9 @@ void latch_jobs(const Context& context, const CellRow& row, CellFigures& figures
             const std::string edge_name = edge ? "rise" : "fall";
             RaceBench bench(context, row, "setup_" + edge_name, edge);
             const Race aligned{pins.data, pins.clocks.front(), 0.0, false};
-            Table table(constraint_index(), constraint_index());
+            const Table table = race_table(bench, aligned);
             std::map<std::string, Table> written;
             std::vector<std::string> notes;
-            for (size_t i = 0; i < constraint_index().size(); ++i) {
-                for (size_t j = 0; j < constraint_index().size(); ++j) {
-                    table.at(i, j) = race_search(bench, aligned, race_point(i, j)) / kNs;
-                }
-            }
             notes.push_back(table_note("setup aligned " + edge_name, table));
             for (const auto& data : pins.data) {
                 for (const auto& clock : pins.clocks) {
@@ -832,15 +846,8 @@ void latch_jobs(const Context& context, const CellRow& row, CellFigures& figures
             for (const auto& [key, constraint] : written) {
                 const std::string data = key.substr(0, key.find('/'));
                 const std::string clock = key.substr(key.find('/') + 1);
-                Constraint* found = nullptr;
-                for (auto& one : figures.constraints) {
-                    if (one.pin == data && one.related == clock && one.type == "setup_falling") found = &one;
-                }
-                if (!found) {
-                    figures.constraints.push_back({data, clock, "setup_falling", Table(), Table()});
-                    found = &figures.constraints.back();
-                }
-                (edge ? found->rise : found->fall) = constraint;
+                Constraint& found = constraint_entry(figures, data, clock, "setup_falling");
+                (edge ? found.rise : found.fall) = constraint;
             }
             for (const auto& note : notes) figures.notes.push_back(note);
         });
@@ -852,26 +859,14 @@ void latch_jobs(const Context& context, const CellRow& row, CellFigures& figures
             const std::string edge_name = edge ? "rise" : "fall";
             RaceBench bench(context, row, "hold_" + edge_name, edge);
             const Race aligned{pins.data, pins.clocks.front(), 0.0, true};
-            Table table(constraint_index(), constraint_index());
-            for (size_t i = 0; i < constraint_index().size(); ++i) {
-                for (size_t j = 0; j < constraint_index().size(); ++j) {
-                    table.at(i, j) = race_search(bench, aligned, race_point(i, j)) / kNs;
-                }
-            }
+            const Table table = race_table(bench, aligned);
             transients += bench.transients();
             std::lock_guard<std::mutex> guard(lock);
             figures.notes.push_back(table_note("hold aligned " + edge_name, table));
             for (const auto& data : pins.data) {
                 for (const auto& clock : pins.clocks) {
-                    Constraint* found = nullptr;
-                    for (auto& one : figures.constraints) {
-                        if (one.pin == data && one.related == clock && one.type == "hold_falling") found = &one;
-                    }
-                    if (!found) {
-                        figures.constraints.push_back({data, clock, "hold_falling", Table(), Table()});
-                        found = &figures.constraints.back();
-                    }
-                    (edge ? found->rise : found->fall) = table;
+                    Constraint& found = constraint_entry(figures, data, clock, "hold_falling");
+                    (edge ? found.rise : found.fall) = table;
                 }
             }
         });

@@ -67,34 +67,65 @@ is listed as a miss. seu/report.rst gives every result and names the run (`make 
 a whole signoff run). With copies that disagree, the latch keeps its bit (verilog/jt_dicelatch_1.v
 and seu/copies.py).
 
-## 2. Commands
+## 2. Timing and Power Views
+
+Liberty for typ_1p20V_25C and slow_1p08V_125C is written by jotile-char (char/), a C++
+characteriser that runs ngspice on the netlists of `signoff extract`, one process a table and one
+thread a process. It uses the kit's grids (7 x 7 input slew and load, 4 x 4 constraint slews),
+thresholds (50 % delay, 20 to 80 % slew) and units (ns, pF, pJ, pW). `make lib` writes
+build/lib, and lib/ holds the committed copies, which signoff's rebuilt check holds to a fresh
+run. Each delay is that of the slowest side state, pin capacitance is charge over swing, leakage
+comes from states held 1 us, and energy is what the supply delivers less leakage and the load's
+CV2. The following table gives the main figures at an input slew of 0.0966 ns and a load of
+0.0234 pF, from char/compare.rst (`make kit-compare`), where the same kit cells run through the
+same benches as well.
+
+| arc                             | typ (ps) | kit typ (ps) | slow (ps) | kit slow (ps) |
+|---------------------------------|---------:|-------------:|----------:|--------------:|
+| jt_inv_1 A to Y, rise / fall    | 116 / 103 |   127 / 118 | 161 / 145 |     172 / 162 |
+| jt_mux2_1 A0 to X, rise / fall  | 175 / 179 |   183 / 204 | 260 / 268 |     269 / 302 |
+| jt_dicelatch_1 D0 to Q0         | 327 / 338 |   277 / 246 | 511 / 528 |     417 / 373 |
+| jt_dicelatch_1 G0 to Q0         | 352 / 396 |   251 / 252 | 548 / 621 |     377 / 385 |
+
+The kit figures are those of the kit's Liberty for sg13g2_inv_1, sg13g2_mux2_1 and
+sg13g2_dlhq_1. Run through the same benches on their extracted netlists, these kit cells come
+within 0.87 to 1.05 times the kit's own delays at this point, and their setup times within 16 ps
+of its own. The latch has arcs from each data and each clock pin to both outputs, and setup
+and hold from each data pin to each clock pin, so that a late clock copy shows in timing. Its
+setup is searched with the copies together and, for every pair of pins, with that clock falling
+300 ps before the other. Where the skewed copies store the bit at the aligned setup, the aligned
+setup is written, and elsewhere the larger of the two. The Verilog specify blocks are written from
+the committed typical Liberty by char/specify.py (`make specify`).
+
+## 3. Commands
 
 Two commands do all the set-up they need.
 
 | command     | does                                                                          |
 |-------------|-------------------------------------------------------------------------------|
-| `make`      | builds the generators, GDS, LEF and extracted netlists under build/           |
+| `make`      | builds the generators, GDS, LEF, extracted netlists and Liberty under build/  |
 | `make test` | installs pytest if missing, runs the unit tests (ctest and pytest), then `signoff run signoff/jotile.toml` whole, and prints signoff/pending |
 
-Other targets are `gds`, `extract`, `pair-table` and `seu-report`. `make` needs cmake, g++ and the Boost headers, and the
+Other targets are `gds`, `extract`, `lib`, `specify`, `kit-compare`, `pair-table` and
+`seu-report`. `make` needs cmake, g++ and the Boost headers, and the
 kit in `$PDK_ROOT`.
 
-## 3. Sign-off
+## 4. Sign-off
 
 The project needs the `signoff` command, which judges the library against the specification in
 signoff/jotile.limits.toml. That file is a locked copy and is never edited here. Only the last
 line SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that fails
 is listed, with its reason, in signoff/pending.
 
-## 4. Folders
+## 5. Folders
 
 | folder           | contents                                                   |
 |------------------|------------------------------------------------------------|
 | core/            | geometry core, rule table, own checks, GDS and LEF writers |
 | cells/           | template.hpp and one generator per cell                    |
 | cdl/, verilog/   | schematics and models                                      |
-| lef/             | site LEF and the committed cell LEF                        |
-| char/            | characterisation and bench decks                           |
+| lef/, lib/       | site LEF, committed cell LEF and Liberty                   |
+| char/            | characteriser, its bench deck, specify and comparison scripts |
 | seu/             | pair table, node spacing, hit benches, hardening report    |
 | doc/             | design_review.rst, the project's review table              |
 | signoff/         | jotile.limits.toml (locked), jotile.toml, pending          |
