@@ -71,27 +71,6 @@ Coord grid_up(Coord x) {
     return (x + 9) / 10 * 10;
 }
 
-Rect vbar(Coord x, Coord y0, Coord y1) {
-    return Rect{x - kMetalWidth / 2, std::min(y0, y1) - kMetalWidth / 2, x + kMetalWidth / 2,
-                std::max(y0, y1) + kMetalWidth / 2};
-}
-
-Rect metal2_run(Coord x0, Coord x1, Coord y) {
-    return Rect{std::min(x0, x1) - kMetal2Width / 2, y - kMetal2Width / 2, std::max(x0, x1) + kMetal2Width / 2,
-                y + kMetal2Width / 2};
-}
-
-Rect metal2_drop(Coord x, Coord y0, Coord y1) {
-    return Rect{x - kMetal2Width / 2, std::min(y0, y1) - kMetal2Width / 2, x + kMetal2Width / 2,
-                std::max(y0, y1) + kMetal2Width / 2};
-}
-
-Rect drain_strap(const PlacedColumns& columns, int contact) {
-    const Rect& n = columns.n_straps.at(contact);
-    const Rect& p = columns.p_straps.at(contact);
-    return Rect{n.x0, n.y0, n.x1, p.y1};
-}
-
 // Via1 beside a TG pad contact, shifted by dx, with the pad's Metal1 grown
 // towards the middle strips.
 Point tg_via(Cell& cell, Point pad, Coord dx, Row row) {

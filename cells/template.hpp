@@ -199,6 +199,15 @@ void rail_strap(Cell& cell, const PlacedColumns& columns, int contact, Row row);
 // Via1 with its Metal1 and Metal2 pads.
 void via1(Cell& cell, Point at);
 
+// Wires of one track width between two centre points
+Rect hbar(Coord x0, Coord x1, Coord y);
+Rect vbar(Coord x, Coord y0, Coord y1);
+Rect metal2_run(Coord x0, Coord x1, Coord y);
+Rect metal2_drop(Coord x, Coord y0, Coord y1);
+
+// Drain strap of one contact column, NMOS contacts to PMOS contacts.
+Rect drain_strap(const PlacedColumns& columns, int contact);
+
 // ---------------------------------------------------------------------------
 // Cell frame
 // ---------------------------------------------------------------------------
