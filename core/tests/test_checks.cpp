@@ -9,33 +9,16 @@
 
 #include "jotile/checks.hpp"
 #include "jotile/rules.hpp"
+#include "harness.hpp"
 
 using namespace jotile;
 using Violations = std::vector<Violation>;
 
+using jotile::testing::cases;
+using jotile::testing::failed;
+using jotile::testing::run;
+
 namespace {
-
-// ---------------------------------------------------------------------------
-// Harness
-// ---------------------------------------------------------------------------
-int cases = 0;
-int failed = 0;
-
-void run(const std::string& name, const std::function<std::string()>& body) {
-    ++cases;
-    std::string problem;
-    try {
-        problem = body();
-    } catch (const std::exception& error) {
-        problem = std::string("exception: ") + error.what();
-    }
-    if (problem.empty()) {
-        std::printf("pass  %s\n", name.c_str());
-    } else {
-        ++failed;
-        std::printf("FAIL  %s: %s\n", name.c_str(), problem.c_str());
-    }
-}
 
 std::string listing(const Violations& found) {
     std::string text;
