@@ -3,7 +3,9 @@
 // ============================================================================
 #include "session.hpp"
 
+#include <algorithm>
 #include <cerrno>
+#include <cstdlib>
 #include <cmath>
 #include <csignal>
 #include <cstdio>
@@ -15,6 +17,8 @@
 #include <regex>
 #include <sys/wait.h>
 #include <unistd.h>
+
+extern char** environ;
 
 namespace jotile::characterise {
 
@@ -75,18 +79,42 @@ Session::Session(const std::string& folder, const std::string& deck, const std::
     std::ofstream(folder + "/bench.sp") << deck;
     transcript_ = std::fopen((folder + "/ngspice.txt").c_str(), "w");
 
+    // Everything the child needs is made before the fork, because other
+    // worker threads may hold the allocator's lock at that moment. Pipes are
+    // close-on-exec so that no other session's ngspice keeps them open.
+    std::string program;
+    const char* path = std::getenv("PATH");
+    std::string dirs = path ? path : "";
+    for (size_t start = 0; program.empty() && start <= dirs.size();) {
+        const size_t end = std::min(dirs.find(':', start), dirs.size());
+        const std::string candidate = dirs.substr(start, end - start) + "/ngspice";
+        if (end > start && access(candidate.c_str(), X_OK) == 0) program = candidate;
+        start = end + 1;
+    }
+    if (program.empty()) throw SpiceError("ngspice is not on PATH");
+    std::vector<std::string> environment;
+    for (char** entry = environ; *entry; ++entry) {
+        if (std::strncmp(*entry, "HOME=", 5) != 0) environment.push_back(*entry);
+    }
+    environment.push_back("HOME=" + folder);
+    std::vector<char*> envp;
+    for (auto& entry : environment) envp.push_back(entry.data());
+    envp.push_back(nullptr);
+    std::string name = "ngspice", mode = "-p", file = "bench.sp";
+    char* argv[] = {name.data(), mode.data(), file.data(), nullptr};
+
     int down[2], up[2];
-    if (pipe(down) != 0 || pipe(up) != 0) throw SpiceError("pipe: " + std::string(std::strerror(errno)));
+    if (pipe2(down, O_CLOEXEC) != 0 || pipe2(up, O_CLOEXEC) != 0) {
+        throw SpiceError("pipe: " + std::string(std::strerror(errno)));
+    }
     child_ = fork();
     if (child_ < 0) throw SpiceError("fork: " + std::string(std::strerror(errno)));
     if (child_ == 0) {
         dup2(down[0], 0);
         dup2(up[1], 1);
         dup2(up[1], 2);
-        close(down[0]); close(down[1]); close(up[0]); close(up[1]);
         if (chdir(folder.c_str()) != 0) _exit(126);
-        setenv("HOME", folder.c_str(), 1);
-        execlp("ngspice", "ngspice", "-p", "bench.sp", static_cast<char*>(nullptr));
+        execve(program.c_str(), argv, envp.data());
         _exit(127);
     }
     close(down[0]);
