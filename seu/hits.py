@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ============================================================================
-# hits.py  DICE latch hit, pair and edge benches
+# hits.py  DICE latch single-hit bench and ngspice sessions
 # ============================================================================
-"""usage: hits.py latch|pairs|edges --netlist FILE --header FILE --dir DIR --vdd V"""
+"""usage: hits.py latch --netlist FILE --header FILE --dir DIR --vdd V"""
 import argparse
 import math
 import os
@@ -27,7 +27,6 @@ BUFFERS  = ("DB0", "DB1", "GB0", "GBB0", "GB1", "GBB1")
 SITES    = NODES + BUFFERS
 OUTPUTS  = ("Q0", "Q1")
 BITS     = (0, 1)
-PAIRS    = tuple(a + b for i, a in enumerate(NODES) for b in NODES[i + 1:])
 
 # Pulse
 CHARGE           = 1e-12
@@ -48,20 +47,6 @@ BEFORE         = 10e-12
 RAIL_FRACTION  = 0.10
 MIN_SWING      = 0.3
 
-# Edge hits: new data 0.6 ns before the falling edge, old data back 0.2 ns after it
-EDGE_CLOSE     = 1.6e-9
-EDGE_NEW       = 1.0e-9
-EDGE_BACK      = 1.8e-9
-EDGE_CHECK     = 4.6e-9
-EDGE_OFFSETS   = (-300e-12, -150e-12, -75e-12, -25e-12, 0.0, 25e-12, 75e-12, 150e-12, 300e-12)
-
-# Critical charge search, geometric bisection
-QCRIT_LOW       = 1e-15
-QCRIT_HIGH      = 1e-12
-QCRIT_STEPS     = 9
-QCRIT_TOLERANCE = 0.02
-NO_FLIP_FC      = 1000.0
-
 # Simulator
 WORKERS       = 2
 NGSPICE       = "ngspice"
@@ -72,10 +57,6 @@ VALUE_LINE    = re.compile(r"^value:\s+(\S+)\s+(\S+)\s*$")
 
 
 class BenchError(Exception):
-    pass
-
-
-class SearchError(BenchError):
     pass
 
 
@@ -313,16 +294,13 @@ class Run:
 
 
 def stimulus(phase, bit, hit=HIT_START):
-    """Parameters and check time of a closed, open or edge run for a stored (or captured) bit."""
+    """Parameters and check time of a closed or open run for a stored bit."""
     if phase == "closed":
         return {"d1a": bit, "d1b": bit, "d1c": 1 - bit, "t1": DATA_START, "t2": DATA_OPPOSITE,
                 "g": 1, "tclose": CLOSE_WRITE, "thit": hit}, CHECK
     if phase == "open":
         return {"d1a": bit, "d1b": bit, "d1c": 1 - bit, "t1": DATA_START, "t2": DATA_OPEN,
                 "g": 1, "tclose": CLOSE_OPEN, "thit": hit}, CHECK
-    if phase == "edge":
-        return {"d1a": 1 - bit, "d1b": bit, "d1c": 1 - bit, "t1": EDGE_NEW, "t2": EDGE_BACK,
-                "g": 1, "tclose": EDGE_CLOSE, "thit": hit}, EDGE_CHECK
     raise BenchError(f"unknown phase {phase}")
 
 
@@ -350,8 +328,7 @@ def simulate(session, run, sites):
         params[f"s{site.lower()}"] = run.senses.get(site, 0)
     run.params = params
     measures = hit_measures(run.struck, run.hit, check) + state_measures("end", check)
-    if run.phase != "edge":
-        measures += state_measures("before", run.hit - BEFORE)
+    measures += state_measures("before", run.hit - BEFORE)
     run.values = session.run(params, check + 0.1e-9, measures)
     return run
 
@@ -414,14 +391,14 @@ class Verdict:
     notes: list
 
 
-def judge(run, vdd, check_rail=True):
+def judge(run, vdd):
     """Flip and soundness of one run. A flip is any node or output off its value at the end,
     undecided levels included; a site is unsound when it starts off a rail or swings too little."""
     notes = []
     sound = True
     for site in run.struck:
         before = run.values[f"hit_{site.lower()}_before"]
-        if check_rail and rail(before, vdd) is None:
+        if rail(before, vdd) is None:
             sound = False
             notes.append(f"{site} starts at {before:.3f} V, off a rail")
         if sense(before, vdd) != run.senses[site]:
@@ -444,28 +421,6 @@ def judge(run, vdd, check_rail=True):
     if wrong:
         notes.append(f"ends off {run.expected} ({' '.join(wrong)})")
     return Verdict(bool(wrong), sound, notes)
-
-
-def search_charge(flips, low, high, steps, tolerance):
-    """Least flipping charge by geometric bisection between a holding and a flipping end."""
-    if not 0 < low < high:
-        raise BenchError(f"search range {low:g} .. {high:g} is empty")
-    low_flips, high_flips = flips(low), flips(high)
-    if low_flips == high_flips:
-        raise SearchError(f"search ends agree: {low * 1e15:g} fC and {high * 1e15:g} fC "
-                          f"{'both flip' if low_flips else 'both hold'}")
-    if low_flips:
-        raise SearchError("search range is inverted: the low end flips and the high end holds")
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if flips(middle):
-            high = middle
-        else:
-            low = middle
-    if high / low - 1 > tolerance:
-        raise SearchError(f"search ends {low * 1e15:.3f} fC and {high * 1e15:.3f} fC after {steps} steps, "
-                          f"wider than {tolerance:.0%}")
-    return low, high
 
 
 # ----------------------------------------------------------------------------
@@ -537,92 +492,7 @@ def bench_latch(context):
     return {"single_hit_flips": flips, "bad_sites": unsound, "charge_error_pct": worst_charge * 100}
 
 
-def pair_search(context, session, bit, site, senses):
-    def flips(charge):
-        struck = {node: senses[node] for node in site}
-        run = Run("seu_pairs", site, bit, "closed", charge, struck, HIT_START, CHECK, bit)
-        simulate(session, run, context.sites)
-        return judge(run, context.vdd).flip
-
-    if not flips(QCRIT_HIGH):
-        return NO_FLIP_FC, None
-    low, high = search_charge(flips, QCRIT_LOW, QCRIT_HIGH, QCRIT_STEPS, QCRIT_TOLERANCE)
-    return high * 1e15, low * 1e15
-
-
-def pairs_job(context, bit, sites):
-    session = context.session(f"pairs_{bit}_{sites[0]}")
-    try:
-        senses = hold_senses(context, session, "closed", bit, NODES)
-        return [(bit, site) + pair_search(context, session, bit, site, senses) for site in sites]
-    finally:
-        session.close()
-        context.count(session)
-
-
-def bench_pairs(context):
-    missing = [node for node in NODES if node not in context.sites]
-    if missing:
-        raise BenchError(f"nodes {' '.join(missing)} are missing from the netlist")
-    groups = [NODES, PAIRS[:3], PAIRS[3:]]
-    jobs = [lambda bit=bit, group=group: pairs_job(context, bit, group) for bit in BITS for group in groups]
-    results = [entry for group in in_parallel(jobs) for entry in group]
-    print(f"      {'site':5} {'stored':6} {'qcrit_fC':>9} {'holds_fC':>9}")
-    for bit, site, found, below in results:
-        print(f"qcrit {site:5} {bit:<6} {found:9.2f} {'-' if below is None else f'{below:.2f}':>9}")
-    return pair_figures(results)
-
-
-def pair_figures(results):
-    """Least critical charge of the pairs and of the single nodes."""
-    pairs = [found for _, site, found, _ in results if len(site) == 2]
-    singles = [found for _, site, found, _ in results if len(site) == 1]
-    if len(pairs) != 2 * len(PAIRS) or len(singles) != 2 * len(NODES):
-        raise BenchError(f"{len(pairs)} pair and {len(singles)} single results, expected "
-                         f"{2 * len(PAIRS)} and {2 * len(NODES)}")
-    return {"min_pair_qcrit_fC": min(pairs), "min_single_qcrit_fC": min(singles)}
-
-
-def edge_job(context, bit, sites):
-    session = context.session(f"edges_{bit}_{sites[0]}")
-    try:
-        times = [EDGE_CLOSE + EDGE / 2 + offset - BEFORE for offset in EDGE_OFFSETS]
-        levels, end = reference(session, "edge", bit, context.sites, sites, times)
-        wrong = held(end, "end", bit, context.vdd)
-        if wrong:
-            raise BenchError(f"edge reference: the cell does not capture {bit} with no pulse ({' '.join(wrong)})")
-        runs = []
-        for site in sites:
-            for index, offset in enumerate(EDGE_OFFSETS):
-                hit = EDGE_CLOSE + EDGE / 2 + offset
-                struck = {site: sense(levels[(site, index)], context.vdd)}
-                run = Run("seu_edges", site, bit, "edge", CHARGE, struck, hit, EDGE_CHECK, bit)
-                runs.append((offset, simulate(session, run, context.sites)))
-        return runs
-    finally:
-        session.close()
-        context.count(session)
-
-
-def bench_edges(context):
-    groups = [context.sites[:5], context.sites[5:]]
-    jobs = [lambda bit=bit, group=group: edge_job(context, bit, group) for bit in BITS for group in groups if group]
-    runs = [entry for group in in_parallel(jobs) for entry in group]
-    errors = 0
-    unsound = len(context.missing)
-    print(f"     {'site':5} {'capture':7} {'offset_ps':>9} {'before':>7} {'swing':>6} {'error':5}  notes")
-    for site in context.missing:
-        print(f"edge {site:5} {'-':7} {'-':>9} {'-':>7} {'-':>6} {'-':5}  missing from the netlist, not hit")
-    for offset, run in runs:
-        verdict = judge(run, context.vdd, check_rail=False)
-        errors += verdict.flip
-        unsound += not verdict.sound
-        print(f"edge {run.site:5} {run.bit:<7} {offset * 1e12:9.0f} {run.values['hit_' + run.site.lower() + '_before']:7.3f} "
-              f"{swing(run.values, run.site):6.3f} {'yes' if verdict.flip else 'no':5}  {'; '.join(verdict.notes)}")
-    return {"edge_hit_errors": errors, "edge_bad_sites": unsound}
-
-
-BENCHES = {"latch": bench_latch, "pairs": bench_pairs, "edges": bench_edges}
+BENCHES = {"latch": bench_latch}
 
 
 # ----------------------------------------------------------------------------

@@ -22,14 +22,16 @@ CORNERS  = tuple(corner.name for corner in deck_tools.CORNERS)
 BITS     = ("0", "1")
 PHASES   = ("closed", "open")
 ROWS     = ("latch_single_hit", "latch_hit_sites", "hit_charge_error", "pair_qcrit",
-            "edge_hit_errors", "edge_hit_sites")
+            "edge_hit_errors", "edge_split_outputs", "edge_hit_sites")
 INPUTS   = ("cdl/jt_dicelatch_1.cdl", "build/gds/jt_dicelatch_1.gds")
 
 NUMBER   = r"-?[0-9.]+(?:e[-+]?\d+)?"
 HIT      = re.compile(rf"^hit (\S+)\s+([01])\s+(closed|open)\s+({NUMBER})\s+({NUMBER})\s+(yes|no)\b\s*(.*)$")
 MISSING  = re.compile(r"^(hit|edge) (\S+)\s+-.*missing from the netlist")
-QCRIT    = re.compile(rf"^qcrit (\S+)\s+([01])\s+({NUMBER})\s+(\S+)\s*$")
-EDGE     = re.compile(rf"^edge (\S+)\s+([01])\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+(yes|no)\b\s*(.*)$")
+QCRIT    = re.compile(rf"^qcrit (\S+)\s+([A-Z]+)\s+([01])\s+({NUMBER})\s+(\S+)\s*$")
+EDGE     = re.compile(rf"^edge (\S+)\s+({NUMBER})\s+([01])\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})"
+                      rf"\s+(yes|no)\s+(yes|no)\b\s*(.*)$")
+LIBERTY  = re.compile(rf"^setup ({NUMBER}) ps, clock-to-Q ({NUMBER}) ps \(Liberty\)$")
 RUNS     = re.compile(r"^transient runs (\d+), ([0-9.]+) s$")
 
 
@@ -117,7 +119,17 @@ def read_run(run_dir):
         data["logs"][("latch", corner)] = read_log(spec / "seu_latch" / corner / "command.log", HIT, "hit")
         data["logs"][("pairs", corner)] = read_log(spec / "seu_pairs" / corner / "command.log", QCRIT, "qcrit")
         data["logs"][("edges", corner)] = read_log(spec / "seu_edges" / corner / "command.log", EDGE, "edge")
+        data.setdefault("timing", {})[corner] = read_timing(spec / "seu_edges" / corner / "command.log")
     return data
+
+
+def read_timing(path):
+    """Setup and clock-to-Q that the edge grid took from the Liberty."""
+    found = [LIBERTY.match(line.strip()) for line in path.read_text().splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise ReportError(f"{path} gives the Liberty setup and clock-to-Q {len(found)} times, not once")
+    return float(found[0].group(1)), float(found[0].group(2))
 
 
 # ----------------------------------------------------------------------------
@@ -148,44 +160,61 @@ def single_table(data):
 
 
 def pair_table(data):
-    results = {}
+    """Cases that flip at 1 pC somewhere, the count of cases and the least pair of each corner."""
+    results, owners = {}, {}
     for corner in CORNERS:
-        for site, bit, found, _ in data["logs"][("pairs", corner)][0]:
-            results[(site, corner, bit)] = float(found)
-    sites = list(dict.fromkeys(site for site, *_ in results))
+        for case, nodes, bit, found, _ in data["logs"][("pairs", corner)][0]:
+            key = (case, corner, bit)
+            if key in results:
+                raise ReportError(f"seu_pairs {corner}: {case} stored {bit} given twice")
+            results[key] = float(found)
+            owners[case] = nodes
+    cases = list(dict.fromkeys(case for case, *_ in results))
     rows = []
-    for site in sites:
+    for case in cases:
         cells = []
         for corner in CORNERS:
             for bit in BITS:
-                if (site, corner, bit) not in results:
-                    raise ReportError(f"seu_pairs {corner}: no result for {site} stored {bit}")
-                value = results[(site, corner, bit)]
+                if (case, corner, bit) not in results:
+                    raise ReportError(f"seu_pairs {corner}: no result for {case} stored {bit}")
+                value = results[(case, corner, bit)]
                 cells.append("no flip" if value >= 1000 else f"{value:.1f}")
-        rows.append((site,) + tuple(cells))
+        if any(cell != "no flip" for cell in cells):
+            rows.append((case, owners[case]) + tuple(cells))
     least = {}
     for corner in CORNERS:
-        pairs = [(value, site, bit) for (site, where, bit), value in results.items() if where == corner and len(site) == 2]
-        least[corner] = min(pairs)
-    return rows, least
+        paired = [(value, case, bit) for (case, where, bit), value in results.items()
+                  if where == corner and "+" in case]
+        if not paired:
+            raise ReportError(f"seu_pairs {corner}: no pair results")
+        least[corner] = min(paired)
+    return rows, least, len(cases)
 
 
-def edge_errors(data):
-    errors, counts, offsets = [], {}, set()
+def edge_summary(data):
+    """Counts by corner, and by site, charge and captured bit the hits that err or split."""
+    counts, groups = {}, {}
     for corner in CORNERS:
         entries = data["logs"][("edges", corner)][0]
-        counts[corner] = sum(entry[5] == "yes" for entry in entries)
-        offsets.update(float(entry[2]) for entry in entries)
-        errors += [(corner, site, bit, f"{float(offset):.0f}", notes) for site, bit, offset, _, _, flag, notes in entries
-                   if flag == "yes"]
-    return errors, counts, sorted(offsets)
-
-
-def off_nodes(notes):
-    match = re.search(r"ends off [01] \(([^)]*)\)", notes)
-    if not match:
-        raise ReportError(f"edge error without the nodes that ended off: {notes!r}")
-    return match.group(1)
+        errors = splits = 0
+        for site, charge, bit, lead, _, _, _, error, split, _ in entries:
+            errors += error == "yes"
+            splits += split == "yes"
+            key = (corner, site, f"{float(charge):.0f}", bit)
+            group = groups.setdefault(key, [0, 0, 0, None, None])
+            group[0] += 1
+            if error == "yes":
+                group[1] += 1
+                group[3] = max(group[3] or 0.0, float(lead))
+            if split == "yes":
+                group[2] += 1
+                group[4] = max(group[4] or 0.0, float(lead))
+        counts[corner] = (len(entries), errors, splits)
+    rows = [(corner, site, charge, bit, str(total), str(errors), "-" if error_lead is None else f"{error_lead:.0f}",
+             str(splits), "-" if split_lead is None else f"{split_lead:.0f}")
+            for (corner, site, charge, bit), (total, errors, splits, error_lead, split_lead) in groups.items()
+            if errors or splits]
+    return counts, rows
 
 
 def check_figures(data, counts, least):
@@ -195,9 +224,13 @@ def check_figures(data, counts, least):
         flips = sum(entry[5] == "yes" for entry in data["logs"][("latch", corner)][0])
         if flips != values[("latch_single_hit", corner)]:
             raise ReportError(f"{corner}: {flips} flips in the log, {values[('latch_single_hit', corner)]:g} in values.csv")
-        if counts[corner] != values[("edge_hit_errors", corner)]:
-            raise ReportError(f"{corner}: {counts[corner]} edge errors in the log, "
+        _, errors, splits = counts[corner]
+        if errors != values[("edge_hit_errors", corner)]:
+            raise ReportError(f"{corner}: {errors} edge errors in the log, "
                               f"{values[('edge_hit_errors', corner)]:g} in values.csv")
+        if splits != values[("edge_split_outputs", corner)]:
+            raise ReportError(f"{corner}: {splits} split outputs in the log, "
+                              f"{values[('edge_split_outputs', corner)]:g} in values.csv")
         if abs(least[corner][0] - values[("pair_qcrit", corner)]) > 0.01:
             raise ReportError(f"{corner}: least pair charge {least[corner][0]:g} fC in the log, "
                               f"{values[('pair_qcrit', corner)]:g} in values.csv")
@@ -208,8 +241,8 @@ def check_figures(data, counts, least):
 # ----------------------------------------------------------------------------
 def render(data):
     single_rows, least_swing = single_table(data)
-    pair_rows, least = pair_table(data)
-    errors, counts, offsets = edge_errors(data)
+    pair_rows, least, case_count = pair_table(data)
+    counts, edge_rows = edge_summary(data)
     check_figures(data, counts, least)
     values, name = data["values"], data["name"]
     rule = "   " + "=" * 74
@@ -248,27 +281,38 @@ def render(data):
     lines += paragraph(f"Every struck node started within 10 % of a rail. The least swing is {least_swing:.2f} V.")
 
     lines += ["3. Critical Charge", "==================", ""]
-    lines += table("The least charge that flips the closed latch, found by nine steps of geometric bisection "
-                   "between 1 fC and 1 pC (2 % tolerance), is given in fC below for every node and every "
-                   "pair of nodes hit together. No flip means that 1 pC does not flip it.",
-                   ("site",) + tuple(f"{corner}, stored {bit}" for corner in CORNERS for bit in BITS), pair_rows)
+    lines += paragraph(
+        "The closed latch holds its bit with both data inputs opposite. Each site of a memory node (the "
+        "node and every diffusion joined to it through a series device) is hit alone, and every two sites "
+        "of different nodes are hit together, each pushed away from the rail it sits nearest. The least "
+        "charge that flips the cell is found by nine steps of geometric bisection between 1 fC and 1 pC "
+        f"(2 % tolerance) where 1 pC flips. Of the {case_count} cases of each stored bit and corner, those "
+        "that flip at 1 pC somewhere are listed below.")
+    lines += table("The least flipping charge is given in fC below. No flip means that 1 pC does not flip it.",
+                   ("case", "nodes") + tuple(f"{corner}, stored {bit}" for corner in CORNERS for bit in BITS),
+                   pair_rows)
     lines += paragraph(" ".join(
-        f"At {corner} the least pair charge is {least[corner][0]:.1f} fC (pair {least[corner][1]}, stored "
+        f"At {corner} the least pair charge is {least[corner][0]:.1f} fC (case {least[corner][1]}, stored "
         f"{least[corner][2]})." for corner in CORNERS) + " The stretch row pair_qcrit asks for 50 fC.")
 
     lines += ["4. Edge Hits", "============", ""]
     lines += paragraph(
-        "The latch is open with the old bit, the data change to the new bit 0.6 ns before the falling "
-        "edge of G0 and G1, and change back 0.2 ns after it. Every site is hit with 1 pC at offsets of "
-        f"{', '.join(f'{offset:.0f}' for offset in offsets)} ps from the edge. An error is a cell that "
-        "does not hold the new bit 3 ns after the edge.")
-    lines += table("The errors by corner are given below.", ("corner", "edge_hit_errors"),
-                   [(corner, str(counts[corner])) for corner in CORNERS])
-    if errors:
-        lines += table("The hits that ended at the wrong bit are listed below.",
-                       ("corner", "site", "captured bit", "offset (ps)", "nodes off at the end"),
-                       [(corner, site, bit, offset, off_nodes(notes)) for corner, site, bit, offset, notes in errors])
-        lines += paragraph("A question mark marks a node between the rails, which counts as an error.")
+        "Each run writes a new bit into the open latch. The data change from the old bit to the new one, "
+        "and G0 and G1 fall a lead later. Leads run from the corner's Liberty setup time to 0.4 ns in 50 ps "
+        "steps, with hits every 50 ps from 100 ps before the data change to 300 ps after it, and are 0.6 and "
+        "1.0 ns with hits every 100 ps. Memory nodes are hit with 1 pC and 100 fC, pushed toward their old "
+        "value whatever their voltage, and buffer outputs with 1 pC, pushed away from their nearest rail. "
+        "An error is a node hit after which the new bit is not held 2 ns after the edge, or any hit after "
+        "which the cell holds neither bit. A split is a hit after which Q0 and Q1 differ, or either sits "
+        "between the rails, at the edge plus the Liberty clock-to-Q plus 200 ps.")
+    lines += table("The counts by corner are given below.",
+                   ("corner", "setup (ps)", "clock-to-Q (ps)", "hits", "edge_hit_errors", "edge_split_outputs"),
+                   [(corner, f"{data['timing'][corner][0]:.1f}", f"{data['timing'][corner][1]:.1f}",
+                     str(counts[corner][0]), str(counts[corner][1]), str(counts[corner][2])) for corner in CORNERS])
+    if edge_rows:
+        lines += table("The sites whose hits err or split are listed below, with the longest lead at which each "
+                       "was seen.", ("corner", "site", "charge (fC)", "captured bit", "hits", "errors",
+                                     "longest lead (ps)", "splits", "longest lead (ps)"), edge_rows)
     return "\n".join(lines)
 
 

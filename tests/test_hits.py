@@ -12,7 +12,7 @@ REPO_DIR = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO_DIR / "seu"))
 
 import hits  # noqa: E402
-from hits import BenchError, SearchError  # noqa: E402
+from hits import BenchError  # noqa: E402
 
 VDD = 1.2
 NETLIST = """* small latch stand-in
@@ -94,15 +94,6 @@ def test_unknown_phase_fails():
         hits.stimulus("half", 1)
 
 
-def test_edge_stimulus_writes_new_data_before_the_edge():
-    params, check = hits.stimulus("edge", 1)
-    assert (params["d1a"], params["d1b"], params["d1c"]) == (0, 1, 0)
-    assert params["t1"] < params["tclose"] < params["t2"] < check
-
-
-# ----------------------------------------------------------------------------
-# ngspice output
-# ----------------------------------------------------------------------------
 def test_values_are_read():
     output = ["Circuit: x\n", "value: a_end 1.19\n", "value: q0_end -2.5e-05\n"]
     assert hits.read_values(output, ["a_end", "q0_end"]) == {"a_end": 1.19, "q0_end": -2.5e-05}
@@ -182,13 +173,6 @@ def test_small_swing_is_only_judged_at_full_charge():
     assert hits.judge(run, VDD).sound
 
 
-def test_edge_runs_skip_the_rail_start():
-    values = hit_values("GB0", 0, 0.6, 1.0)
-    run = make_run("GB0", 0, values, sense=hits.sense(0.6, VDD), phase="edge")
-    assert hits.judge(run, VDD, check_rail=False).sound
-    assert not hits.judge(run, VDD).sound
-
-
 @pytest.mark.parametrize("carried, fails", [(1.0099e-12, False), (1.0101e-12, True), (0.9899e-12, True), (-1.0e-12, False)])
 def test_pulse_charge_is_held_to_one_percent(carried, fails):
     run = make_run("A", 0, hit_values("A", 0, 0.0, 1.0, charge=carried))
@@ -197,76 +181,6 @@ def test_pulse_charge_is_held_to_one_percent(carried, fails):
             hits.judge(run, VDD)
     else:
         hits.judge(run, VDD)
-
-
-# ----------------------------------------------------------------------------
-# Critical charge search
-# ----------------------------------------------------------------------------
-def threshold(charge_fc):
-    calls = []
-
-    def flips(charge):
-        calls.append(charge)
-        return charge >= charge_fc * 1e-15
-    return flips, calls
-
-
-def test_search_brackets_the_threshold_within_tolerance():
-    flips, calls = threshold(12.7)
-    low, high = hits.search_charge(flips, hits.QCRIT_LOW, hits.QCRIT_HIGH, hits.QCRIT_STEPS, hits.QCRIT_TOLERANCE)
-    assert low < 12.7e-15 <= high
-    assert high / low - 1 <= hits.QCRIT_TOLERANCE
-    assert calls[:2] == [hits.QCRIT_LOW, hits.QCRIT_HIGH]
-    assert len(calls) == 2 + hits.QCRIT_STEPS
-
-
-@pytest.mark.parametrize("flip_at, message", [(0.5, "both flip"), (5000.0, "both hold")])
-def test_search_whose_ends_agree_fails(flip_at, message):
-    flips, _ = threshold(flip_at)
-    with pytest.raises(SearchError, match=message):
-        hits.search_charge(flips, hits.QCRIT_LOW, hits.QCRIT_HIGH, hits.QCRIT_STEPS, hits.QCRIT_TOLERANCE)
-
-
-def test_inverted_search_fails():
-    with pytest.raises(SearchError, match="inverted"):
-        hits.search_charge(lambda charge: charge < 1e-13, hits.QCRIT_LOW, hits.QCRIT_HIGH, 9, 0.02)
-
-
-def test_search_too_short_to_close_fails():
-    flips, _ = threshold(12.7)
-    with pytest.raises(SearchError, match="wider"):
-        hits.search_charge(flips, hits.QCRIT_LOW, hits.QCRIT_HIGH, hits.QCRIT_STEPS - 1, hits.QCRIT_TOLERANCE)
-
-
-def test_empty_search_range_fails():
-    with pytest.raises(BenchError, match="empty"):
-        hits.search_charge(lambda charge: True, 1e-12, 1e-15, 9, 0.02)
-
-
-def pair_results(first, second):
-    results = [(bit, node, 1000.0, None) for bit in hits.BITS for node in hits.NODES]
-    results += [(bit, pair, 1000.0, None) for bit in hits.BITS for pair in hits.PAIRS]
-    results[8] = (0, "AB", first, first * 0.99)
-    results[-1] = (1, "CD", second, second * 0.99)
-    return results
-
-
-@pytest.mark.parametrize("first, second", [(14.4, 12.7), (12.7, 14.4)])
-def test_least_pair_charge_in_both_orders(first, second):
-    assert hits.pair_figures(pair_results(first, second))["min_pair_qcrit_fC"] == 12.7
-
-
-def test_least_single_charge_in_both_orders():
-    for order in ((400.0, 300.0), (300.0, 400.0)):
-        results = pair_results(1000.0, 1000.0)
-        results[0] = (0, "A", order[0], None)
-        results[5] = (1, "B", order[1], None)
-        assert hits.pair_figures(results)["min_single_qcrit_fC"] == 300.0
-
-
-def test_missing_pair_result_fails():
-    with pytest.raises(BenchError, match="expected"):
-        hits.pair_figures(pair_results(12.7, 14.4)[:-1])
 
 
 # ----------------------------------------------------------------------------
@@ -340,12 +254,3 @@ def test_missing_kit_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     assert hits.main(arguments(tmp_path, netlist)) == 1
     assert "PDK_ROOT" in capsys.readouterr().err
-
-
-def test_pairs_bench_needs_every_node(tmp_path, capsys, monkeypatch):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST)
-    args = arguments(tmp_path, netlist)
-    args[1] = "pairs"
-    assert hits.main(args) == 1
-    assert "nodes C D are missing" in capsys.readouterr().err

@@ -14,7 +14,7 @@ import report  # noqa: E402
 from report import ReportError  # noqa: E402
 
 SITES = ("A", "B", "GB0")
-PAIRS = ("A", "AB", "CD")
+PAIRS = (("A", "A"), ("A+B", "AB"), ("PB1+PD1", "BD"))
 
 
 def latch_log(flip_site=None, flip_corner=None, corner=""):
@@ -28,29 +28,34 @@ def latch_log(flip_site=None, flip_corner=None, corner=""):
 
 
 def pairs_log(least):
-    lines = ["      site  stored  qcrit_fC  holds_fC"]
+    lines = ["      case         nodes stored  qcrit_fC  holds_fC"]
     for bit in report.BITS:
-        for site in PAIRS:
-            value = least[bit] if site == "AB" else 1000.0
+        for case, nodes in PAIRS:
+            value = least[bit] if case == "A+B" else 1000.0
             holds = "-" if value >= 1000 else f"{value * 0.99:.2f}"
-            lines.append(f"qcrit {site:5} {bit:<6} {value:9.2f} {holds:>9}")
-    return "\n".join(lines + ["transient runs 114, 39.0 s", ""])
+            lines.append(f"qcrit {case:12} {nodes:5} {bit:<6} {value:9.2f} {holds:>9}")
+    return "\n".join(lines + ["least pair A+B (AB), stored 0", "transient runs 60, 39.0 s", ""])
 
 
-def edges_log(errors):
-    lines = ["     site  capture offset_ps  before  swing error  notes"]
+def edges_log(errors, splits=()):
+    lines = ["setup 108.7 ps, clock-to-Q 287.6 ps (Liberty)",
+             "     site     fC capture lead_ps offset_ps  before  swing error split  notes"]
     for site in SITES:
-        for offset in (-300, 0, 300):
-            error = (site, offset) in errors
-            notes = "ends off 0 (C? D?)" if error else ""
-            lines.append(f"edge {site:5} 0       {offset:9d}   0.020  2.197 {'yes' if error else 'no':5}  {notes}")
+        for lead in (108.7, 400.0):
+            for offset in (-100, 0, 300):
+                error = (site, lead, offset) in errors
+                split = (site, lead, offset) in splits
+                notes = "keeps the old bit" if error else ""
+                lines.append(f"edge {site:5} {1000:5.0f} 0       {lead:7.1f} {offset:9d}   0.020  2.197 "
+                             f"{'yes' if error else 'no':5} {'yes' if split else 'no':5}  {notes}")
     return "\n".join(lines + ["transient runs 184, 48.2 s", ""])
 
 
-def make_run(folder, flips=None, least=None, errors=None):
+def make_run(folder, flips=None, least=None, errors=None, splits=None):
     flips = flips or {}
     least = least or {corner: {"0": 14.4, "1": 12.7} for corner in report.CORNERS}
     errors = errors or {corner: set() for corner in report.CORNERS}
+    splits = splits or {corner: set() for corner in report.CORNERS}
     spec = folder / "spec"
     rows = ["row,where,value,unit,netlist"]
     for corner in report.CORNERS:
@@ -60,10 +65,11 @@ def make_run(folder, flips=None, least=None, errors=None):
                  f"hit_charge_error,{corner},0.092,%,layout",
                  f"pair_qcrit,{corner},{pair},fC,layout",
                  f"edge_hit_errors,{corner},{float(len(errors[corner]))},errors,layout",
+                 f"edge_split_outputs,{corner},{float(len(splits[corner]))},hits,layout",
                  f"edge_hit_sites,{corner},0.0,sites,layout"]
         for bench, text in (("seu_latch", latch_log("A" if flips.get(corner) else None, corner, corner)),
                             ("seu_pairs", pairs_log(least[corner])),
-                            ("seu_edges", edges_log(errors[corner]))):
+                            ("seu_edges", edges_log(errors[corner], splits[corner]))):
             (spec / bench / corner).mkdir(parents=True)
             (spec / bench / corner / "command.log").write_text(text)
     (spec / "values.csv").write_text("\n".join(rows) + "\n")
@@ -74,9 +80,11 @@ def make_run(folder, flips=None, least=None, errors=None):
 
 def test_report_of_a_clean_run(tmp_path):
     text = report.render(report.read_run(make_run(tmp_path)))
-    assert "At typ_1p20V_25C the least pair charge is 12.7 fC (pair AB, stored 1)." in text
+    assert "At typ_1p20V_25C the least pair charge is 12.7 fC (case A+B, stored 1)." in text
     assert "   * - GB0\n     - holds (2.22 V)" in text
-    assert "The hits that ended at the wrong bit" not in text
+    assert "The sites whose hits err or split" not in text
+    assert "PB1+PD1" not in text
+    assert "   * - typ_1p20V_25C\n     - 108.7\n     - 287.6\n     - 18\n     - 0\n     - 0" in text
 
 
 @pytest.mark.parametrize("first, second", [(14.4, 12.7), (12.7, 14.4)])
@@ -86,10 +94,28 @@ def test_least_pair_in_both_orders(tmp_path, first, second):
     assert "least pair charge is 12.7 fC" in text
 
 
-def test_edge_errors_are_listed(tmp_path):
-    errors = {"typ_1p20V_25C": set(), "slow_1p08V_125C": {("A", -300)}}
-    text = report.render(report.read_run(make_run(tmp_path, errors=errors)))
-    assert "   * - slow_1p08V_125C\n     - A\n     - 0\n     - -300\n     - C? D?" in text
+def test_edge_errors_and_splits_are_listed_with_the_longest_lead(tmp_path):
+    errors = {"typ_1p20V_25C": set(), "slow_1p08V_125C": {("A", 108.7, -100), ("A", 400.0, 0)}}
+    splits = {"typ_1p20V_25C": {("GB0", 108.7, 300)}, "slow_1p08V_125C": set()}
+    text = report.render(report.read_run(make_run(tmp_path, errors=errors, splits=splits)))
+    assert "   * - slow_1p08V_125C\n     - A\n     - 1000\n     - 0\n     - 6\n     - 2\n     - 400\n     - 0\n     - -" in text
+    assert "   * - typ_1p20V_25C\n     - GB0\n     - 1000\n     - 0\n     - 6\n     - 0\n     - -\n     - 1\n     - 109" in text
+
+
+def test_split_count_must_agree_with_values(tmp_path):
+    splits = {"typ_1p20V_25C": {("GB0", 108.7, 300)}, "slow_1p08V_125C": set()}
+    data = report.read_run(make_run(tmp_path, splits=splits))
+    data["values"][("edge_split_outputs", "typ_1p20V_25C")] = 0.0
+    with pytest.raises(ReportError, match="split outputs in the log"):
+        report.render(data)
+
+
+def test_edge_log_without_the_liberty_line_fails(tmp_path):
+    run = make_run(tmp_path)
+    log = run / "spec" / "seu_edges" / "typ_1p20V_25C" / "command.log"
+    log.write_text(log.read_text().replace("setup 108.7 ps, clock-to-Q 287.6 ps (Liberty)", ""))
+    with pytest.raises(ReportError, match="Liberty setup"):
+        report.read_run(run)
 
 
 def test_single_flip_must_agree_with_values(tmp_path):
@@ -125,7 +151,7 @@ def test_garbled_log_line_fails(tmp_path):
 def test_log_without_run_count_fails(tmp_path):
     run = make_run(tmp_path)
     log = run / "spec" / "seu_pairs" / "typ_1p20V_25C" / "command.log"
-    log.write_text(log.read_text().replace("transient runs 114, 39.0 s", ""))
+    log.write_text(log.read_text().replace("transient runs 60, 39.0 s", ""))
     with pytest.raises(ReportError, match="count of transient runs"):
         report.read_run(run)
 
