@@ -127,6 +127,16 @@ PlacedColumns device_columns(Cell& cell, const DeviceColumns& spec) {
                 x += width;
                 break;
             }
+            case 'V': {
+                if (first || last) throw std::invalid_argument(cell.name() + ": 'V' at a strip end");
+                if (wide_index >= spec.wide.size())
+                    throw std::invalid_argument(cell.name() + ": no width for 'V'");
+                const Coord width = spec.wide[wide_index++];
+                if (width < kSeriesSpace || width % 10 != 0)
+                    throw std::invalid_argument(cell.name() + ": 'V' narrower than 'S' or off the grid");
+                x += width;
+                break;
+            }
             case 'S':
                 if (first || last) throw std::invalid_argument(cell.name() + ": 'S' at a strip end");
                 x += kSeriesSpace;
@@ -151,40 +161,46 @@ PlacedColumns device_columns(Cell& cell, const DeviceColumns& spec) {
     }
     placed.x1 = x;
     if (wide_index != spec.wide.size())
-        throw std::invalid_argument(cell.name() + ": more widths than 'W' columns");
+        throw std::invalid_argument(cell.name() + ": more widths than 'W' and 'V' columns");
 
     // Diffusion
+    const bool nmos = spec.rows != Rows::Pmos;
+    const bool pmos = spec.rows != Rows::Nmos;
     placed.n_top = kNmosY0 + spec.n_width;
     placed.p_bottom = kPmosY0;
     const Coord p_top = kPmosY0 + spec.p_width;
-    if (spec.n_width < kMinDeviceWidth || spec.p_width < kMinDeviceWidth ||
-        placed.n_top > kNmosY1Max || p_top > kPmosY1Max)
+    if ((nmos && (spec.n_width < kMinDeviceWidth || placed.n_top > kNmosY1Max)) ||
+        (pmos && (spec.p_width < kMinDeviceWidth || p_top > kPmosY1Max)))
         throw std::invalid_argument(cell.name() + ": device width outside the template");
-    cell.add(Activ, Rect{placed.x0, kNmosY0, placed.x1, placed.n_top});
-    cell.add(Activ, Rect{placed.x0, kPmosY0, placed.x1, p_top});
+    if (nmos) cell.add(Activ, Rect{placed.x0, kNmosY0, placed.x1, placed.n_top});
+    if (pmos) cell.add(Activ, Rect{placed.x0, kPmosY0, placed.x1, p_top});
 
     // Gates
     for (Coord g : placed.gates) {
-        cell.add(GatPoly, Rect{g, kNmosY0 - kEndcap, g + kGateLength, placed.n_top + kEndcap});
-        cell.add(GatPoly, Rect{g, kPmosY0 - kEndcap, g + kGateLength, p_top + kEndcap});
+        if (nmos) cell.add(GatPoly, Rect{g, kNmosY0 - kEndcap, g + kGateLength, placed.n_top + kEndcap});
+        if (pmos) cell.add(GatPoly, Rect{g, kPmosY0 - kEndcap, g + kGateLength, p_top + kEndcap});
     }
 
     // Contact columns, NMOS from the bottom and PMOS from the top
-    const int n_count = contacts_in(spec.n_width);
-    const int p_count = contacts_in(spec.p_width);
     for (Coord c : placed.contacts) {
-        const Coord n_y0 = kNmosY0 + kContInActiv;
-        const Coord n_y1 = n_y0 + n_count * kContPitch - kContSpace;
-        const Coord p_y1 = p_top - kContInActiv;
-        const Coord p_y0 = p_y1 - p_count * kContPitch + kContSpace;
-        contact_column(cell, c, n_y0, n_count);
-        contact_column(cell, c, p_y0, p_count);
-        const Rect n_strap{c - kMetalWidth / 2, n_y0 - kMetalEnd, c + kMetalWidth / 2, n_y1 + kMetalEnd};
-        const Rect p_strap{c - kMetalWidth / 2, p_y0 - kMetalEnd, c + kMetalWidth / 2, p_y1 + kMetalEnd};
-        cell.add(Metal1, n_strap);
-        cell.add(Metal1, p_strap);
-        placed.n_straps.push_back(n_strap);
-        placed.p_straps.push_back(p_strap);
+        if (nmos) {
+            const int count = contacts_in(spec.n_width);
+            const Coord y0 = kNmosY0 + kContInActiv;
+            const Coord y1 = y0 + count * kContPitch - kContSpace;
+            contact_column(cell, c, y0, count);
+            const Rect strap{c - kMetalWidth / 2, y0 - kMetalEnd, c + kMetalWidth / 2, y1 + kMetalEnd};
+            cell.add(Metal1, strap);
+            placed.n_straps.push_back(strap);
+        }
+        if (pmos) {
+            const int count = contacts_in(spec.p_width);
+            const Coord y1 = p_top - kContInActiv;
+            const Coord y0 = y1 - count * kContPitch + kContSpace;
+            contact_column(cell, c, y0, count);
+            const Rect strap{c - kMetalWidth / 2, y0 - kMetalEnd, c + kMetalWidth / 2, y1 + kMetalEnd};
+            cell.add(Metal1, strap);
+            placed.p_straps.push_back(strap);
+        }
     }
     return placed;
 }

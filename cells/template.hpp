@@ -159,20 +159,24 @@ constexpr Coord kMetal2Space  = 210;                                      // Mn_
 constexpr Coord kViaMetal2End = 50;                                       // M2.c1
 
 enum class Row { Nmos, Pmos };
+enum class Rows { Both, Nmos, Pmos };
 
 // An NMOS strip and a PMOS strip with aligned gates, read left to right:
 // 'C' a diffusion with a contact column, 'S' a diffusion shared by two gates
 // in series, 'B' a source butted to the ring side (first or last only) and
 // 'G' a gate. 'W' is a 'C' between two gates made wider, to the next entry of
 // `wide`, with its contact column in the middle. It leaves room for a gate
-// pad beside a strap. x0 is the left Activ edge, or the first gate's left
-// edge after a leading 'B'.
+// pad beside a strap. 'V' is an 'S' made wider in the same way, so that the
+// pads of two series gates fit side by side. x0 is the left Activ edge, or
+// the first gate's left edge after a leading 'B'. `rows` may leave out one
+// strip, and the width of the missing one is then not read.
 struct DeviceColumns {
     std::string pattern;
     Coord x0;
     Coord n_width;
     Coord p_width;
     std::vector<Coord> wide = {};
+    Rows rows = Rows::Both;
 };
 
 struct PlacedColumns {
