@@ -132,7 +132,7 @@ PlacedColumns device_columns(Cell& cell, const DeviceColumns& spec) {
                 if (wide_index >= spec.wide.size())
                     throw std::invalid_argument(cell.name() + ": no width for 'V'");
                 const Coord width = spec.wide[wide_index++];
-                if (width < kSeriesSpace || width % 10 != 0)
+                if (width < kSeriesSpace || width % 5 != 0)
                     throw std::invalid_argument(cell.name() + ": 'V' narrower than 'S' or off the grid");
                 x += width;
                 break;
