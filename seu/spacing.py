@@ -10,6 +10,10 @@ usage: spacing.py --gds PATTERN --latch CELL:NODE,NODE[,...] [--latch ...]
 
 PATTERN may hold {cell}, e.g. build/gds/{cell}.gds. With --netlist, every
 traced name must also be a net of that cell's subcircuit in PATH.
+
+A net's diffusion includes the series midpoints behind it: every piece of
+diffusion without a contact that lies across one gate from the net's
+diffusion, and so on through further gates.
 """
 import argparse
 import math
@@ -159,6 +163,14 @@ class TracedCell:
         metal2 = l2n.make_polygon_layer(layout.layer(*METAL2), "metal2")
         diffusion = activ - gatpoly
         l2n.register(metal1, "metal1")
+
+        # Series midpoints: diffusion pieces with no contact, and the channels
+        # that join them to their neighbours
+        flat_activ = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV)))
+        flat_gatpoly = db.Region(cell.begin_shapes_rec(layout.layer(*GATPOLY)))
+        flat_cont = db.Region(cell.begin_shapes_rec(layout.layer(*CONT)))
+        self.channels = (flat_activ & flat_gatpoly).merged()
+        self.midpoints = (flat_activ - flat_gatpoly).merged().not_interacting(flat_cont)
         l2n.register(diffusion, "diffusion")
 
         for layer in (diffusion, gatpoly, cont, metal1, via1, metal2):
@@ -211,11 +223,22 @@ class TracedCell:
         if len(nets) > 1:
             raise SpacingError(f"{self.name}: label {label} is placed on {len(nets)} separate nets")
         net = next(iter(nets.values()))
-        polygons = list(self.l2n.shapes_of_net(net, self.diffusion, True).merged().each())
-        if not polygons:
+        region = self.l2n.shapes_of_net(net, self.diffusion, True).merged()
+        if region.is_empty():
             raise SpacingError(f"{self.name}: net of label {label} reaches no diffusion")
-        self.nets[label] = (net.cluster_id, polygons)
+        region = self.with_midpoints(region)
+        self.nets[label] = (net.cluster_id, list(region.each()))
         return self.nets[label]
+
+    def with_midpoints(self, region):
+        """The region with every series midpoint reached from it across gates."""
+        reached = region.dup()
+        while True:
+            gates = self.channels.interacting(reached)
+            found = self.midpoints.interacting(gates).not_interacting(reached)
+            if found.is_empty():
+                return reached
+            reached = (reached + found).merged()
 
     def gap(self, first, second):
         net_first, diffusion_first = self.node(first)

@@ -192,6 +192,62 @@ def test_least_over_pieces_of_one_net(tmp_path, capsys, widths, reverse):
 
 
 # ----------------------------------------------------------------------------
+# Series midpoints
+# ----------------------------------------------------------------------------
+def series_node(sketch, name, midpoints, far_contact=False):
+    """A contacted 1 um drain at x = 0 with `midpoints` series gates to its
+    right, each followed by a 0.5 um diffusion. Returns the right Activ edge."""
+    sketch.node(name, 0, 0)
+    x = 1000
+    for index in range(midpoints):
+        sketch.box(ACTIV, x, 0, x + 630, 600)
+        sketch.box(GATPOLY, x, -180, x + 130, 780)
+        x += 630
+    if far_contact:
+        sketch.contact(x - 250, 300)
+    return x
+
+
+@pytest.mark.parametrize("midpoints", [1, 2])
+def test_midpoint_nearer_than_its_node(tmp_path, capsys, midpoints):
+    # A's drain is 3.1 um + the stack from B, its last midpoint 3.1 um.
+    sketch = Sketch()
+    edge = series_node(sketch, "A", midpoints)
+    sketch.node("B", edge + 3100, 0)
+    gds = sketch.write(tmp_path)
+    code, figures, _ = measure(capsys, "--gds", gds, "--latch", f"{CELL}:A,B", "--pair", f"{CELL}:A,B")
+    assert code == 0
+    assert figures == {"min_same_latch_um": "3.100", "min_buffer_pair_um": "3.100"}
+
+
+def test_contacted_diffusion_across_gate_stays_out(tmp_path, capsys):
+    # The far side of A's gate has a contact (a rail or another net), so A
+    # ends at its drain, 1.13 um + 0.5 um + 3.1 um from B.
+    sketch = Sketch()
+    edge = series_node(sketch, "A", 1, far_contact=True)
+    sketch.node("B", edge + 3100, 0)
+    gds = sketch.write(tmp_path)
+    code, figures, _ = measure(capsys, "--gds", gds, "--latch", f"{CELL}:A,B")
+    assert code == 0
+    assert figures == {"min_same_latch_um": "3.730"}
+
+
+@pytest.mark.parametrize("broken, message", [("label", "no label B"), ("file", "no such file")])
+def test_series_node_missing_label_or_file_fails(tmp_path, capsys, broken, message):
+    sketch = Sketch()
+    edge = series_node(sketch, "A", 2)
+    if broken == "label":
+        sketch.box(ACTIV, edge + 3100, 0, edge + 4100, 600)
+        sketch.contact(edge + 3600, 300)
+    else:
+        sketch.node("B", edge + 3100, 0)
+    gds = sketch.write(tmp_path)
+    if broken == "file":
+        gds.unlink()
+    assert_fails(capsys, "--gds", gds, "--latch", f"{CELL}:A,B", message=message)
+
+
+# ----------------------------------------------------------------------------
 # Hand calculations
 # ----------------------------------------------------------------------------
 def test_diagonal_gap_by_hand(tmp_path, capsys):
