@@ -15,17 +15,16 @@ using namespace jotile::tmpl;
 // The nodes lie along the cell in the order A B D C. Copy 0 writes A at the
 // left end and copy 1 writes C at the right end, and each copy's input and
 // clock buffers sit in the gap between its written node and the next one.
-// B and D each hold a stack column pair (the write stacks of both copies)
-// and an NMOS ring strip with an aligned PMOS above it. The output inverters
-// share the gap between B and D. Every pair of nodes, counted with their
-// series midpoints, keeps kNodeGap.
+// B and D each hold their write stacks and an NMOS ring strip with its PMOS
+// above. The output inverters share the gap between B and D. Every pair of
+// nodes, counted with their series midpoints, keeps kNodeGap.
 //
-// Ten nets cross the middle of the cell, so Metal2 runs on ten fixed heights
-// (kRun*) with one net to a height there. Gates reach them through Metal1
-// drops over uncontacted diffusion (stack interiors, butted sources, the
-// series diffusion of A's and C's keepers) or through the middle strips.
-// The gate beside a stack's rail column only takes a bar through the middle,
-// because a drop there would pass the rail strap.
+// Ten nets cross the middle of the cell, so the Metal2 runs take ten fixed
+// heights (kRun*), one net to a height there. Gates reach them through
+// Metal1 drops over uncontacted diffusion (stack interiors, butted sources,
+// the series diffusion of the keepers) or through the middle strips. The gate
+// beside a stack's rail column takes only a bar through the middle, because
+// a drop there would pass the rail strap.
 
 constexpr int   kSites   = 52;
 constexpr Coord kNodeGap = 4000;
@@ -341,7 +340,7 @@ Cell build() {
     }
 
     // D0 pin on the input inverter, G0 pin on the clock buffer
-    const int d0_track = static_cast<int>(in0.gates[0] / kSite) - 0;
+    const int d0_track = static_cast<int>(in0.gates[0] / kSite);
     pin_gate(cell, "D0", in0, 0, in0.gates[0] + kPadLeft - kViaShift, d0_track, kInputTrack);
     via(cell, Point{track_x(d0_track), kRunD0});
     fill(cell, track_x(d0_track), kNmosY0 + kWriteN + kPolyToActiv + kPad / 2, kRunD0);
@@ -418,7 +417,8 @@ Cell build() {
         pin_bar(cell, "Q0", q0_track, strap.y0, strap.y1, kQTrack);
     }
     {
-        // D reaches the gate beside the rail column, past its PMOS strap
+        // D's Via1 at kRunD sits past the rail column, where it keeps M1_b
+        // from the PMOS rail strap.
         const Coord x = o1.gates[0] + kPadRight + kViaShift;
         bar(cell, o1, 0, x);
         const Coord via_x = o1.contacts[1] + kMetalWidth / 2 + kMetalSpace + kViaMetal1X / 2;
