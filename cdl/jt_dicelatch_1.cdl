@@ -6,26 +6,19 @@
 *.PININFO D0:I D1:I G0:I G1:I Q0:O Q1:O VDD:B VSS:B
 * Interlocked nodes, (A B C D) holds (1 0 1 0) or (0 1 0 1). The written
 * nodes A and C hold through clocked devices, which let go while their copy
-* writes. The pull-downs of B and D let go only while both copies write,
-* through two paths that each need one copy's clock low.
+* writes. B and D are written as well, only while both copies write.
 MPA A D HP0 VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MPH0 HP0 GBB0 VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MNA A B HN0 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MNH0 HN0 GB0 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MPB B A VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
-MNB0 B C RB0 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MNR0B RB0 GB0 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MNB1 B C RB1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MNR1B RB1 GB1 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MNB B C VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MPC C B HP1 VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MPH1 HP1 GBB1 VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MNC C D HN1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MNH1 HN1 GB1 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MPD D C VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
-MND0 D A RD0 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MNR0D RD0 GB0 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MND1 D A RD1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MNR1D RD1 GB1 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MND D A VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 * Copy 0: input buffer, clock buffer and clocked inverter writing A. The
 * clock pair sits at the rails, the data pair at the node.
 MPI0 DB0 D0 VDD VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1

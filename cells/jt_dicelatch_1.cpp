@@ -26,7 +26,7 @@ using namespace jotile::tmpl;
 // beside a stack's rail column takes only a bar through the middle, because
 // a drop there would pass the rail strap.
 
-constexpr int   kSites   = 52;
+constexpr int   kSites   = 48;
 constexpr Coord kNodeGap = 4000;
 
 // Widths as the schematic
@@ -60,8 +60,10 @@ constexpr Coord kKeeperSeries = 545;
 constexpr Coord kClockMiddle  = 570;
 constexpr Coord kStackSeries  = 350;
 constexpr Coord kStackLast    = 375;
-constexpr Coord kRingSeries   = 380;
-constexpr Coord kRingLast     = 375;
+
+// Activ of the next column right of B's or D's ring strip, from the node's
+// contact, so that its first contact keeps M1_b from the ring gate's pad.
+constexpr Coord kPadToStack   = 720;
 
 // Pad contact offsets from a gate edge. A pad whose Via1 keeps M1_b from the
 // strap on the far side moves its contact kViaShift further out.
@@ -137,13 +139,13 @@ void pin_gate(Cell& cell, const std::string& name, const PlacedColumns& columns,
 }
 
 // One NMOS poly pad over two neighbouring gates, with its contact at x
-Point bridge_pad(Cell& cell, const PlacedColumns& columns, int first, Coord x) {
+Point bridge_pad(Cell& cell, const PlacedColumns& columns, int first, int last, Coord x) {
     const Coord g0 = columns.gates.at(first);
-    const Coord g1 = columns.gates.at(first + 1);
+    const Coord g1 = columns.gates.at(last);
     const Coord y0 = columns.n_top + kPolyToActiv;
     cell.add(GatPoly, Rect{std::min(g0, x - kPad / 2), y0, std::max(g1 + kGateLength, x + kPad / 2), y0 + kPad});
-    cell.add(GatPoly, Rect{g0, columns.n_top, g0 + kGateLength, y0});
-    cell.add(GatPoly, Rect{g1, columns.n_top, g1 + kGateLength, y0});
+    for (const Coord g : {g0, g1})
+        cell.add(GatPoly, Rect{g, columns.n_top, g + kGateLength, y0});
     const Point at{x, y0 + kPad / 2};
     cell.add(Cont, centred_box(at.x, at.y, kCont, kCont));
     cell.add(Metal1, centred_box(at.x, at.y, kMetalWidth, kCont + 2 * kMetalEnd));
@@ -192,9 +194,8 @@ Cell build() {
     const Coord b_stack_x0 = a_end + kNodeGap - kGateLength - kEndDiffusion;
     const PlacedColumns bs = device_columns(cell, {"CGVGVGVGC", b_stack_x0, kStackN, kStackP,
                                                    {kStackSeries, kStackSeries, kStackLast}});
-    // Ring NMOS: VSS, GB0, RB0, C, B, C, RB1, GB1, VSS
-    const PlacedColumns br = device_columns(cell, {"CGSGCGVGC", bs.x1 + kActivSpace, kRingN, 0, {kRingSeries},
-                                                   Rows::Nmos});
+    // Ring NMOS: VSS, C gate, B
+    const PlacedColumns br = device_columns(cell, {"CGC", bs.x1 + kActivSpace, kRingN, 0, {}, Rows::Nmos});
     const Coord b_x = br.contacts[1];
     // Ring PMOS above: B, A gate, VDD
     const PlacedColumns bp = device_columns(cell, {"CGC", b_x - kContInActiv - kCont / 2, 0, kRingP, {},
@@ -222,11 +223,10 @@ Cell build() {
     const Coord d_stack_x0 = d_stack_x1 - 2 * kEndDiffusion - 4 * kGateLength - kStackLast - 2 * kStackSeries;
     const PlacedColumns ds = device_columns(cell, {"CGVGVGVGC", d_stack_x0, kStackN, kStackP,
                                                    {kStackLast, kStackSeries, kStackSeries}});
-    // Ring NMOS: VSS, GB1, RD1, A, D, A, RD0, GB0, VSS
-    const Coord d_ring_x1 = ds.x0 - kActivSpace;
-    const Coord d_ring_x0 = d_ring_x1 - 2 * kEndDiffusion - kMidDiffusion - 4 * kGateLength - kRingSeries - kRingLast;
-    const PlacedColumns dr = device_columns(cell, {"CGVGCGVGC", d_ring_x0, kRingN, 0, {kRingSeries, kRingLast},
-                                                   Rows::Nmos});
+    // Ring NMOS: VSS, A gate, D. The pad of the A gate lies right of D, so D
+    // keeps kPadToStack from the stack's D column.
+    const Coord d_ring_x0 = ds.x0 - kPadToStack - 2 * kEndDiffusion - kGateLength + kContInActiv + kCont / 2;
+    const PlacedColumns dr = device_columns(cell, {"CGC", d_ring_x0, kRingN, 0, {}, Rows::Nmos});
     const Coord d_x = dr.contacts[1];
     // Ring PMOS above: VDD, C gate, D
     const PlacedColumns dp = device_columns(cell, {"CGC", d_x + kContInActiv + kCont / 2 - 2 * kEndDiffusion - kGateLength,
@@ -235,7 +235,7 @@ Cell build() {
     // Outputs with their drain columns on Metal2 tracks: rail, B gate, Q0 and
     // Q1, D gate, rail
     const Coord out_drain = kEndDiffusion + kGateLength + kContToGate + kCont / 2;
-    const int q0_track = static_cast<int>((br.x1 + kActivSpace + out_drain + kSite - 1) / kSite);
+    const int q0_track = static_cast<int>((b_x + kPadToStack + out_drain + kSite - 1) / kSite);
     const PlacedColumns o0 = device_columns(cell, {"CGC", track_x(q0_track) - out_drain, kOutN, kOutP});
     const int q1_track = static_cast<int>((o0.x1 + kActivSpace + kContInActiv + kCont / 2 + kSite - 1) / kSite);
     const PlacedColumns o1 = device_columns(cell, {"CGC", track_x(q1_track) - kContInActiv - kCont / 2, kOutN, kOutP});
@@ -263,9 +263,7 @@ Cell build() {
         rail_strap(cell, *columns, 0, Row::Pmos);
     }
     rail_strap(cell, br, 0, Row::Nmos);
-    rail_strap(cell, br, 2, Row::Nmos);
     rail_strap(cell, dr, 0, Row::Nmos);
-    rail_strap(cell, dr, 2, Row::Nmos);
     rail_strap(cell, bp, 1, Row::Pmos);
     rail_strap(cell, dp, 0, Row::Pmos);
 
@@ -383,15 +381,10 @@ Cell build() {
     pad_to(cell, bs, 3, Row::Pmos, bs3, kRunGb1);
     via(cell, Point{bs.contacts[1], kRunB});
 
-    // Ring: GB0 and GB1 dropped from their pads over the empty PMOS row,
-    // both C gates on one pad
-    const Coord br0 = br.gates[0] + kPadLeft;
-    const Coord br3 = br.gates[3] + kPadRight + kViaShift;
-    pad_to(cell, br, 0, Row::Nmos, br0, kRunGb0);
-    pad_to(cell, br, 3, Row::Nmos, br3, kRunGb1);
+    // Ring: the C gate's pad across B
     const Coord b_bridge = b_x + kBridgeContact;
     {
-        const Point pad = bridge_pad(cell, br, 1, b_bridge);
+        const Point pad = bridge_pad(cell, br, 0, 0, b_bridge);
         drop(cell, b_bridge, pad.y, kRunC);
         via(cell, Point{b_bridge, kRunC});
     }
@@ -451,14 +444,10 @@ Cell build() {
     via(cell, Point{ds0, kRunD0});
     via(cell, Point{ds.contacts[0], kRunD});
 
-    // Ring: GB1 and GB0 dropped over the empty PMOS row, both A gates on one pad
-    const Coord dr3 = dr.gates[0] + kPadLeft - kViaShift;
-    const Coord dr0 = dr.gates[3] + kPadRight;
-    pad_to(cell, dr, 0, Row::Nmos, dr3, kRunGb1);
-    pad_to(cell, dr, 3, Row::Nmos, dr0, kRunGb0);
+    // Ring: the A gate's pad across D
     const Coord d_bridge = d_x + kBridgeContact;
     {
-        const Point pad = bridge_pad(cell, dr, 1, d_bridge);
+        const Point pad = bridge_pad(cell, dr, 0, 0, d_bridge);
         drop(cell, d_bridge, pad.y, kRunA);
         via(cell, Point{d_bridge, kRunA});
     }
