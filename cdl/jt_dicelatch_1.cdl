@@ -23,10 +23,10 @@ MND D A VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 * clock pair sits at the rails, the data pair at the node.
 MPI0 DB0 D0 VDD VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
 MNI0 DB0 D0 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MPK0 GB0 G0 VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
-MNK0 GB0 G0 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MPJ0 GBB0 GB0 VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
-MNJ0 GBB0 GB0 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MPK0 GB0 G0 VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MNK0 GB0 G0 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MPJ0 GBB0 GB0 VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MNJ0 GBB0 GB0 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MPW0 WP0 GB0 VDD VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
 MPS0 A DB0 WP0 VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
 MNW0 WN0 GBB0 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
@@ -34,10 +34,10 @@ MNS0 A DB0 WN0 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 * Copy 1 writes C
 MPI1 DB1 D1 VDD VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
 MNI1 DB1 D1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MPK1 GB1 G1 VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
-MNK1 GB1 G1 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MPJ1 GBB1 GB1 VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
-MNJ1 GBB1 GB1 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MPK1 GB1 G1 VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MNK1 GB1 G1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MPJ1 GBB1 GB1 VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MNJ1 GBB1 GB1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MPW1 WP1 GB1 VDD VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
 MPS1 C DB1 WP1 VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
 MNW1 WN1 GBB1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1

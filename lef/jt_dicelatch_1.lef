@@ -40,8 +40,8 @@ MACRO jt_dicelatch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.200 0.990 5.460 1.250 ;
-        RECT 5.200 1.250 5.360 1.955 ;
+        RECT 5.200 1.310 5.460 1.570 ;
+        RECT 5.200 1.570 5.360 1.955 ;
         RECT 5.175 1.955 5.385 2.245 ;
         RECT 5.200 2.245 5.360 2.830 ;
         RECT 5.200 2.830 5.460 3.090 ;
@@ -52,8 +52,8 @@ MACRO jt_dicelatch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 17.580 0.990 17.840 1.250 ;
-        RECT 17.680 1.250 17.840 2.795 ;
+        RECT 17.580 1.310 17.840 1.570 ;
+        RECT 17.680 1.570 17.840 2.795 ;
         RECT 17.655 2.795 17.865 2.830 ;
         RECT 17.580 2.830 17.865 3.085 ;
         RECT 17.580 3.085 17.840 3.090 ;
@@ -85,14 +85,14 @@ MACRO jt_dicelatch_1
       LAYER Metal1 ;
         RECT 2.925 3.320 3.085 4.820 ;
         RECT 3.435 3.560 3.595 4.820 ;
-        RECT 5.060 3.540 5.220 4.820 ;
+        RECT 5.060 3.340 5.220 4.820 ;
         RECT 6.285 3.600 6.445 4.820 ;
         RECT 9.790 3.320 9.950 4.820 ;
         RECT 10.450 3.340 10.610 4.820 ;
         RECT 12.430 3.340 12.590 4.820 ;
         RECT 13.240 3.320 13.400 4.820 ;
         RECT 16.595 3.600 16.755 4.820 ;
-        RECT 17.820 3.540 17.980 4.820 ;
+        RECT 17.820 3.340 17.980 4.820 ;
         RECT 19.445 3.560 19.605 4.820 ;
         RECT 19.955 3.320 20.115 4.820 ;
         RECT 0.000 4.820 23.040 5.260 ;
@@ -106,16 +106,16 @@ MACRO jt_dicelatch_1
       LAYER Metal1 ;
         RECT 0.000 -0.220 23.040 0.220 ;
         RECT 2.925 0.220 3.085 0.760 ;
-        RECT 5.060 0.220 5.220 0.760 ;
         RECT 8.770 0.220 8.930 0.760 ;
         RECT 13.240 0.220 13.400 0.760 ;
-        RECT 17.820 0.220 17.980 0.760 ;
         RECT 19.955 0.220 20.115 0.760 ;
         RECT 3.435 0.220 3.595 1.100 ;
+        RECT 5.060 0.220 5.220 1.100 ;
         RECT 6.285 0.220 6.445 1.100 ;
         RECT 10.450 0.220 10.610 1.100 ;
         RECT 12.430 0.220 12.590 1.100 ;
         RECT 16.595 0.220 16.755 1.100 ;
+        RECT 17.820 0.220 17.980 1.100 ;
         RECT 19.445 0.220 19.605 1.100 ;
     END
   END VSS
@@ -144,7 +144,6 @@ MACRO jt_dicelatch_1
       RECT 14.090 2.520 14.300 2.810 ;
       RECT 0.840 1.290 1.050 1.580 ;
       RECT 0.865 1.580 1.025 3.090 ;
-      RECT 4.820 0.990 4.980 1.290 ;
       RECT 4.795 1.290 5.005 1.580 ;
       RECT 4.820 1.580 4.980 3.090 ;
       RECT 6.455 1.310 6.615 1.700 ;
@@ -159,7 +158,7 @@ MACRO jt_dicelatch_1
       RECT 16.425 1.310 16.585 1.700 ;
       RECT 16.400 1.700 16.610 1.990 ;
       RECT 16.425 1.990 16.585 3.090 ;
-      RECT 18.060 0.990 18.220 1.700 ;
+      RECT 18.060 1.310 18.220 1.700 ;
       RECT 18.035 1.700 18.245 1.990 ;
       RECT 18.060 1.990 18.220 3.090 ;
       RECT 21.140 2.110 21.350 2.400 ;
@@ -188,30 +187,12 @@ MACRO jt_dicelatch_1
       RECT 15.440 3.340 15.650 3.630 ;
       RECT 20.320 2.830 20.480 3.340 ;
       RECT 20.295 3.340 20.505 3.630 ;
-      RECT 5.665 0.500 5.825 0.880 ;
-      RECT 5.640 0.880 5.850 1.580 ;
-      RECT 5.665 1.580 5.825 3.340 ;
-      RECT 5.640 3.340 5.850 3.630 ;
-      RECT 5.665 3.630 5.825 3.800 ;
-      RECT 18.425 0.500 18.585 0.880 ;
-      RECT 18.400 0.880 18.610 1.170 ;
-      RECT 18.425 1.170 18.585 3.340 ;
-      RECT 18.400 3.340 18.610 3.630 ;
-      RECT 18.425 3.630 18.585 3.800 ;
       RECT 2.560 2.830 2.720 3.750 ;
       RECT 2.535 3.750 2.745 4.040 ;
-      RECT 4.430 0.470 4.640 0.760 ;
-      RECT 4.455 0.760 4.615 3.750 ;
-      RECT 4.430 3.750 4.640 4.040 ;
       RECT 7.895 2.830 8.055 3.750 ;
       RECT 7.870 3.750 8.080 4.040 ;
       RECT 14.985 2.830 15.145 3.750 ;
       RECT 14.960 3.750 15.170 4.040 ;
-      RECT 17.190 0.470 17.400 0.760 ;
-      RECT 17.215 0.760 17.375 1.700 ;
-      RECT 17.190 1.700 17.400 1.990 ;
-      RECT 17.215 1.990 17.375 3.750 ;
-      RECT 17.190 3.750 17.400 4.040 ;
       RECT 22.500 2.830 22.660 3.750 ;
       RECT 22.475 3.750 22.685 4.040 ;
       RECT 1.230 0.500 1.900 0.760 ;
@@ -234,6 +215,26 @@ MACRO jt_dicelatch_1
       RECT 21.650 1.580 21.810 3.420 ;
       RECT 21.140 3.420 21.810 3.580 ;
       RECT 21.650 3.580 21.810 4.160 ;
+      RECT 4.430 0.470 4.640 0.760 ;
+      RECT 4.455 0.760 4.615 3.750 ;
+      RECT 4.430 3.750 4.640 4.040 ;
+      RECT 4.455 4.040 4.615 4.280 ;
+      RECT 5.665 0.500 5.825 0.880 ;
+      RECT 5.640 0.880 5.850 1.580 ;
+      RECT 5.665 1.580 5.825 3.340 ;
+      RECT 5.640 3.340 5.850 3.630 ;
+      RECT 5.665 3.630 5.825 4.280 ;
+      RECT 17.190 0.470 17.400 0.760 ;
+      RECT 17.215 0.760 17.375 1.700 ;
+      RECT 17.190 1.700 17.400 1.990 ;
+      RECT 17.215 1.990 17.375 3.750 ;
+      RECT 17.190 3.750 17.400 4.040 ;
+      RECT 17.215 4.040 17.375 4.280 ;
+      RECT 18.425 0.500 18.585 0.880 ;
+      RECT 18.400 0.880 18.610 1.170 ;
+      RECT 18.425 1.170 18.585 3.340 ;
+      RECT 18.400 3.340 18.610 3.630 ;
+      RECT 18.425 3.630 18.585 4.280 ;
       RECT 6.935 1.310 7.095 4.160 ;
       RECT 6.910 4.160 7.120 4.450 ;
       RECT 15.945 1.310 16.105 2.520 ;
