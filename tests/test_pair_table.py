@@ -46,7 +46,7 @@ def values_for(bit, vdd, end_bit=None, **changes):
 def test_cdl_becomes_x_lines_with_ring_ports():
     text = pair_table.convert_cdl(CDL)
     devices = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(devices) == 36
+    assert len(devices) == 52
     assert not any(" m=" in line or " ng=" in line for line in devices)
     assert "XMPA A D HP0 VDD sg13_lv_pmos w=420.00n l=130.00n" in devices
     assert ".SUBCKT jt_dicelatch_1 D0 D1 G0 G1 Q0 Q1 VDD VSS A B C D" in text
