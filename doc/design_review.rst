@@ -376,7 +376,91 @@ below while jotile-char was written.
      - Not fixed in this step. The routed block will show whether the pins can be reached.
      - not built yet (routed block, listed in signoff/pending)
 
-7. CI Time
+7. Findings of the Write-Window Step
+====================================
+
+The edge grid (seu/edges.py), the pair bench over node midpoints (seu/pairs.py), a schematic
+study of the write-back variants with the same grid, and the copies check found the faults in the
+table below. The study ran the grid functions on ngspice copies of candidate CDL files with the
+setup set to 50 ps (typ_1p20V_25C) and 100 ps (slow_1p08V_125C). Every figure of an extracted
+latch comes from the whole `signoff run` at commit 8da9255 (seu/report.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W0
+     - On the latch of ea6db65 (A and C written alone), hits timed from the data change left
+       the old bit or neither bit in 399 of 2044 hits at typ_1p20V_25C and 552 of 1792 at
+       slow_1p08V_125C, with errors up to the 1.0 ns lead. 100 fC on A or C was enough up to
+       leads of 0.6 ns.
+     - high
+     - B and D are written as well, through stacks of four devices gated by D0, D1 and both
+       copies' clocks (PMOS 1.38 um, NMOS 0.74 um, clocked devices next to the node). Open:
+       240 and 569 errors remain (W1).
+     - seu_edges (spec row edge_hit_errors, listed in signoff/pending)
+   * - W1
+     - A node hit pushed past its rail overdrives the ring device that it gates. At
+       slow_1p08V_125C with a 0.6 ns lead, A held at -0.75 V keeps MPB on, B's NMOS stack
+       leaves B near 0.6 V at the edge, and the cell ends at neither bit 2 ns later. Releasing
+       the ring pull-downs of B and D (two 0.42 um paths, each through a GB0 or GB1 device)
+       lets B and D float while the copies disagree, so the model of disagreeing copies missed
+       14 of 16 cases on the CDL. On the schematic the released forms also kept 20 to 90
+       errors at leads of 0.3 ns and more (22 to 92 at slow, against 20 for stacks alone).
+     - high
+     - Open. The release was dropped for the copies rule, and the clock buffers were widened
+       to 0.74 / 1.12 um for the added stack gates. A write-back that wins against an
+       overdriven ring device without floating B and D is not found yet.
+     - seu_edges, tests/test_copies.py on the extracted latch (0 misses), signoff/pending
+   * - W2
+     - Q0 and Q1 are buffered from B and D. A hit that holds B or D past the read time (edge
+       plus clock-to-Q plus 200 ps) parts the outputs at every lead, 756 hits at typ and 677
+       at slow. Outputs from C-elements of B and D cut the count by 2 to 2.5 times on the
+       schematic, but not to zero.
+     - high
+     - Open. Nodes are pushed toward their old value in the grid, and node hits count as
+       splits, as the plan requires.
+     - seu_edges (spec row edge_split_outputs, listed in signoff/pending)
+   * - W3
+     - Stack and keeper midpoints conduct to their node. On a study schematic (0.94 um NMOS stacks), PB3 alone
+       flipped the cell at 714 fC (stored 0, typ), which a node-only pair bench cannot see.
+     - high
+     - The midpoints belong to their node in seu/spacing.py (traced across gates from the
+       GDS) and are sites of seu_pairs, 238 cases a stored bit. On the extracted latch no
+       single site flips at 1 pC, and the least pair is B and C (16.3 fC typ, 10.7 fC slow).
+       B's and D's stacks sit on their own gate columns, 4.0 um and more from every other
+       node's diffusion.
+     - spacing (node_spacing 4.000 um), seu_pairs (pair_qcrit), tests/test_spacing.py
+   * - W4
+     - Set and reset that write only A and C would leave B and D at the data value.
+     - medium
+     - Listed for jt_dicedffrs_1, which is not built yet.
+     - not built yet (signoff/pending)
+   * - W5
+     - The grid is 1792 hits (typ) and 1288 (slow) for the latch, and pairs are 476 cases a
+       corner with the midpoints. Runs stop 2 ns after the edge and hold up to 32 copies of
+       the cell a deck, but the three latch benches still take 1148 s of bench time with two
+       workers each (edges 373 + 280 s, 144 + 104 transient runs; pairs 242 + 216 s, 40 + 40
+       runs; latch 19 + 18 s, 44 + 44 runs). A 20 ps step would be cheaper, but the pulse
+       charge then read 1.3 % high on the latch of ea6db65.
+     - medium
+     - Open against 600 s on 2 cores. Copies in one deck were checked against one copy a
+       deck (tests/test_edge_copies.py).
+     - signoff/pending (project:budget:latch_benches)
+
+The study's variants at slow_1p08V_125C, counted as errors at leads of 0.3 ns and more, were 20
+for stacks alone (PMOS 1.38 um, NMOS 0.94 um), 22 for the released form of the first layout
+(NMOS 0.74 um), 67 with 0.84 um release paths and 92 with 0.84 um paths and 0.94 um NMOS stacks.
+The drawn cell (stacks alone with 0.74 um NMOS and wider clock buffers) was not run in the study.
+Its pair table (seu/pair_table.rst) gives the shortest writing G pulse at slow_1p08V_125C as
+112.5 ps against 121.9 ps before, no write by one copy alone, and no single-node flip.
+
+8. CI Time
 ==========
 
 The whole of .ci/run must end within 60 minutes on 2 cores. The times below were taken on a

@@ -17,7 +17,7 @@ signoff/jotile.toml`. Every other cell of the plan stands in signoff/pending.
 |----------------|---------------------------------|-----------:|-----------:|---------------:|
 | jt_inv_1       | inverter, X1                    |       1.44 |      7.258 |           70.3 |
 | jt_tap         | substrate and well tap          |       0.48 |      2.419 |                |
-| jt_dicelatch_1 | 2x-redundant DICE latch         |      22.56 |      113.7 |                |
+| jt_dicelatch_1 | 2x-redundant DICE latch         |      23.04 |     116.12 |                |
 | jt_mux2_1      | transmission-gate 2:1 mux, X1   |       4.80 |      24.19 |                |
 | sg13g2_inv_1   | kit inverter                    |       1.44 |      5.443 |           64.1 |
 | sg13g2_dlhq_1  | kit latch, one copy, no DICE    |            |      30.84 |                |
@@ -43,9 +43,10 @@ once to the Metal1 pad of a Via1 (0.21 x 0.29 um), so the router lands a via on 
 jt_dicelatch_1 holds its bit in the four interlocked nodes A, B, C and D of a DICE. Copy 0 (D0,
 G0, an input inverter, a two-stage clock buffer and a clocked inverter) writes A alone, and copy
 1 writes C alone. A and C hold through clocked devices that let go while their own copy writes.
-Q0 is buffered from B and Q1 from D. The nodes lie along the cell in the order A B D C, with
-their drain diffusions 4.0 um apart at the least, so the latch takes 3.7 times the area of
-sg13g2_dlhq_1. It uses Metal2 for the ring links that pass another node's drain strap, and the
+B and D are written as well, through stacks of four devices that need both clocks and both data
+inputs, so one copy alone still never writes. Q0 is buffered from B and Q1 from D. The nodes lie
+along the cell in the order A B D C, with their drain diffusions, stack and keeper midpoints
+included, 4.0 um apart at the least, so the latch takes 3.8 times the area of sg13g2_dlhq_1. It uses Metal2 for the ring links that pass another node's drain strap, and the
 cell's generator says where. seu/pair_table.rst gives the schematic's pair table and write
 margin (`make pair-table`), and the legal inputs are D0 = D1 and G0 = G1.
 
@@ -60,10 +61,12 @@ weighs heavily on the delay through a chain of these cells.
 
 The hardening benches strike the netlist that signoff extracts, with a 1 pC double-exponential
 pulse (10 ps and 200 ps) on every ring node and every buffer output, in both clock phases and at
-both stored values. No single hit flips the latch at either corner. Two nodes hit together flip
-it from 12.8 fC (typ_1p20V_25C) and 9.1 fC (slow_1p08V_125C), against the stretch goal of 50 fC.
-Hits across the falling clock edge leave the wrong bit 3 times in 180 at slow_1p08V_125C, which
-is listed as a miss. seu/report.rst gives every result and names the run (`make seu-report` after
+both stored values. No single hit flips the latch at either corner. Two sites of different nodes
+hit together (the stack and keeper midpoints included) flip it from 16.3 fC (typ_1p20V_25C) and
+10.7 fC (slow_1p08V_125C), against the stretch goal of 50 fC. Hits timed from a data change,
+with the clocks closing from the Liberty setup time to 1.0 ns later, still leave the old bit or
+neither bit (240 of 1792 hits at typ_1p20V_25C, 569 of 1288 at slow_1p08V_125C) and part Q0 from
+Q1 at the read time (756 and 677). Both figures are listed as misses in signoff/pending. seu/report.rst gives every result and names the run (`make seu-report` after
 a whole signoff run). With copies that disagree, the latch keeps its bit (verilog/jt_dicelatch_1.v
 and seu/copies.py).
 
@@ -84,11 +87,12 @@ same benches as well.
 |---------------------------------|---------:|-------------:|----------:|--------------:|
 | jt_inv_1 A to Y, rise / fall    | 116 / 103 |   127 / 118 | 161 / 145 |     172 / 162 |
 | jt_mux2_1 A0 to X, rise / fall  | 175 / 179 |   183 / 204 | 260 / 268 |     269 / 302 |
-| jt_dicelatch_1 D0 to Q0         | 327 / 338 |   277 / 246 | 511 / 528 |     417 / 373 |
-| jt_dicelatch_1 G0 to Q0         | 352 / 396 |   251 / 252 | 548 / 621 |     377 / 385 |
+| jt_dicelatch_1 D0 to Q0         | 359 / 382 |   277 / 246 | 565 / 598 |     417 / 373 |
+| jt_dicelatch_1 G0 to Q0         | 381 / 464 |   251 / 252 | 598 / 732 |     377 / 385 |
 
 The kit figures are those of the kit's Liberty for sg13g2_inv_1, sg13g2_mux2_1 and
-sg13g2_dlhq_1. Run through the same benches on their extracted netlists, these kit cells come
+sg13g2_dlhq_1. The latch rows are read from the committed Liberty of the stacked latch, while
+char/compare.rst was made before the stacks were added. Run through the same benches on their extracted netlists, these kit cells come
 within 0.87 to 1.05 times the kit's own delays at this point, and their setup times within 16 ps
 of its own. The latch has arcs from each data and each clock pin to both outputs, and setup
 and hold from each data pin to each clock pin, so that a late clock copy shows in timing. Its
