@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import hits
+import pairs
 from deck_tools import fill_deck
 from hits import BenchError, Measure
 
@@ -146,11 +147,15 @@ def search(session, bit, vdd):
     """Critical charge, and the swing of the node at the least charge that flips it."""
     swings = {}
 
-    def flips(charge):
-        flip, swings[charge] = hit(session, bit, charge, vdd)
-        return flip
+    def flips(charges):
+        found = []
+        for charge in charges:
+            flip, swings[charge] = hit(session, bit, charge, vdd)
+            found.append(flip)
+        return found
 
-    low, high = hits.search_charge(flips, SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS, SEARCH_TOLERANCE)
+    [(low, high)] = pairs.bisect_together(flips, [f"qint stored {bit}"], SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS,
+                                          SEARCH_TOLERANCE)
     return low, high, swings[high]
 
 
