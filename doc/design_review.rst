@@ -89,13 +89,13 @@ that cover them in this step.
      - Mid-phase hits miss the capture edge. A sense from the stored bit can aid the node.
      - medium
      - Hits across each clock edge with changing data. Sense from the node voltage.
-     - seu_edges bench, own row edge_hit_errors: 0 at typ_1p20V_25C and 3 at
-       slow_1p08V_125C, listed in signoff/pending (finding H1)
+     - seu_edges bench, timed from the data change since the write-window step, own rows
+       edge_hit_errors and edge_split_outputs, listed in signoff/pending (findings H1, W0 to W2)
    * - R11
      - A search ended by step count can leave its range and put the range end into Liberty.
      - medium
      - Both ends simulated first, final interval checked, no flip at 1 pC gives 1000 fC.
-     - search_charge in seu/hits.py and tests/test_hits.py for the critical charge.
+     - bisect_together in seu/pairs.py and tests/test_pairs.py for the critical charge.
        bracket_search in char/src/search.cpp for setup, hold and pulse width, with the cases in
        char/tests/test_char.cpp (equal ends, one step short of the tolerance)
    * - R12
