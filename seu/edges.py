@@ -18,8 +18,6 @@ rails, at the edge plus the Liberty clock-to-Q plus 200 ps is a split. Each
 deck holds one copy of the cell a struck site, so one transient serves every
 site of a grid point.
 """
-import argparse
-import os
 import sys
 import time
 from dataclasses import dataclass, field
@@ -436,31 +434,16 @@ def bench(context):
 # Main
 # ----------------------------------------------------------------------------
 def main(argv):
-    parser = argparse.ArgumentParser(description="hits across the closing clock edge")
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--header", required=True)
-    parser.add_argument("--dir", required=True)
-    parser.add_argument("--vdd", required=True, type=float)
+    parser = hits.bench_arguments("hits across the closing clock edge")
     parser.add_argument("--liberty", required=True)
     parser.add_argument("--cell", default="jt_dicelatch_1")
-    parser.add_argument("--pdk-root", default=None)
     args = parser.parse_args(argv[1:])
     started = time.monotonic()
     try:
         if args.cell not in CELLS:
             raise BenchError(f"no edge grid for cell {args.cell}")
         cell = CELLS[args.cell]
-        pdk_root = args.pdk_root or os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise BenchError("PDK_ROOT is not set")
-        for osdi in hits.OSDI:
-            if not (Path(pdk_root) / osdi).is_file():
-                raise BenchError(f"missing {Path(pdk_root) / osdi}")
-        if not 0.5 < args.vdd < 2.0:
-            raise BenchError(f"VDD {args.vdd} V is not a core supply")
-        for path in (args.netlist, args.header, args.liberty):
-            if not Path(path).is_file():
-                raise BenchError(f"missing {path}")
+        pdk_root = hits.kit_and_inputs(args, args.liberty)
         setup, clock_to_q = liberty_timing(Path(args.liberty).read_text(), cell)
         nets = hits.subckt_nets(Path(args.netlist).read_text(), cell.name, cell.ports)
         sites = tuple(cell.nodes) + cell.buffers
@@ -469,17 +452,14 @@ def main(argv):
         if not any(site in cell.nodes for site in present):
             raise BenchError(f"no memory node of {cell.name} is in the netlist")
         context = Context(cell, Path(args.header).resolve(), Path(args.netlist).resolve(),
-                          Path(args.dir).resolve(), args.vdd, Path(pdk_root), copies_of(cell, present),
+                          Path(args.dir).resolve(), args.vdd, pdk_root, copies_of(cell, present),
                           missing, setup, clock_to_q)
         figures = bench(context)
     except (BenchError, OSError) as error:
         print(f"edges.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"transient runs {context.transients}, {time.monotonic() - started:.1f} s")
+    hits.print_figures(figures, context.transients, started)
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

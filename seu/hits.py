@@ -498,40 +498,56 @@ BENCHES = {"latch": bench_latch}
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-def main(argv):
-    parser = argparse.ArgumentParser(description="DICE latch hit benches")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def bench_arguments(description):
+    """Command line that every hit bench shares."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--header", required=True)
     parser.add_argument("--dir", required=True)
     parser.add_argument("--vdd", required=True, type=float)
     parser.add_argument("--pdk-root", default=None)
+    return parser
+
+
+def kit_and_inputs(args, *paths):
+    """The kit root with its OSDI models, after checking the supply and every input file."""
+    pdk_root = args.pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    for osdi in OSDI:
+        if not (Path(pdk_root) / osdi).is_file():
+            raise BenchError(f"missing {Path(pdk_root) / osdi}")
+    if not 0.5 < args.vdd < 2.0:
+        raise BenchError(f"VDD {args.vdd} V is not a core supply")
+    for path in (args.netlist, args.header) + paths:
+        if not Path(path).is_file():
+            raise BenchError(f"missing {path}")
+    return Path(pdk_root)
+
+
+def print_figures(figures, transients, started):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"transient runs {transients}, {time.monotonic() - started:.1f} s")
+
+
+def main(argv):
+    parser = bench_arguments("DICE latch hit benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
     args = parser.parse_args(argv[1:])
     started = time.monotonic()
     try:
-        pdk_root = args.pdk_root or os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise BenchError("PDK_ROOT is not set")
-        for osdi in OSDI:
-            if not (Path(pdk_root) / osdi).is_file():
-                raise BenchError(f"missing {Path(pdk_root) / osdi}")
-        if not 0.5 < args.vdd < 2.0:
-            raise BenchError(f"VDD {args.vdd} V is not a core supply")
-        for path in (args.netlist, args.header):
-            if not Path(path).is_file():
-                raise BenchError(f"missing {path}")
+        pdk_root = kit_and_inputs(args)
         nets = subckt_nets(Path(args.netlist).read_text())
         sites = tuple(site for site in SITES if site.lower() in nets)
         missing = tuple(site for site in SITES if site.lower() not in nets)
         context = Context(Path(args.header).resolve(), Path(args.netlist).resolve(), Path(args.dir).resolve(),
-                          args.vdd, Path(pdk_root), sites, missing)
+                          args.vdd, pdk_root, sites, missing)
         figures = BENCHES[args.bench](context)
     except (BenchError, OSError) as error:
         print(f"hits.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"transient runs {context.transients}, {time.monotonic() - started:.1f} s")
+    print_figures(figures, context.transients, started)
     return 0
 
 

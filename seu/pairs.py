@@ -11,17 +11,15 @@ Each site is pushed away from the rail it sits nearest with no pulse. Every
 case is first run at 1 pC, and the least charge that flips is searched only
 where 1 pC flips; a case that holds at 1 pC reports 1000 fC.
 """
-import argparse
 import math
-import os
 import sys
 import time
 from dataclasses import dataclass
 from itertools import combinations
 from pathlib import Path
 
-import edges                       # noqa: E402
-import hits                        # noqa: E402
+import edges
+import hits
 from hits import BenchError, Measure
 
 
@@ -253,47 +251,28 @@ def bench(context):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="critical charge of single and paired hits")
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--header", required=True)
-    parser.add_argument("--dir", required=True)
-    parser.add_argument("--vdd", required=True, type=float)
+    parser = hits.bench_arguments("critical charge of single and paired hits")
     parser.add_argument("--cell", default="jt_dicelatch_1")
-    parser.add_argument("--pdk-root", default=None)
     args = parser.parse_args(argv[1:])
     started = time.monotonic()
-    context = None
     try:
         if args.cell not in edges.CELLS:
             raise BenchError(f"no hit sites for cell {args.cell}")
         cell = edges.CELLS[args.cell]
-        pdk_root = args.pdk_root or os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise BenchError("PDK_ROOT is not set")
-        for osdi in hits.OSDI:
-            if not (Path(pdk_root) / osdi).is_file():
-                raise BenchError(f"missing {Path(pdk_root) / osdi}")
-        if not 0.5 < args.vdd < 2.0:
-            raise BenchError(f"VDD {args.vdd} V is not a core supply")
-        for path in (args.netlist, args.header):
-            if not Path(path).is_file():
-                raise BenchError(f"missing {path}")
+        pdk_root = hits.kit_and_inputs(args)
         nets = hits.subckt_nets(Path(args.netlist).read_text(), cell.name, cell.ports)
         wanted = [site for node in cell.nodes for site in (node,) + cell.members.get(node, ())]
         missing = [site for site in wanted if site.lower() not in nets]
         if missing:
             raise BenchError(f"sites {' '.join(missing)} are missing from the netlist")
         context = Context(cell, Path(args.header).resolve(), Path(args.netlist).resolve(), Path(args.dir).resolve(),
-                          args.vdd, Path(pdk_root), site_owners(cell, set(wanted)))
+                          args.vdd, pdk_root, site_owners(cell, set(wanted)))
         values = bench(context)
     except (BenchError, OSError) as error:
         print(f"pairs.py: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    print(f"transient runs {context.transients}, {time.monotonic() - started:.1f} s")
+    hits.print_figures(values, context.transients, started)
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
