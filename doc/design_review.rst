@@ -446,7 +446,8 @@ latch comes from the whole `signoff run` at commit 8da9255 (seu/report.rst).
        corner with the midpoints. Runs stop 2 ns after the edge and hold up to 32 copies of
        the cell a deck, but the three latch benches still take 1148 s of bench time with two
        workers each (edges 373 + 280 s, 144 + 104 transient runs; pairs 242 + 216 s, 40 + 40
-       runs; latch 19 + 18 s, 44 + 44 runs). A 20 ps step would be cheaper, but the pulse
+       runs; latch 19 + 18 s, 44 + 44 runs) on the 8-core machine, and the spec group takes
+       1216 s in CI on 2 cores. A 20 ps step would be cheaper, but the pulse
        charge then read 1.3 % high on the latch of ea6db65.
      - medium
      - Open against 600 s on 2 cores. Copies in one deck were checked against one copy a
@@ -464,9 +465,9 @@ Its pair table (seu/pair_table.rst) gives the shortest writing G pulse at slow_1
 ==========
 
 The whole of .ci/run must end within 60 minutes on 2 cores. The times below were taken on a
-clean clone of commit 983dfb7 with the runs bound to two cores (taskset -c 0,1), with
+clean clone of commit 6c9428d with the runs bound to two cores (taskset -c 0,1), with
 jt_inv_1, jt_tap, jt_dicelatch_1 and jt_mux2_1 as the cells. The signoff groups overlap, so
-their times do not add up to the whole.
+their times do not add up to the whole. The row figures equal those of the run at 8da9255.
 
 .. list-table::
    :header-rows: 1
@@ -476,21 +477,22 @@ their times do not add up to the whole.
      - time (s)
      - contents
    * - pytest in make unit
-     - 114
-     - 589 tests and 2 listed misses, with the inverter energy and leakage hand checks
+     - 116
+     - 641 tests and 2 listed misses
    * - make lib
-     - 365
-     - jotile-char at typ_1p20V_25C (185 s, 1685 transient runs) and slow_1p08V_125C (180 s,
-       1659 runs), two workers each
+     - 563
+     - jotile-char at typ_1p20V_25C (282 s, 1811 transient runs) and slow_1p08V_125C (281 s,
+       1809 runs), two workers each
    * - signoff arcs group
-     - 195
-     - every cell at both corners, 194 items
+     - 1116
+     - every cell at both corners, 194 items, while the spec group runs
    * - signoff spec group
-     - 194
-     - every bench, with seu_latch, seu_pairs and seu_edges at both corners
+     - 1216
+     - every bench, with seu_edges (715 s and 597 s), seu_pairs (440 s and 417 s) and seu_latch
+       (28 s and 26 s) at typ_1p20V_25C and slow_1p08V_125C
    * - signoff faults group
-     - 104
-     - six faults, mux2_select_swapped among them
+     - 132
+     - six faults, all caught
    * - .ci/run
-     - 814
+     - 2073
      - make test, as timed by .ci/run after the package install
