@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ============================================================================
-# copies.py  DICE latch with its input copies driven apart
+# copies.py  DICE storage cells with their input copies driven apart
 # ============================================================================
-"""usage: copies.py [--cases DIR] [--run-dir PATH] [--netlist PATH] [--model PATH]"""
+"""usage: copies.py [--cell NAME] [--cases DIR] [--run-dir PATH] [--netlist PATH] [--model PATH]"""
 import argparse
 import math
 import os
@@ -18,18 +18,62 @@ from pathlib import Path
 from deck_tools import CORNERS, fill_deck
 
 REPO_DIR = Path(__file__).resolve().parents[1]
-CELL     = "jt_dicelatch_1"
-NETLIST  = REPO_DIR / "build" / "extracted" / f"{CELL}.spice"
-MODEL    = REPO_DIR / "verilog" / f"{CELL}.v"
 DECK     = REPO_DIR / "seu" / "decks" / "copies_bench.sp"
-CASE_DIR = REPO_DIR / "tests" / "cases" / "copies"
 RUN_DIR  = REPO_DIR / "build" / "copies"
 
-PINS      = ("D0", "D1", "G0", "G1")
 OUTPUTS   = ("Q0", "Q1")
-NODES     = ("A", "B", "C", "D")
-SIGNALS   = tuple(name.lower() for name in OUTPUTS + NODES)
 UNDECIDED = "x"
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+# Pins in the order data copy 0, data copy 1, clock copy 0, clock copy 1.
+# A latch is written while its clocks are high. A register takes its data on
+# the rising edge, so its first two phases must be a low and a high clock
+# with equal data.
+@dataclass(frozen=True)
+class CopiesCell:
+    name: str
+    pins: tuple
+    nodes: tuple
+    case_dir: Path
+    edge_triggered: bool = False
+
+    @property
+    def signals(self):
+        return tuple(name.lower() for name in OUTPUTS + self.nodes)
+
+    @property
+    def netlist(self):
+        return REPO_DIR / "build" / "extracted" / f"{self.name}.spice"
+
+    @property
+    def model(self):
+        return REPO_DIR / "verilog" / f"{self.name}.v"
+
+
+CELLS = {
+    "jt_dicelatch_1": CopiesCell("jt_dicelatch_1", ("D0", "D1", "G0", "G1"), ("A", "B", "C", "D"),
+                                 REPO_DIR / "tests" / "cases" / "copies"),
+    "jt_dicedff_1":   CopiesCell("jt_dicedff_1", ("D0", "D1", "CK0", "CK1"),
+                                 ("MA", "MB", "MC", "MD", "SA", "SB", "SC", "SD"),
+                                 REPO_DIR / "tests" / "cases" / "copies_dff", edge_triggered=True),
+}
+LATCH    = CELLS["jt_dicelatch_1"]
+CELL     = LATCH.name
+NETLIST  = LATCH.netlist
+MODEL    = LATCH.model
+CASE_DIR = LATCH.case_dir
+PINS     = LATCH.pins
+NODES    = LATCH.nodes
+SIGNALS  = LATCH.signals
+
+
+def cell_row(name):
+    if name not in CELLS:
+        raise CopiesError(f"no copies row for cell {name}")
+    return CELLS[name]
 
 
 
@@ -102,8 +146,8 @@ def parse_time(text, where):
     return picoseconds
 
 
-def parse_case(text, name):
-    """Phases of one case: start time in ns, D0 D1 G0 G1, phase name, then an end row."""
+def parse_case(text, name, cell=LATCH):
+    """Phases of one case: start time in ns, the four pin levels, phase name, then an end row."""
     if not NAME.match(name):
         raise CopiesError(f"case name {name!r} is not lower-case letters, digits and _")
     phases = []
@@ -124,7 +168,7 @@ def parse_case(text, name):
                 raise CopiesError(f"{where}: phase {phases[-1].name} is shorter than {MIN_PHASE_PS} ps")
             continue
         if len(fields) != 6:
-            raise CopiesError(f"{where}: expected time D0 D1 G0 G1 phase, got {line!r}")
+            raise CopiesError(f"{where}: expected time {' '.join(cell.pins)} phase, got {line!r}")
         start = parse_time(fields[0], where)
         if any(field not in ("0", "1") for field in fields[1:5]):
             raise CopiesError(f"{where}: levels {' '.join(fields[1:5])} are not all 0 or 1")
@@ -141,18 +185,25 @@ def parse_case(text, name):
         phases.append(Phase(phase, start, levels))
     if end is None:
         raise CopiesError(f"{name}: no end row")
+    # Both simulators start from an unknown state, so the first phases must set it
     d0, d1, g0, g1 = phases[0].levels
-    # Both simulators start from an unknown state, so the first phase must set it
-    if not (g0 and g1 and d0 == d1):
-        raise CopiesError(f"{name}: the first phase is no legal write (D0 = D1, G0 = G1 = 1)")
+    if cell.edge_triggered:
+        second = phases[1].levels if len(phases) > 1 else None
+        if not (d0 == d1 and not g0 and not g1 and second == (d0, d1, 1, 1)):
+            raise CopiesError(f"{name}: the first two phases are no legal write ({cell.pins[0]} = {cell.pins[1]}, "
+                              f"{cell.pins[2]} = {cell.pins[3]} low, then high)")
+    elif not (g0 and g1 and d0 == d1):
+        raise CopiesError(f"{name}: the first phase is no legal write ({cell.pins[0]} = {cell.pins[1]}, "
+                          f"{cell.pins[2]} = {cell.pins[3]} = 1)")
     return Case(name, tuple(phases), end)
 
 
-def load_cases(folder=CASE_DIR):
+def load_cases(folder=None, cell=LATCH):
+    folder = cell.case_dir if folder is None else folder
     paths = sorted(Path(folder).glob("*.case"))
     if not paths:
         raise CopiesError(f"no .case files in {folder}")
-    return [parse_case(path.read_text(), path.stem) for path in paths]
+    return [parse_case(path.read_text(), path.stem, cell) for path in paths]
 
 
 # ----------------------------------------------------------------------------
@@ -162,13 +213,13 @@ def phase_count(cases):
     return max(len(case.phases) for case in cases)
 
 
-def case_params(case, count):
+def case_params(case, count, cell=LATCH):
     """Levels and start times of every phase, the last phase repeated after the stop time."""
     params = {}
     last = len(case.phases) - 1
     for k in range(count):
         phase = case.phases[min(k, last)]
-        for pin, level in zip(PINS, phase.levels):
+        for pin, level in zip(cell.pins, phase.levels):
             params[f"{pin.lower()}_{k}"] = level
         if k > 0:
             start = phase.start_ps if k <= last else case.end_ps + k * PAD_PS
@@ -176,9 +227,9 @@ def case_params(case, count):
     return params
 
 
-def sources(count):
+def sources(count, cell=LATCH):
     lines = []
-    for pin in PINS:
+    for pin in cell.pins:
         key = pin.lower()
         points = [f"0 {{{key}_0*vdd}}"]
         points += [f"{{t{k}}} {{{key}_{k - 1}*vdd}} {{t{k}+edge}} {{{key}_{k}*vdd}}" for k in range(1, count)]
@@ -192,23 +243,25 @@ def probe(signal):
     return f"v({signal})" if signal in ("q0", "q1") else f"v(x1.{signal})"
 
 
-def control_block(cases, count):
+def control_block(cases, count, cell=LATCH):
     lines = []
     for case in cases:
-        lines += [f"alterparam {name}={value:.6g}" for name, value in case_params(case, count).items()]
+        lines += [f"alterparam {name}={value:.6g}" for name, value in case_params(case, count, cell).items()]
         lines += ["reset", f"tran {TIME_STEP:.4g} {case.end_ps * 1e-12:.6g}"]
         for index, phase in enumerate(case.phases):
             at = case.sample_ps(index) * 1e-12
-            lines += [f"meas tran p{index}_{signal} find {probe(signal)} at={at:.6g}" for signal in SIGNALS]
+            lines += [f"meas tran p{index}_{signal} find {probe(signal)} at={at:.6g}" for signal in cell.signals]
             lines += [f'echo "copies: {case.name} {phase.name} {signal} $&p{index}_{signal}"'
-                      for signal in SIGNALS]
+                      for signal in cell.signals]
     return "\n".join(lines)
 
 
-def write_deck(corner, cases, netlist, pdk_root):
+def write_deck(corner, cases, netlist, pdk_root, cell=LATCH):
     count = phase_count(cases)
-    defaults = case_params(cases[0], count)
+    defaults = case_params(cases[0], count, cell)
     fields = {
+        "CELL":    cell.name,
+        "PINS":    " ".join(cell.pins),
         "MODELS":  str(Path(pdk_root) / MODELS),
         "SECTION": corner.section,
         "NETLIST": str(netlist),
@@ -216,13 +269,13 @@ def write_deck(corner, cases, netlist, pdk_root):
         "VDD":     f"{corner.vdd:g}",
         "EDGE":    f"{EDGE_PS * 1e-12:.6g}",
         "PARAMS":  "\n".join(f".param {name}={value:.6g}" for name, value in defaults.items()),
-        "SOURCES": sources(count),
-        "RUNS":    control_block(cases, count),
+        "SOURCES": sources(count, cell),
+        "RUNS":    control_block(cases, count, cell),
     }
     return fill_deck(DECK, fields, CopiesError)
 
 
-def read_spice(text, cases):
+def read_spice(text, cases, cell=LATCH):
     """Voltages by case, phase and signal; a failed, garbled, doubled or missing measure is an error."""
     phases = {case.name: {phase.name for phase in case.phases} for case in cases}
     results = {case.name: {phase.name: {} for phase in case.phases} for case in cases}
@@ -236,7 +289,7 @@ def read_spice(text, cases):
                 raise CopiesError(f"ngspice output line {number}: garbled {line!r}")
             continue
         case, phase, signal, value = match.groups()
-        if case not in phases or phase not in phases[case] or signal not in SIGNALS:
+        if case not in phases or phase not in phases[case] or signal not in cell.signals:
             raise CopiesError(f"ngspice output line {number}: unexpected {case} {phase} {signal}")
         try:
             voltage = float(value.strip())
@@ -249,14 +302,14 @@ def read_spice(text, cases):
         results[case][phase][signal] = voltage
     for case in cases:
         for phase in case.phases:
-            missing = [signal for signal in SIGNALS if signal not in results[case.name][phase.name]]
+            missing = [signal for signal in cell.signals if signal not in results[case.name][phase.name]]
             if missing:
                 raise CopiesError(f"ngspice output lacks {case.name} {phase.name} {' '.join(missing)}")
     return results
 
 
-def simulate(corner, cases, run_dir, netlist=NETLIST, pdk_root=None):
-    netlist = Path(netlist).resolve()
+def simulate(corner, cases, run_dir, netlist=None, pdk_root=None, cell=LATCH):
+    netlist = Path(cell.netlist if netlist is None else netlist).resolve()
     if not netlist.is_file():
         raise CopiesError(f"missing {netlist}, run make extract")
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
@@ -273,7 +326,7 @@ def simulate(corner, cases, run_dir, netlist=NETLIST, pdk_root=None):
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(
         "set num_threads=1\n" + "".join(f"osdi {pdk_root / osdi}\n" for osdi in OSDI))
-    (folder / "bench.sp").write_text(write_deck(corner, cases, netlist, pdk_root))
+    (folder / "bench.sp").write_text(write_deck(corner, cases, netlist, pdk_root, cell))
     try:
         done = subprocess.run([NGSPICE, "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
                               stdin=subprocess.DEVNULL, timeout=NGSPICE_LIMIT)
@@ -284,14 +337,15 @@ def simulate(corner, cases, run_dir, netlist=NETLIST, pdk_root=None):
     if done.returncode != 0:
         raise CopiesError(f"{corner.name}: ngspice exited with {done.returncode}, see {folder / 'output.txt'}")
     try:
-        return read_spice(output, cases)
+        return read_spice(output, cases, cell)
     except CopiesError as error:
         raise CopiesError(f"{corner.name}: {error}")
 
 
-def simulate_corners(cases, run_dir, netlist=NETLIST, corners=CORNERS):
+def simulate_corners(cases, run_dir, netlist=None, corners=CORNERS, cell=LATCH):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {corner.name: pool.submit(simulate, corner, cases, run_dir, netlist) for corner in corners}
+        futures = {corner.name: pool.submit(simulate, corner, cases, run_dir, netlist, None, cell)
+                   for corner in corners}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -302,14 +356,15 @@ def delay(picoseconds):
     return f"#{picoseconds / 1000:.3f}"
 
 
-def testbench(cases):
+def testbench(cases, cell=LATCH):
     lines = ["`timescale 1ns / 1ps", "", "module copies_tb;", ""]
     for k, case in enumerate(cases):
+        ports = ", ".join(f".{pin}(in{k}[{3 - bit}])" for bit, pin in enumerate(cell.pins))
         lines += [
             f"    // {case.name}",
             f"    reg  [3:0] in{k};",
             f"    wire       q0_{k}, q1_{k};",
-            f"    {CELL} dut{k} (.D0(in{k}[3]), .D1(in{k}[2]), .G0(in{k}[1]), .G1(in{k}[0]),",
+            f"    {cell.name} dut{k} ({ports},",
             f"                   .Q0(q0_{k}), .Q1(q1_{k}));",
             "",
         ]
@@ -366,8 +421,8 @@ def read_model(text, cases):
     return results
 
 
-def replay_model(cases, run_dir, model=MODEL):
-    model = Path(model).resolve()
+def replay_model(cases, run_dir, model=None, cell=LATCH):
+    model = Path(cell.model if model is None else model).resolve()
     if not model.is_file():
         raise CopiesError(f"missing {model}")
     for tool in (IVERILOG, VVP):
@@ -376,7 +431,7 @@ def replay_model(cases, run_dir, model=MODEL):
     folder = Path(run_dir) / "model"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    (folder / "copies_tb.v").write_text(testbench(cases))
+    (folder / "copies_tb.v").write_text(testbench(cases, cell))
     commands = ([IVERILOG, "-g2012", "-o", "copies_tb.vvp", "copies_tb.v", str(model)],
                 [VVP, "-n", "copies_tb.vvp"])
     output = ""
@@ -415,11 +470,14 @@ def agreed(answers):
     return first if first != UNDECIDED and all(answer == first for answer in answers) else UNDECIDED
 
 
-def decide(cases, spice, corners=CORNERS):
-    """Per case, phase and output: each corner's answer and the answer the model must give."""
+def decide(cases, spice, corners=CORNERS, cell=LATCH):
+    """Per case, phase and output: each corner's answer and the answer the model must give.
+
+    A register's first phase shows its power-up state, which neither simulator
+    fixes, so it is not judged."""
     table = {}
     for case in cases:
-        for phase in case.phases:
+        for phase in case.phases[1 if cell.edge_triggered else 0:]:
             for output in OUTPUTS:
                 answers = {corner.name: rail(spice[corner.name][case.name][phase.name][output.lower()], corner.vdd)
                            for corner in corners}
@@ -437,50 +495,56 @@ def compare(table, model):
     return misses
 
 
-def ring(values, vdd):
-    return "".join(rail(values[node.lower()], vdd) for node in NODES)
+def ring(values, vdd, cell=LATCH):
+    return "".join(rail(values[node.lower()], vdd) for node in cell.nodes)
 
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-def report(cases, spice, table, model, corners=CORNERS):
-    corner_heads = "".join(f"  {corner.name:>24}" for corner in corners)
-    lines = [f"{'case':16} {'phase':8} {'D0D1G0G1':8}{corner_heads}  {'agreed':6}  {'model':5}",
-             f"{'':16} {'':8} {'':8}" + "".join(f"  {'Q0 V   Q1 V  Q0Q1  ABCD':>24}" for _ in corners)]
+def report(cases, spice, table, model, corners=CORNERS, cell=LATCH):
+    nodes = "".join(node[-1] for node in cell.nodes)
+    width = 18 + max(4, len(nodes))
+    corner_heads = "".join(f"  {corner.name:>{width}}" for corner in corners)
+    lines = [f"{'case':16} {'phase':8} {''.join(cell.pins):11}{corner_heads}  {'agreed':6}  {'model':5}",
+             f"{'':16} {'':8} {'':11}" + "".join(f"  {'Q0 V   Q1 V  Q0Q1  ' + nodes:>{width}}" for _ in corners)]
     for case in cases:
         for phase in case.phases:
             levels = "".join(str(level) for level in phase.levels)
             cells = ""
             for corner in corners:
                 values = spice[corner.name][case.name][phase.name]
-                answers = "".join(table[(case.name, phase.name, output)]["corners"][corner.name]
-                                  for output in OUTPUTS)
-                cells += f"  {values['q0']:6.3f} {values['q1']:6.3f}  {answers:>4}  {ring(values, corner.vdd)}"
-            expected = "".join(table[(case.name, phase.name, output)]["expected"] for output in OUTPUTS)
+                answers = "".join(rail(values[output.lower()], corner.vdd) for output in OUTPUTS)
+                cells += f"  {values['q0']:6.3f} {values['q1']:6.3f}  {answers:>4}  {ring(values, corner.vdd, cell)}"
+            judged = (case.name, phase.name, OUTPUTS[0]) in table
+            expected = ("".join(table[(case.name, phase.name, output)]["expected"] for output in OUTPUTS)
+                        if judged else "-")
             modelled = "".join(model[case.name][phase.name][output] for output in OUTPUTS)
-            lines.append(f"{case.name:16} {phase.name:8} {levels:8}{cells}  {expected:6}  {modelled:5}")
+            lines.append(f"{case.name:16} {phase.name:8} {levels:11}{cells}  {expected:6}  {modelled:5}")
     return "\n".join(lines)
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="DICE latch with its input copies driven apart")
-    parser.add_argument("--cases", default=str(CASE_DIR))
-    parser.add_argument("--run-dir", default=str(RUN_DIR))
-    parser.add_argument("--netlist", default=str(NETLIST))
-    parser.add_argument("--model", default=str(MODEL))
+    parser = argparse.ArgumentParser(description="DICE storage cell with its input copies driven apart")
+    parser.add_argument("--cell", default=LATCH.name)
+    parser.add_argument("--cases")
+    parser.add_argument("--run-dir")
+    parser.add_argument("--netlist")
+    parser.add_argument("--model")
     args = parser.parse_args(argv[1:])
     started = time.monotonic()
     try:
-        cases = load_cases(args.cases)
-        spice = simulate_corners(cases, args.run_dir, args.netlist)
-        model = replay_model(cases, args.run_dir, args.model)
+        cell = cell_row(args.cell)
+        run_dir = args.run_dir or str(RUN_DIR if cell is LATCH else RUN_DIR / cell.name)
+        cases = load_cases(args.cases, cell)
+        spice = simulate_corners(cases, run_dir, args.netlist, cell=cell)
+        model = replay_model(cases, run_dir, args.model, cell)
     except (CopiesError, OSError) as error:
         print(f"copies.py: {error}", file=sys.stderr)
         return 1
-    table = decide(cases, spice)
+    table = decide(cases, spice, cell=cell)
     misses = compare(table, model)
-    print(report(cases, spice, table, model))
+    print(report(cases, spice, table, model, cell=cell))
     for case, phase, output, expected, value in misses:
         print(f"miss: {case} {phase} {output} simulated {expected}, model {value}")
     undecided = sum(answer == UNDECIDED for row in table.values() for answer in row["corners"].values())

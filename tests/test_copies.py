@@ -325,3 +325,105 @@ def test_model_matches_extracted_netlist_at_both_corners():
     misses = copies.compare(copies.decide(cases, spice), model)
     assert not misses, "\n".join(f"{case} {phase} {output}: simulated {expected}, model {value}"
                                  for case, phase, output, expected, value in misses)
+
+
+# ============================================================================
+# Register
+# ============================================================================
+REGISTER     = copies.CELLS["jt_dicedff_1"]
+EDGE_CASE    = (REGISTER.case_dir / "edge_s1_d10.case").read_text()
+
+
+def test_committed_register_cases_parse():
+    cases = copies.load_cases(cell=REGISTER)
+    assert len(cases) == 20
+    assert sorted({case.stored for case in cases}) == [0, 1]
+    assert {case.name.split("_")[0] for case in cases} == {"low", "high", "edge", "one"}
+    assert all(case.phases[1].levels[2:] == (1, 1) for case in cases)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("0          1  1  0   0    load", "0          1  1  1   1    load"),
+    ("0          1  1  0   0    load", "0          1  0  0   0    load"),
+    ("1          1  1  1   1    write", "1          1  1  1   0    write"),
+    ("1          1  1  1   1    write", "1          0  0  1   1    write"),
+])
+def test_register_needs_a_legal_first_edge(old, new):
+    assert old in EDGE_CASE
+    with pytest.raises(CopiesError, match="legal write"):
+        copies.parse_case(EDGE_CASE.replace(old, new, 1), "edge_s1_d10", REGISTER)
+
+
+def test_register_with_one_phase_fails():
+    with pytest.raises(CopiesError, match="legal write"):
+        copies.parse_case("0 1 1 0 0 load\n1 end\n", "short", REGISTER)
+
+
+def test_register_deck_and_testbench_use_its_pins():
+    case = copies.parse_case(EDGE_CASE, "edge_s1_d10", REGISTER)
+    text = copies.write_deck(TYP, [case], "/net/cell.spice", "/kit", REGISTER)
+    assert "X1 D0 D1 CK0 CK1 Q0 Q1 VDD 0 jt_dicedff_1" in text
+    assert "VCK1 CK1 0 pwl(" in text
+    assert "meas tran p4_sd find v(x1.sd) at=6.9e-09" in text
+    bench = copies.testbench([case], REGISTER)
+    assert "jt_dicedff_1 dut0 (.D0(in0[3]), .D1(in0[2]), .CK0(in0[1]), .CK1(in0[0])," in bench
+
+
+def test_register_power_up_phase_is_not_judged():
+    case = copies.parse_case(EDGE_CASE, "edge_s1_d10", REGISTER)
+    spice = {corner.name: {case.name: {phase.name: {signal: 0.0 for signal in REGISTER.signals}
+                                       for phase in case.phases}} for corner in copies.CORNERS}
+    table = copies.decide([case], spice, cell=REGISTER)
+    assert ("edge_s1_d10", "load", "Q0") not in table
+    assert ("edge_s1_d10", "write", "Q0") in table
+    latch_table = copies.decide([case], spice)
+    assert ("edge_s1_d10", "load", "Q0") in latch_table
+
+
+def test_unknown_cell_has_no_row():
+    with pytest.raises(CopiesError, match="no copies row"):
+        copies.cell_row("nokit_dff_1")
+
+
+# Register model with unknown pins: D0 D1 CK0 CK1, then Q0 Q1
+REGISTER_STEPS = (
+    ("power_up",      "0000", "xx"),
+    ("load1",         "1100", "xx"),
+    ("edge1",         "1111", "11"),
+    ("ck0_x_high",    "11x1", "11"),
+    ("low",           "1100", "11"),
+    ("d1_x_low",      "1x00", "11"),
+    ("edge_x_master", "1x11", "xx"),
+    ("load0",         "0000", "xx"),
+    ("edge0",         "0011", "00"),
+    ("ck1_x_same",    "001x", "00"),
+    ("low0",          "0000", "00"),
+    ("load1_again",   "1100", "00"),
+    ("ck1_x_other",   "110x", "x0"),
+)
+
+
+def test_register_unknown_pins_lose_the_bit_until_a_legal_edge(tmp_path):
+    steps = "".join(f'        #1 in = 4\'b{levels}; #1 $display("unknown: {name} %b%b", q0, q1);\n'
+                    for name, levels, _ in REGISTER_STEPS)
+    (tmp_path / "tb.v").write_text(
+        "`timescale 1ns / 1ps\nmodule tb;\n    reg [3:0] in;\n    wire q0, q1;\n"
+        f"    {REGISTER.name} dut (.D0(in[3]), .D1(in[2]), .CK0(in[1]), .CK1(in[0]), .Q0(q0), .Q1(q1));\n"
+        f"    initial begin\n{steps}    end\nendmodule\n")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "tb.v", str(REGISTER.model)], cwd=tmp_path,
+                              capture_output=True, text=True, timeout=60)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    printed = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("unknown:")]
+    assert printed == [[name, outputs] for name, _, outputs in REGISTER_STEPS]
+
+
+def test_register_model_matches_extracted_netlist_at_both_corners():
+    cases = copies.load_cases(cell=REGISTER)
+    run_dir = RUN_DIR / REGISTER.name
+    spice = copies.simulate_corners(cases, run_dir, cell=REGISTER)
+    model = copies.replay_model(cases, run_dir, cell=REGISTER)
+    misses = copies.compare(copies.decide(cases, spice, cell=REGISTER), model)
+    assert not misses, "\n".join(f"{case} {phase} {output}: simulated {expected}, model {value}"
+                                 for case, phase, output, expected, value in misses)

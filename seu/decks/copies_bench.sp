@@ -1,6 +1,6 @@
-* jt_dicelatch_1, input copies driven apart
+* @CELL@, input copies driven apart
 * ============================================================================
-* copies_bench.sp  DICE latch replay of disagreeing copies
+* copies_bench.sp  DICE cell replay of disagreeing copies
 * ============================================================================
 .lib "@MODELS@" @SECTION@
 .include "@NETLIST@"
@@ -13,7 +13,7 @@
 Vsupply VDD 0 {vdd}
 @SOURCES@
 
-X1 D0 D1 G0 G1 Q0 Q1 VDD 0 jt_dicelatch_1
+X1 @PINS@ Q0 Q1 VDD 0 @CELL@
 
 .control
 @RUNS@
