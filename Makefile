@@ -5,7 +5,7 @@ PYTHON     ?= $(or $(PYTHON_EXE),python3)
 BUILD      := build
 CMAKE_DIR  := $(BUILD)/cmake
 JOBS       ?= 2
-CELLS      := jt_inv_1 jt_tap jt_dicelatch_1 jt_mux2_1
+CELLS      := jt_inv_1 jt_tap jt_dicelatch_1 jt_mux2_1 jt_dicedff_1
 KIT_CELLS  := sg13g2_dlhq_1
 CONFIG     := signoff/jotile.toml
 PYTEST_PIN := pytest==8.3.4

@@ -31,6 +31,8 @@ METAL1_PIN  = (8, 2)
 METAL1_TEXT = (8, 25)
 VIA1        = (19, 0)
 METAL2      = (10, 0)
+VIA2        = (29, 0)
+METAL3      = (30, 0)
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -128,7 +130,7 @@ def polygon_edges(polygon):
 # Layout
 # ----------------------------------------------------------------------------
 class TracedCell:
-    """One flattened cell with its nets traced from diffusion to Metal2."""
+    """One flattened cell with its nets traced from diffusion to Metal3."""
 
     def __init__(self, gds_path, cell_name):
         import klayout.db as db
@@ -161,6 +163,8 @@ class TracedCell:
                   + l2n.make_polygon_layer(layout.layer(*METAL1_PIN), "metal1_pin"))
         via1 = l2n.make_polygon_layer(layout.layer(*VIA1), "via1")
         metal2 = l2n.make_polygon_layer(layout.layer(*METAL2), "metal2")
+        via2 = l2n.make_polygon_layer(layout.layer(*VIA2), "via2")
+        metal3 = l2n.make_polygon_layer(layout.layer(*METAL3), "metal3")
         diffusion = activ - gatpoly
         l2n.register(metal1, "metal1")
 
@@ -173,13 +177,15 @@ class TracedCell:
         self.midpoints = (flat_activ - flat_gatpoly).merged().not_interacting(flat_cont)
         l2n.register(diffusion, "diffusion")
 
-        for layer in (diffusion, gatpoly, cont, metal1, via1, metal2):
+        for layer in (diffusion, gatpoly, cont, metal1, via1, metal2, via2, metal3):
             l2n.connect(layer)
         l2n.connect(diffusion, cont)
         l2n.connect(gatpoly, cont)
         l2n.connect(cont, metal1)
         l2n.connect(metal1, via1)
         l2n.connect(via1, metal2)
+        l2n.connect(metal2, via2)
+        l2n.connect(via2, metal3)
         l2n.extract_netlist()
         self.l2n = l2n
         self.metal1 = metal1

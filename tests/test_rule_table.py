@@ -20,7 +20,7 @@ KIT_JSON        = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rul
 TOLERANCE       = 1e-9
 TIMEOUT_SECONDS = 30
 
-# Rules that jt_inv_1, jt_tap, jt_dicelatch_1 and jt_mux2_1 touch, in the kit deck's names.
+# Rules that the library's cells touch, in the kit deck's names.
 REQUIRED_RULES = (
     "grid",
     "Act_a", "Act_b", "Act_c", "Act_d", "Act_e",
@@ -29,6 +29,7 @@ REQUIRED_RULES = (
     "M1_a", "M1_b", "M1_c", "M1_c1", "M1_d",
     "V1_a", "V1_b", "V1_c", "V1_c1",
     "Mn_a", "Mn_b", "Mn_c", "Mn_d",
+    "Vn_a", "Vn_b", "Vn_c", "Vn_c1",
     "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i", "pSD_j",
     "NW_a", "NW_b", "NW_c", "NW_d", "NW_e", "NW_f",
     "LU_c", "LU_d",
@@ -38,6 +39,7 @@ OWN_RULES = {
     "Dev_w":         0.305,
     "Gate_straight": 0.0,
     "M2_endcap":     0.05,
+    "M3_endcap":     0.05,
 }
 
 TABLE_LINE = re.compile(r"([A-Za-z][A-Za-z0-9_]*) (-?\d+(?:\.\d+)?) (own|kit)")

@@ -550,6 +550,8 @@ std::vector<Violation> check_cell(const Cell& cell) {
     const Region metal1(context.on(layers::Metal1));
     const Region via1(context.on(layers::Via1));
     const Region metal2(context.on(layers::Metal2));
+    const Region via2(context.on(layers::Via2));
+    const Region metal3(context.on(layers::Metal3));
     const Region psd(context.on(layers::pSD));
     const Region nwell(context.on(layers::NWell));
 
@@ -623,6 +625,19 @@ std::vector<Violation> check_cell(const Cell& cell) {
     append(found, check_enclosure(via1, metal2, rule_nm("Mn_c"), "Mn_c", "Metal2"));
     append(found, check_endcap_enclosure(via1, metal2, rule_nm("M2_endcap"), "M2_endcap", "Metal2"));
     append(found, check_area(metal2, rule_nm2("Mn_d"), "Mn_d", "Metal2"));
+
+    // Via2
+    append(found, check_cut_size(via2, rule_nm("Vn_a"), "Vn_a", "Via2"));
+    append(found, check_space(via2, rule_nm("Vn_b"), "Vn_b", "Via2"));
+    append(found, check_enclosure(via2, metal2, rule_nm("Vn_c"), "Vn_c", "Via2"));
+    append(found, check_endcap_enclosure(via2, metal2, rule_nm("Vn_c1"), "Vn_c1", "Via2"));
+
+    // Metal3
+    append(found, check_width(metal3, rule_nm("Mn_a"), "Mn_a", "Metal3"));
+    append(found, check_space(metal3, rule_nm("Mn_b"), "Mn_b", "Metal3"));
+    append(found, check_enclosure(via2, metal3, rule_nm("Mn_c"), "Mn_c", "Metal3"));
+    append(found, check_endcap_enclosure(via2, metal3, rule_nm("M3_endcap"), "M3_endcap", "Metal3"));
+    append(found, check_area(metal3, rule_nm2("Mn_d"), "Mn_d", "Metal3"));
 
     // Latch-up, NWell ties alone and butted to a PMOS source
     const Region tie = ntap & not_interacting(activ, poly);

@@ -14,7 +14,8 @@ std::string layer_name(const Layer& layer) {
         {layers::Activ, "Activ"},       {layers::GatPoly, "GatPoly"},     {layers::Cont, "Cont"},
         {layers::nSD, "nSD"},           {layers::Metal1, "Metal1"},       {layers::Metal1Pin, "Metal1.pin"},
         {layers::Metal1Text, "Metal1.text"}, {layers::Metal2, "Metal2"}, {layers::pSD, "pSD"},
-        {layers::Via1, "Via1"},         {layers::NWell, "NWell"},         {layers::prBoundary, "prBoundary"},
+        {layers::Via1, "Via1"},         {layers::Via2, "Via2"},           {layers::Metal3, "Metal3"},
+        {layers::NWell, "NWell"},       {layers::prBoundary, "prBoundary"},
     };
     for (const auto& [l, name] : names) {
         if (l == layer) return name;

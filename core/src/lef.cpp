@@ -96,7 +96,9 @@ std::string lef_text(const Cell& cell, const std::vector<Port>& ports, const Lef
     }
     const std::vector<Rect> via1 = Region(cell.on(layers::Via1)).rects();
     const std::vector<Rect> metal2 = Region(cell.on(layers::Metal2)).rects();
-    if (!obstruction.empty() || !via1.empty() || !metal2.empty()) {
+    const std::vector<Rect> via2 = Region(cell.on(layers::Via2)).rects();
+    const std::vector<Rect> metal3 = Region(cell.on(layers::Metal3)).rects();
+    if (!obstruction.empty() || !via1.empty() || !metal2.empty() || !via2.empty() || !metal3.empty()) {
         out << "  OBS\n";
         if (!obstruction.empty()) {
             out << "    LAYER Metal1 ;\n";
@@ -109,6 +111,14 @@ std::string lef_text(const Cell& cell, const std::vector<Port>& ports, const Lef
         if (!metal2.empty()) {
             out << "    LAYER Metal2 ;\n";
             rects_out(out, metal2, "      ");
+        }
+        if (!via2.empty()) {
+            out << "    LAYER Via2 ;\n";
+            rects_out(out, via2, "      ");
+        }
+        if (!metal3.empty()) {
+            out << "    LAYER Metal3 ;\n";
+            rects_out(out, metal3, "      ");
         }
         out << "  END\n";
     }

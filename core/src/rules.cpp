@@ -98,6 +98,14 @@ const std::vector<Rule>& entries() {
         {"Mn_d",          0.144, false, "Min. Metal2 area (um2)"},
 
         // -------------------------------------------------------------------
+        // Via2, and Metal3 on the Mn rules above
+        // -------------------------------------------------------------------
+        {"Vn_a",          0.19,  false, "Min. and max. Via2 width"},
+        {"Vn_b",          0.22,  false, "Min. Via2 space"},
+        {"Vn_c",          0.005, false, "Min. Metal2 enclosure of Via2"},
+        {"Vn_c1",         0.05,  false, "Min. Metal2 endcap enclosure of Via2"},
+
+        // -------------------------------------------------------------------
         // Latch-up
         // -------------------------------------------------------------------
         {"LU_c",          6.0,   false, "Max. extension of an abutted NWell tie beyond Cont"},
@@ -109,9 +117,10 @@ const std::vector<Rule>& entries() {
         // Dev_w asks for W > 0.30 um, which is 0.305 um on the 5 nm grid.
         {"Dev_w",         0.305, true,  "Min. transistor width, W > 0.30 um"},
         {"Gate_straight", 0.0,   true,  "Every gate a straight GatPoly rectangle across Activ"},
-        // The JSON has no entry for the deck's M2.c1, so its value is taken
-        // from the rule text in sg13g2_maximal.drc.
+        // The JSON has no entry for the deck's M2.c1 and M3.c1, so their
+        // values are taken from the rule text in sg13g2_maximal.drc.
         {"M2_endcap",     0.05,  true,  "Min. Metal2 endcap enclosure of Via1, value of the deck's M2.c1"},
+        {"M3_endcap",     0.05,  true,  "Min. Metal3 endcap enclosure of Via2, value of the deck's M3.c1"},
     };
     return list;
 }

@@ -143,6 +143,64 @@ Cell via_cell(const ViaCell& spec) {
     return cell;
 }
 
+// ---------------------------------------------------------------------------
+// Small Via2 cell
+// ---------------------------------------------------------------------------
+// The same layout one level up: two Via2 in one Metal2 and Metal3 pad, a
+// Metal3 run and a lone Metal3 piece. Every default sits at its rule.
+struct Via2Cell {
+    Coord via          = 190;   // Vn_a
+    Coord via_space    = 220;   // Vn_b
+    Coord metal2_side  = 5;     // Vn_c
+    Coord metal2_end   = 50;    // Vn_c1
+    Coord metal3_side  = 5;     // Mn_c
+    Coord metal3_end   = 50;    // M3_endcap
+    Coord run_width    = 200;   // Mn_a
+    Coord piece_space  = 210;   // Mn_b
+    Coord piece_height = 720;   // Mn_d, 200 wide
+    bool  metal3       = true;
+};
+
+Rect first_via2(const Via2Cell& spec) { return {kViaX, kViaY, kViaX + spec.via, kViaY + spec.via}; }
+
+Rect second_via2(const Via2Cell& spec) {
+    const Coord x0 = kViaX + spec.via + spec.via_space;
+    return {x0, kViaY, x0 + spec.via, kViaY + spec.via};
+}
+
+Rect metal3_pad(const Via2Cell& spec) {
+    return {kViaX - spec.metal3_side, kViaY - spec.metal3_end, second_via2(spec).x1 + spec.metal3_side,
+            kViaY + spec.via + spec.metal3_end};
+}
+
+Rect metal3_piece(const Via2Cell& spec) {
+    const Rect pad = metal3_pad(spec);
+    return {pad.x1 + spec.piece_space, pad.y0, pad.x1 + spec.piece_space + 200, pad.y0 + spec.piece_height};
+}
+
+Cell via2_cell(const Via2Cell& spec) {
+    using namespace layers;
+    Cell cell("via2", 2600, 2600);
+    const Rect a = first_via2(spec), b = second_via2(spec);
+    cell.add(Via2, a);
+    cell.add(Via2, b);
+    cell.add(Metal2, Rect{a.x0 - spec.metal2_side, a.y0 - spec.metal2_end, b.x1 + spec.metal2_side,
+                          a.y1 + spec.metal2_end});
+    if (spec.metal3) {
+        const Rect pad = metal3_pad(spec);
+        cell.add(Metal3, pad);
+        cell.add(Metal3, Rect{pad.x0, pad.y1, pad.x0 + spec.run_width, pad.y1 + 600});
+        cell.add(Metal3, metal3_piece(spec));
+    }
+    return cell;
+}
+
+Via2Cell with2(Coord Via2Cell::*field, Coord value) {
+    Via2Cell spec;
+    spec.*field = value;
+    return spec;
+}
+
 ViaCell with(Coord ViaCell::*field, Coord value) {
     ViaCell spec;
     spec.*field = value;
@@ -671,6 +729,60 @@ int main() {
         for (const Violation& v : found) (v.rule == "Mn_c" ? enclosure : endcap).push_back(v);
         const std::string first = exactly(enclosure, 2, "Mn_c", "Metal2");
         return first.empty() ? exactly(endcap, 2, "M2_endcap", "Metal2") : first;
+    });
+
+    // -----------------------------------------------------------------------
+    // Via2 and Metal3 in a whole cell
+    // -----------------------------------------------------------------------
+    run("via2 cell at every Via2 and Metal3 limit passes check_cell", [] {
+        return none(check_cell(via2_cell(Via2Cell{})));
+    });
+    run("Via2 195 and 185 fail check_cell with Vn_a", [] {
+        const std::string over = exactly(check_cell(via2_cell(with2(&Via2Cell::via, 195))), 2, "Vn_a", "Via2");
+        if (!over.empty()) return over;
+        return exactly(check_cell(via2_cell(with2(&Via2Cell::via, 185))), 2, "Vn_a", "Via2");
+    });
+    run("Via2 space 215 fails check_cell with Vn_b", [] {
+        const Via2Cell spec = with2(&Via2Cell::via_space, 215);
+        const Rect gap{first_via2(spec).x1, kViaY, second_via2(spec).x0, kViaY + spec.via};
+        return one_within(check_cell(via2_cell(spec)), "Vn_b", "Via2", gap);
+    });
+    run("Metal2 side enclosure 0 of Via2 fails check_cell with Vn_c", [] {
+        return exactly(check_cell(via2_cell(with2(&Via2Cell::metal2_side, 0))), 2, "Vn_c", "Via2");
+    });
+    run("Metal2 endcap 45 of Via2 fails check_cell with Vn_c1", [] {
+        return exactly(check_cell(via2_cell(with2(&Via2Cell::metal2_end, 45))), 2, "Vn_c1", "Via2");
+    });
+    run("Metal3 run 195 wide fails check_cell with Mn_a", [] {
+        const Via2Cell spec = with2(&Via2Cell::run_width, 195);
+        const Rect pad = metal3_pad(spec);
+        return one_within(check_cell(via2_cell(spec)), "Mn_a", "Metal3", {pad.x0, pad.y1, pad.x0 + 195, pad.y1 + 600});
+    });
+    run("Metal3 space 205 fails check_cell with Mn_b", [] {
+        const Via2Cell spec = with2(&Via2Cell::piece_space, 205);
+        const Rect pad = metal3_pad(spec);
+        return one_within(check_cell(via2_cell(spec)), "Mn_b", "Metal3", {pad.x1, pad.y0, pad.x1 + 205, pad.y1});
+    });
+    run("Metal3 side enclosure 0 fails check_cell with Mn_c", [] {
+        return exactly(check_cell(via2_cell(with2(&Via2Cell::metal3_side, 0))), 2, "Mn_c", "Metal3");
+    });
+    run("Metal3 endcap 45 fails check_cell with M3_endcap", [] {
+        return exactly(check_cell(via2_cell(with2(&Via2Cell::metal3_end, 45))), 2, "M3_endcap", "Metal3");
+    });
+    run("Metal3 piece of 0.145 um2 passes, 0.143 um2 fails check_cell with Mn_d", [] {
+        const std::string pass = none(check_cell(via2_cell(with2(&Via2Cell::piece_height, 725))));
+        if (!pass.empty()) return pass;
+        const Via2Cell spec = with2(&Via2Cell::piece_height, 715);
+        return one_within(check_cell(via2_cell(spec)), "Mn_d", "Metal3", metal3_piece(spec));
+    });
+    run("Via2 without Metal3 fails check_cell with Mn_c and M3_endcap", [] {
+        Via2Cell spec;
+        spec.metal3 = false;
+        const Violations found = check_cell(via2_cell(spec));
+        Violations enclosure, endcap;
+        for (const Violation& v : found) (v.rule == "Mn_c" ? enclosure : endcap).push_back(v);
+        const std::string first = exactly(enclosure, 2, "Mn_c", "Metal3");
+        return first.empty() ? exactly(endcap, 2, "M3_endcap", "Metal3") : first;
     });
 
     std::printf("%d cases, %d failed\n", cases, failed);

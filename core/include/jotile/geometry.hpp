@@ -37,6 +37,8 @@ constexpr Layer Metal1Text{8, 25};
 constexpr Layer Metal2{10, 0};
 constexpr Layer pSD{14, 0};
 constexpr Layer Via1{19, 0};
+constexpr Layer Via2{29, 0};
+constexpr Layer Metal3{30, 0};
 constexpr Layer NWell{31, 0};
 constexpr Layer prBoundary{189, 4};
 }  // namespace layers
