@@ -112,8 +112,7 @@ that cover them in this step.
      - Swapping SA with another slave node keeps the alternation and passes spacing.
      - low
      - The patch inserts SA next to MA.
-     - seu/spacing.py and tests/test_spacing.py are built; sa_next_to_ma waits for
-       jt_dicedff_1
+     - fault sa_next_to_ma, caught by spec:node_spacing (finding D4)
    * - R15
      - OpenROAD 26Q2 refuses `-additional_sites` for 5.04 um beside 3.78 um (IFP-0054).
      - medium
@@ -169,9 +168,11 @@ They were found by reading the plan, and none of them has been simulated.
        one strike on both writes A and C together.
      - high
      - Each copy 0 and copy 1 buffer output pair at least 3.0 um apart.
-     - seu/spacing.py minimum (own spec row buffer_spacing, 16.44 um in jt_dicelatch_1),
-       tests/test_spacing.py, 1 pC hits on every buffer output in seu_latch
-     - met for jt_dicelatch_1; the register cells are not built yet
+     - seu/spacing.py minimum (own spec row buffer_spacing, 11.25 um in jt_dicelatch_1 and
+       38.06 um in jt_dicedff_1), tests/test_spacing.py, 1 pC hits on every buffer output in
+       seu_latch
+     - met for jt_dicelatch_1 and jt_dicedff_1, whose buffer hits wait for seu_dff;
+       jt_dicedffrs_1 is not built yet
    * - C4
      - The latch bench need not hit a closed latch whose input is opposite to its stored bit,
        so one clock buffer driving both access paths can pass.
@@ -460,6 +461,76 @@ for stacks alone (PMOS 1.38 um, NMOS 0.94 um), 22 for the released form of the f
 The drawn cell (stacks alone with 0.74 um NMOS and wider clock buffers) was not run in the study.
 Its pair table (seu/pair_table.rst) gives the shortest writing G pulse at slow_1p08V_125C as
 112.5 ps against 121.9 ps before, no write by one copy alone, and no single-node flip.
+
+9. Findings of the Register Step
+================================
+
+jt_dicedff_1 is two revised latches in series, the master open while CK0 and CK1 are low and the
+slave open while both are high. Each copy has one two-stage clock chain (CKB0 and CKBB0, CKB1
+and CKBB1), which serves the master and the slave of that copy, so no buffer drives both copies.
+The slave's A is written from MB and its C from MD, and the slave's B and D stacks are gated by
+MA and MC, so the master needs no output buffers. Both choices save eight devices against two
+latches side by side, and the register holds 88. The nodes lie along the cell in the order MA SC
+MB SD MC SA MD SB. Sixteen nets cross the cell, so eight of them run on Metal3, as the paper's
+0.13 um register uses three metal levels ("Development of SEU-robust, radiation-tolerant and
+industry-compatible programmable logic components", Table 1). The figures below come from
+`signoff run signoff/jotile.toml` at commit 6198500, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The register takes 220.15 um2 (43.68 um wide), 4.49 times sg13g2_dfrbpq_1 (48.99 um2,
+       32 devices) and 0.948 times two latches (232.24 um2), against the aim of 108 um2. The
+       latch's 4.0 um node distance is filled by its own gate columns, not by empty space, so
+       the interleave has little to fill. At the kit cell's 1.53 um2 a device, 88 devices
+       would already take 135 um2. The paper's register takes 14.5 x 3.6 um (52.2 um2) in its
+       0.13 um process.
+     - medium
+     - Open, listed in signoff/pending with its value.
+     - signoff figure jt_dicedff_1.area_um2
+   * - D2
+     - Sixteen nets cross the register, and one Metal2 layer over four landing rows does not
+       hold them.
+     - low
+     - Eight nets run on Metal3 through Via2. The core checks Via2 and Metal3 with the kit's
+       Vn and Mn values and the deck's M3.c1, and the LEF lists both layers as obstructions.
+     - signoff drc (kit deck), core/tests/test_checks.cpp, tests/test_rule_table.py, signoff
+       lef
+   * - D3
+     - A hit on MA pulls on the ring devices of MB and MD, which write SA and SC of both slave
+       copies while the slave is open. The same holds for MC.
+     - high
+     - Not simulated yet. The register's hit benches on the extracted netlist judge it.
+     - seu_dff (spec row dff_single_hit, listed in signoff/pending)
+   * - D4
+     - SA inserted next to MA (fault sa_next_to_ma) makes SA and SC neighbours at 1.24 um and
+       MC and MD at 1.24 um, while the register still passes LVS.
+     - medium
+     - Nodes of one latch are traced from the GDS and judged against 3.0 um. The drawn order
+       gives 4.755 um at the least (MA and MB, MC and MD), and 38.06 um between the copies'
+       buffer outputs (CKB0 and CKB1, CKBB0 and CKBB1).
+     - spacing bench (spec rows node_spacing and buffer_spacing), fault sa_next_to_ma caught
+       by spec:node_spacing
+   * - D5
+     - A router's Via1 on a pin needs its Metal2 pad clear of the cell's own Metal2. Read from
+       the built views of jt_dicedff_1, the CKBB0 run passes over the only Via1 landing of
+       CK0, so a via there would short CK0 to CKBB0. The pad at CK1 would sit 20 nm from the
+       CKB1 run and at Q1 60 nm from the MC run, against 0.21 um. D0, D1 and Q0 are clear. The
+       own pin check looks at Metal1 alone, and jt_mux2_1 has the same kind of conflict (K6).
+     - high
+     - Open. The pins must land on a free landing row or the runs must stop short of them.
+     - listed in signoff/pending (project:check:dff_pin_access); a routed block will judge it
+
+With copies that disagree, the register keeps its bit. The 20 cases of tests/cases/copies_dff/
+(40 transient runs) agree with verilog/jt_dicedff_1.v on the extracted register at both corners
+(seu/copies.py, tests/test_copies.py).
 
 8. CI Time
 ==========

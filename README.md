@@ -13,15 +13,17 @@ comparison. Areas are signoff's CELL.area_um2 figures, and the fanout-of-four de
 the inv_compare bench on the extracted netlists at typ_1p20V_25C, both from `signoff run
 signoff/jotile.toml`. Every other cell of the plan stands in signoff/pending.
 
-| cell           | function                        | width (um) | area (um2) | FO4 delay (ps) |
-|----------------|---------------------------------|-----------:|-----------:|---------------:|
-| jt_inv_1       | inverter, X1                    |       1.44 |      7.258 |           70.3 |
-| jt_tap         | substrate and well tap          |       0.48 |      2.419 |                |
-| jt_dicelatch_1 | 2x-redundant DICE latch         |      23.04 |     116.12 |                |
-| jt_mux2_1      | transmission-gate 2:1 mux, X1   |       4.80 |      24.19 |                |
-| sg13g2_inv_1   | kit inverter                    |       1.44 |      5.443 |           64.1 |
-| sg13g2_dlhq_1  | kit latch, one copy, no DICE    |            |      30.84 |                |
-| sg13g2_mux2_1  | kit mux, clocked inverters      |            |      18.14 |                |
+| cell            | function                          | width (um) | area (um2) | FO4 delay (ps) |
+|-----------------|-----------------------------------|-----------:|-----------:|---------------:|
+| jt_inv_1        | inverter, X1                      |       1.44 |      7.258 |           70.3 |
+| jt_tap          | substrate and well tap            |       0.48 |      2.419 |                |
+| jt_dicelatch_1  | 2x-redundant DICE latch           |      23.04 |     116.12 |                |
+| jt_mux2_1       | transmission-gate 2:1 mux, X1     |       4.80 |      24.19 |                |
+| jt_dicedff_1    | 2x-redundant DICE register        |      43.68 |     220.15 |                |
+| sg13g2_inv_1    | kit inverter                      |       1.44 |      5.443 |           64.1 |
+| sg13g2_dlhq_1   | kit latch, one copy, no DICE      |            |      30.84 |                |
+| sg13g2_mux2_1   | kit mux, clocked inverters        |            |      18.14 |                |
+| sg13g2_dfrbpq_1 | kit register with reset, one copy |            |      48.99 |                |
 
 The inverter's fanout-of-four delay is 1.097 times the kit's at typ_1p20V_25C and 1.099 times at
 slow_1p08V_125C (stretch row inv_1_fo4_vs_kit). Its input bar is longer than the kit's, because
@@ -49,6 +51,20 @@ along the cell in the order A B D C, with their drain diffusions, stack and keep
 included, 4.0 um apart at the least, so the latch takes 3.8 times the area of sg13g2_dlhq_1. It uses Metal2 for the ring links that pass another node's drain strap, and the
 cell's generator says where. seu/pair_table.rst gives the schematic's pair table and write
 margin (`make pair-table`), and the legal inputs are D0 = D1 and G0 = G1.
+
+jt_dicedff_1 is the register of the configuration shift register and the user register. It
+captures on the rising edge of CK0 and CK1 and holds its bit in a master (MA, MB, MC, MD), open
+while both clocks are low, and a slave (SA, SB, SC, SD), open while both are high, each a latch
+of the kind above. Each copy's clock chain serves its master and its slave, and the slave is
+written straight from the master's nodes, so the register holds 88 devices against 104 in two
+latches. Along the cell the nodes alternate between master and slave in the order MA SC MB SD MC
+SA MD SB, which keeps nodes of one latch 4.755 um apart at the least and the copies' buffer
+outputs 38.06 um apart (spacing bench). Eight of the sixteen nets that cross the cell run on
+Metal3. The register takes 4.49 times the area of sg13g2_dfrbpq_1 and 0.948 times two latches,
+against an aim of 108 um2 that is listed in signoff/pending (doc/design_review.rst D1). The paper's
+0.13 um register takes 52.2 um2 with 2.4 um between memory nodes. The legal inputs are D0 = D1
+and CK0 = CK1, and with copies that disagree the register keeps its bit
+(verilog/jt_dicedff_1.v, seu/copies.py).
 
 jt_mux2_1 is the multiplexer of the LUT tree (X = S ? A1 : A0). Each data input drives an
 inverter, a transmission gate pair passes one of them to the node N, and an output inverter
