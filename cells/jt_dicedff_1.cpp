@@ -51,8 +51,8 @@ const std::map<std::string, Track>& tracks() {
         {"MB",    {kLandLow,  kLandLow - kStep,  true}},
         {"CKB1",  {kLandLow,  kLandLow + kStep,  false}},
         {"SB",    {kLandLow,  kLandLow + kStep,  true}},
-        {"CKBB0", {kLandHigh, kLandHigh - kStep, false}},
-        {"MD",    {kLandHigh, kLandHigh - kStep, true}},
+        {"CKBB0", {kLandHigh, kLandHigh - kStep, true}},
+        {"MD",    {kLandHigh, kLandHigh - kStep, false}},
         {"CKBB1", {kLandHigh, kLandHigh + kStep, false}},
         {"SD",    {kLandHigh, kLandHigh + kStep, true}},
         {"MC",    {kLandP,    kLandP - kStep,    false}},
@@ -107,7 +107,9 @@ constexpr Coord kBlockGap   = 300;
 constexpr int   kLabelTrack = 5;      // node and buffer labels at y = 2.10 um
 constexpr int   kQTrack     = 10;     // Q landings at y = 4.20 um
 constexpr int   kPinTrack   = 5;      // D landings at y = 2.10 um
-constexpr int   kClockTrack = 6;      // CK landings at y = 2.52 um, clear of the low row
+// CK landings between the Metal2 runs that pass each pin, so a router's Via1
+// pad keeps Mn_b. CK0 sits under the CKBB0 run, which is on Metal3 for this.
+constexpr int   kClockTrack[2] = {6, 7};   // y = 2.52 um and 2.94 um
 constexpr Coord kMiddleJog  = 2300;   // between the middle strips
 
 // ---------------------------------------------------------------------------
@@ -493,7 +495,7 @@ struct Builder {
         const Coord x = track_x(pin_track);
         const Point n = gate_pad(cell, k, 1, Row::Nmos, x);
         const Point p = gate_pad(cell, k, 1, Row::Pmos, x);
-        pin_bar(cell, "CK" + c, pin_track, n.y - kCont / 2 - kMetalEnd, p.y + kCont / 2 + kMetalEnd, kClockTrack);
+        pin_bar(cell, "CK" + c, pin_track, n.y - kCont / 2 - kMetalEnd, p.y + kCont / 2 + kMetalEnd, kClockTrack[block.copy]);
         return k.x1;
     }
 };

@@ -46,9 +46,9 @@ MACRO jt_dicedff_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 41.200 1.310 41.360 2.375 ;
-        RECT 41.175 2.375 41.385 2.665 ;
-        RECT 41.200 2.665 41.360 3.090 ;
+        RECT 41.200 1.310 41.360 2.795 ;
+        RECT 41.175 2.795 41.385 3.085 ;
+        RECT 41.200 3.085 41.360 3.090 ;
     END
   END CK1
   PIN Q0
@@ -479,41 +479,37 @@ MACRO jt_dicedff_1
       RECT 40.700 1.945 40.900 2.155 ;
       RECT 41.545 1.945 41.745 2.155 ;
       RECT 7.600 2.155 41.745 2.355 ;
-      RECT 1.935 2.565 34.680 2.765 ;
-      RECT 1.935 2.765 2.135 2.975 ;
-      RECT 4.085 2.765 4.285 2.975 ;
-      RECT 6.320 2.765 6.520 2.975 ;
-      RECT 12.150 2.765 12.350 2.975 ;
-      RECT 16.605 2.765 16.805 2.975 ;
-      RECT 25.475 2.765 25.675 2.975 ;
-      RECT 27.710 2.765 27.910 2.975 ;
-      RECT 30.025 2.765 30.225 2.975 ;
-      RECT 34.480 2.765 34.680 2.975 ;
-      RECT 1.890 2.975 2.180 3.175 ;
-      RECT 4.040 2.975 4.330 3.175 ;
-      RECT 5.345 2.975 6.065 3.175 ;
-      RECT 6.275 2.975 6.565 3.175 ;
+      RECT 5.785 2.565 32.245 2.765 ;
+      RECT 5.785 2.765 5.985 2.975 ;
+      RECT 8.085 2.765 8.285 2.975 ;
+      RECT 23.660 2.765 23.860 2.975 ;
+      RECT 31.025 2.765 31.225 2.975 ;
+      RECT 32.045 2.765 32.245 2.975 ;
+      RECT 1.675 2.975 2.395 3.175 ;
+      RECT 3.825 2.975 4.545 3.175 ;
+      RECT 5.740 2.975 6.030 3.175 ;
+      RECT 6.240 2.975 6.960 3.175 ;
       RECT 7.185 2.975 7.475 3.175 ;
-      RECT 7.825 2.975 8.545 3.175 ;
+      RECT 8.040 2.975 8.330 3.175 ;
       RECT 8.860 2.975 9.580 3.175 ;
       RECT 9.790 2.975 10.080 3.175 ;
-      RECT 12.105 2.975 12.395 3.175 ;
+      RECT 11.675 2.975 12.395 3.175 ;
       RECT 12.605 2.975 12.895 3.175 ;
-      RECT 16.560 2.975 16.850 3.175 ;
+      RECT 16.345 2.975 17.065 3.175 ;
       RECT 17.795 2.975 18.085 3.175 ;
       RECT 18.295 2.975 19.015 3.175 ;
       RECT 19.225 2.975 19.945 3.175 ;
       RECT 21.915 2.975 22.205 3.175 ;
-      RECT 23.220 2.975 23.940 3.175 ;
+      RECT 23.615 2.975 23.905 3.175 ;
       RECT 24.150 2.975 24.440 3.175 ;
-      RECT 25.430 2.975 25.720 3.175 ;
-      RECT 26.735 2.975 27.455 3.175 ;
-      RECT 27.665 2.975 27.955 3.175 ;
-      RECT 29.980 2.975 30.270 3.175 ;
+      RECT 25.215 2.975 25.935 3.175 ;
+      RECT 26.700 2.975 27.420 3.175 ;
+      RECT 27.630 2.975 28.350 3.175 ;
+      RECT 29.550 2.975 30.270 3.175 ;
       RECT 30.480 2.975 30.770 3.175 ;
-      RECT 30.980 2.975 31.700 3.175 ;
-      RECT 31.910 2.975 32.630 3.175 ;
-      RECT 34.435 2.975 34.725 3.175 ;
+      RECT 30.980 2.975 31.270 3.175 ;
+      RECT 32.000 2.975 32.290 3.175 ;
+      RECT 34.220 2.975 34.940 3.175 ;
       RECT 35.305 2.975 35.595 3.175 ;
       RECT 40.290 2.975 40.580 3.175 ;
       RECT 7.230 3.175 7.430 3.385 ;
@@ -565,15 +561,19 @@ MACRO jt_dicedff_1
       RECT 36.220 1.750 36.410 1.940 ;
       RECT 37.240 1.750 37.430 1.940 ;
       RECT 38.900 1.750 39.090 1.940 ;
-      RECT 5.790 2.980 5.980 3.170 ;
-      RECT 8.090 2.980 8.280 3.170 ;
+      RECT 1.940 2.980 2.130 3.170 ;
+      RECT 4.090 2.980 4.280 3.170 ;
+      RECT 6.325 2.980 6.515 3.170 ;
       RECT 9.305 2.980 9.495 3.170 ;
+      RECT 12.155 2.980 12.345 3.170 ;
+      RECT 16.610 2.980 16.800 3.170 ;
       RECT 18.345 2.980 18.535 3.170 ;
       RECT 19.365 2.980 19.555 3.170 ;
-      RECT 23.665 2.980 23.855 3.170 ;
+      RECT 25.480 2.980 25.670 3.170 ;
       RECT 27.180 2.980 27.370 3.170 ;
-      RECT 31.030 2.980 31.220 3.170 ;
-      RECT 32.050 2.980 32.240 3.170 ;
+      RECT 27.715 2.980 27.905 3.170 ;
+      RECT 30.030 2.980 30.220 3.170 ;
+      RECT 34.485 2.980 34.675 3.170 ;
       RECT 8.965 4.210 9.155 4.400 ;
       RECT 19.000 4.210 19.190 4.400 ;
       RECT 22.450 4.210 22.640 4.400 ;
@@ -614,21 +614,29 @@ MACRO jt_dicedff_1
       RECT 37.235 1.945 37.435 2.155 ;
       RECT 38.895 1.945 39.095 2.155 ;
       RECT 8.935 2.155 39.095 2.355 ;
-      RECT 5.785 2.565 32.245 2.765 ;
-      RECT 5.785 2.765 5.985 2.975 ;
-      RECT 8.085 2.765 8.285 2.975 ;
-      RECT 23.660 2.765 23.860 2.975 ;
-      RECT 31.025 2.765 31.225 2.975 ;
-      RECT 32.045 2.765 32.245 2.975 ;
-      RECT 5.740 2.975 6.030 3.175 ;
-      RECT 8.040 2.975 8.330 3.175 ;
+      RECT 1.935 2.565 34.680 2.765 ;
+      RECT 1.935 2.765 2.135 2.975 ;
+      RECT 4.085 2.765 4.285 2.975 ;
+      RECT 6.320 2.765 6.520 2.975 ;
+      RECT 12.150 2.765 12.350 2.975 ;
+      RECT 16.605 2.765 16.805 2.975 ;
+      RECT 25.475 2.765 25.675 2.975 ;
+      RECT 27.710 2.765 27.910 2.975 ;
+      RECT 30.025 2.765 30.225 2.975 ;
+      RECT 34.480 2.765 34.680 2.975 ;
+      RECT 1.890 2.975 2.180 3.175 ;
+      RECT 4.040 2.975 4.330 3.175 ;
+      RECT 6.275 2.975 6.565 3.175 ;
       RECT 9.255 2.975 9.545 3.175 ;
+      RECT 12.105 2.975 12.395 3.175 ;
+      RECT 16.560 2.975 16.850 3.175 ;
       RECT 18.295 2.975 18.585 3.175 ;
       RECT 19.315 2.975 19.605 3.175 ;
-      RECT 23.615 2.975 23.905 3.175 ;
+      RECT 25.430 2.975 25.720 3.175 ;
       RECT 27.130 2.975 27.420 3.175 ;
-      RECT 30.980 2.975 31.270 3.175 ;
-      RECT 32.000 2.975 32.290 3.175 ;
+      RECT 27.665 2.975 27.955 3.175 ;
+      RECT 29.980 2.975 30.270 3.175 ;
+      RECT 34.435 2.975 34.725 3.175 ;
       RECT 9.300 3.175 9.500 3.385 ;
       RECT 18.340 3.175 18.540 3.385 ;
       RECT 19.360 3.175 19.560 3.385 ;
