@@ -7,7 +7,7 @@ box_um = [0.0, 0.0, 43.68, 5.04]
 # ----------------------------------------------------------------------------
 # GDS
 # ----------------------------------------------------------------------------
-# Shapes a layer, read from the views built at 6198500: 26 device strips in
+# Shapes a layer, read from the views built at e4fbc55: 26 device strips in
 # 91 sites, 88 transistors, and 16 nets on runs of their own, eight on
 # Metal2 and eight on Metal3.
 [gds.shapes]
@@ -17,11 +17,11 @@ box_um = [0.0, 0.0, 43.68, 5.04]
 "8/0"    = 449
 "8/2"    = 14     # rails, six pin bars and their landings
 "8/25"   = 22     # 8 ports, MA to MD, SA to SD, DB CKB CKBB of both copies
-"10/0"   = 145    # 8 runs, 54 jogs and pads, 29 pads under Metal3 landings
+"10/0"   = 141    # 8 runs, 100 jogs and pads, 33 pads under Metal3 landings
 "14/0"   = 5      # ring 4, PMOS
 "19/0"   = 83     # one a landing
-"29/0"   = 29     # Metal3 landings
-"30/0"   = 66     # 8 runs, 29 jogs and pads
+"29/0"   = 33     # Metal3 landings
+"30/0"   = 74     # 8 runs, 33 jogs, 33 pads
 "31/0"   = 1
 "189/4"  = 1
 
@@ -58,7 +58,7 @@ at_um = [39.36, 4.2]
 [[gds.labels]]
 text  = "CK1"
 layer = "8/25"
-at_um = [41.28, 2.52]
+at_um = [41.28, 2.94]
 
 [[gds.labels]]
 text  = "D1"
@@ -148,7 +148,7 @@ obs      = true
 # D0 and D1 are the input gate bars on Metal2 tracks 1 and 90 with the Via1
 # landing at y = 2.10. Each also carries the Via1 of its own Metal2 run, D0
 # below at y = 0.615 and D1 above at y = 4.305. CK0 and CK1 are the gate bars
-# of the first clock stages on tracks 6 and 86, landed at y = 2.52. Q0 and Q1
+# of the first clock stages on tracks 6 and 86, landed at y = 2.52 and 2.94. Q0 and Q1
 # are the output drain straps on tracks 82 and 44 with the landing at
 # y = 4.20. Q0 sits at the right end because the slave of copy 0 is placed
 # there.
@@ -186,9 +186,9 @@ name      = "CK1"
 direction = "INPUT"
 use       = "SIGNAL"
 layer     = "Metal1"
-rects_um  = [[41.200, 1.310, 41.360, 2.375],
-             [41.175, 2.375, 41.385, 2.665],  # landing
-             [41.200, 2.665, 41.360, 3.090]]
+rects_um  = [[41.200, 1.310, 41.360, 2.795],
+             [41.175, 2.795, 41.385, 3.085],  # landing
+             [41.200, 3.085, 41.360, 3.090]]
 
 [[lef.pins]]
 name      = "Q0"
