@@ -121,6 +121,14 @@ signoff/jotile.limits.toml. That file is a locked copy and is never edited here.
 line SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that fails
 is listed, with its reason, in signoff/pending.
 
+Pin access is checked on the built GDS by tests/pin_access.py. Each Via1 of the kit's tech LEF
+(Via1_XX, Via1_XY, Via1_YX, Via1_YY and their _s forms) is placed on the pin's Metal2 track in
+5 nm steps along the pin bar, and a position counts when the via keeps M1_b, Mn_b and V1_b from
+the Metal1, Metal2 and Via1 of other nets. `python3 tests/pin_access.py` prints one row a pin.
+Pins that no via reaches are listed with their reasons in tests/cases/pin_access/misses.toml.
+tests/test_pin_access.py holds such a cell as a strict xfail, and fails it when a listed pin
+becomes reachable until its row is dropped.
+
 ## 5. Folders
 
 | folder           | contents                                                   |
