@@ -374,8 +374,10 @@ below while jotile-char was written.
      - In jt_mux2_1 the Metal2 runs of S and SB cross the A0 and S pin tracks, so a router
        that lands a Via1 on those pins has a short Metal2 stub only.
      - low
-     - Not fixed in this step. The routed block will show whether the pins can be reached.
-     - not built yet (routed block, listed in signoff/pending)
+     - Not fixed in this step. A0 has 143 and S 235 Via1 positions clear of other nets'
+       metal (tests/pin_access.py), so both pins can be reached. The routed block will show
+       whether the router uses them.
+     - tests/test_pin_access.py; routed block not built yet
 
 7. Findings of the Write-Window Step
 ====================================
@@ -519,14 +521,17 @@ industry-compatible programmable logic components", Table 1). The figures below 
      - spacing bench (spec rows node_spacing and buffer_spacing), fault sa_next_to_ma caught
        by spec:node_spacing
    * - D5
-     - A router's Via1 on a pin needs its Metal2 pad clear of the cell's own Metal2. Read from
-       the built views of jt_dicedff_1, the CKBB0 run passes over the only Via1 landing of
-       CK0, so a via there would short CK0 to CKBB0. The pad at CK1 would sit 20 nm from the
-       CKB1 run and at Q1 60 nm from the MC run, against 0.21 um. D0, D1 and Q0 are clear. The
-       own pin check looks at Metal1 alone, and jt_mux2_1 has the same kind of conflict (K6).
+     - A router's Via1 on a pin needs its Metal2 pad clear of the cell's own Metal2. In the
+       first register layout the CKBB0 run passed over CK0 and left 3 via positions, and the
+       CK1 landing sat 20 nm from the CKB1 run. The check on every cell then found G0, G1, Q0
+       and Q1 of jt_dicelatch_1 with no via position at all, because its ten Metal2 runs lie
+       0.41 um apart across those pin bars.
      - high
-     - Open. The pins must land on a free landing row or the runs must stop short of them.
-     - listed in signoff/pending (project:check:dff_pin_access); a routed block will judge it
+     - CKBB0 moved to Metal3 and the CK1 landing to y = 2.94 um, which gives CK0 156 and CK1
+       78 positions. Q1 of the register keeps 4 positions on the landing rows. The latch's
+       four pins are open.
+     - tests/pin_access.py and tests/test_pin_access.py, latch pins listed in
+       tests/cases/pin_access/misses.toml and signoff/pending
 
 With copies that disagree, the register keeps its bit. The 20 cases of tests/cases/copies_dff/
 (40 transient runs) agree with verilog/jt_dicedff_1.v on the extracted register at both corners
