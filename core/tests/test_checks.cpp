@@ -88,22 +88,40 @@ Cell gate_cell(Coord w, bool vertical, Coord offset = 0) {
 }
 
 // ---------------------------------------------------------------------------
-// Small Via1 cell
+// Small via cells
 // ---------------------------------------------------------------------------
-// Two vias in one Metal1 and Metal2 pad with endcaps along y, a Metal2 run up
-// from the pad's left end and a lone Metal2 piece right of the pad. Every
-// default sits exactly at its rule.
+// Two vias in one lower and upper metal pad with endcaps along y, an upper
+// metal run up from the pad's left end and a lone upper metal piece right of
+// the pad. Every default sits exactly at its rule.
+struct ViaLevel {
+    Layer via, lower, upper;
+    const char* via_name;
+    const char* lower_name;
+    const char* upper_name;
+    const char* size_rule;         // cut width
+    const char* space_rule;        // cut space
+    const char* side_rule;         // lower metal side enclosure
+    const char* end_rule;          // lower metal endcap
+    const char* upper_end_rule;    // upper metal endcap
+    Coord lower_side;
+};
+
+const ViaLevel kVia1Level{layers::Via1, layers::Metal1, layers::Metal2, "Via1", "Metal1", "Metal2",
+                          "V1_a", "V1_b", "V1_c", "V1_c1", "M2_endcap", 10};
+const ViaLevel kVia2Level{layers::Via2, layers::Metal2, layers::Metal3, "Via2", "Metal2", "Metal3",
+                          "Vn_a", "Vn_b", "Vn_c", "Vn_c1", "M3_endcap", 5};
+
 struct ViaCell {
-    Coord via          = 190;   // V1_a
-    Coord via_space    = 220;   // V1_b
-    Coord metal1_side  = 10;    // V1_c
-    Coord metal1_end   = 50;    // V1_c1
-    Coord metal2_side  = 5;     // Mn_c
-    Coord metal2_end   = 50;    // M2_endcap
+    Coord via          = 190;   // V1_a, Vn_a
+    Coord via_space    = 220;   // V1_b, Vn_b
+    Coord lower_side   = -1;    // V1_c or Vn_c, the level's value when negative
+    Coord lower_end    = 50;    // V1_c1, Vn_c1
+    Coord upper_side   = 5;     // Mn_c
+    Coord upper_end    = 50;    // M2_endcap, M3_endcap
     Coord run_width    = 200;   // Mn_a
     Coord piece_space  = 210;   // Mn_b
     Coord piece_height = 720;   // Mn_d, 200 wide
-    bool  metal2       = true;
+    bool  upper        = true;
 };
 
 constexpr Coord kViaX = 800;
@@ -116,89 +134,30 @@ Rect second_via(const ViaCell& spec) {
     return {x0, kViaY, x0 + spec.via, kViaY + spec.via};
 }
 
-Rect metal2_pad(const ViaCell& spec) {
-    return {kViaX - spec.metal2_side, kViaY - spec.metal2_end, second_via(spec).x1 + spec.metal2_side,
-            kViaY + spec.via + spec.metal2_end};
+Rect upper_pad(const ViaCell& spec) {
+    return {kViaX - spec.upper_side, kViaY - spec.upper_end, second_via(spec).x1 + spec.upper_side,
+            kViaY + spec.via + spec.upper_end};
 }
 
-Rect metal2_piece(const ViaCell& spec) {
-    const Rect pad = metal2_pad(spec);
+Rect upper_piece(const ViaCell& spec) {
+    const Rect pad = upper_pad(spec);
     return {pad.x1 + spec.piece_space, pad.y0, pad.x1 + spec.piece_space + 200, pad.y0 + spec.piece_height};
 }
 
-Cell via_cell(const ViaCell& spec) {
-    using namespace layers;
+Cell via_cell(const ViaLevel& level, const ViaCell& spec) {
     Cell cell("via", 2600, 2600);
     const Rect a = first_via(spec), b = second_via(spec);
-    cell.add(Via1, a);
-    cell.add(Via1, b);
-    cell.add(Metal1, Rect{a.x0 - spec.metal1_side, a.y0 - spec.metal1_end, b.x1 + spec.metal1_side,
-                          a.y1 + spec.metal1_end});
-    if (spec.metal2) {
-        const Rect pad = metal2_pad(spec);
-        cell.add(Metal2, pad);
-        cell.add(Metal2, Rect{pad.x0, pad.y1, pad.x0 + spec.run_width, pad.y1 + 600});
-        cell.add(Metal2, metal2_piece(spec));
+    const Coord side = spec.lower_side < 0 ? level.lower_side : spec.lower_side;
+    cell.add(level.via, a);
+    cell.add(level.via, b);
+    cell.add(level.lower, Rect{a.x0 - side, a.y0 - spec.lower_end, b.x1 + side, a.y1 + spec.lower_end});
+    if (spec.upper) {
+        const Rect pad = upper_pad(spec);
+        cell.add(level.upper, pad);
+        cell.add(level.upper, Rect{pad.x0, pad.y1, pad.x0 + spec.run_width, pad.y1 + 600});
+        cell.add(level.upper, upper_piece(spec));
     }
     return cell;
-}
-
-// ---------------------------------------------------------------------------
-// Small Via2 cell
-// ---------------------------------------------------------------------------
-// The same layout one level up: two Via2 in one Metal2 and Metal3 pad, a
-// Metal3 run and a lone Metal3 piece. Every default sits at its rule.
-struct Via2Cell {
-    Coord via          = 190;   // Vn_a
-    Coord via_space    = 220;   // Vn_b
-    Coord metal2_side  = 5;     // Vn_c
-    Coord metal2_end   = 50;    // Vn_c1
-    Coord metal3_side  = 5;     // Mn_c
-    Coord metal3_end   = 50;    // M3_endcap
-    Coord run_width    = 200;   // Mn_a
-    Coord piece_space  = 210;   // Mn_b
-    Coord piece_height = 720;   // Mn_d, 200 wide
-    bool  metal3       = true;
-};
-
-Rect first_via2(const Via2Cell& spec) { return {kViaX, kViaY, kViaX + spec.via, kViaY + spec.via}; }
-
-Rect second_via2(const Via2Cell& spec) {
-    const Coord x0 = kViaX + spec.via + spec.via_space;
-    return {x0, kViaY, x0 + spec.via, kViaY + spec.via};
-}
-
-Rect metal3_pad(const Via2Cell& spec) {
-    return {kViaX - spec.metal3_side, kViaY - spec.metal3_end, second_via2(spec).x1 + spec.metal3_side,
-            kViaY + spec.via + spec.metal3_end};
-}
-
-Rect metal3_piece(const Via2Cell& spec) {
-    const Rect pad = metal3_pad(spec);
-    return {pad.x1 + spec.piece_space, pad.y0, pad.x1 + spec.piece_space + 200, pad.y0 + spec.piece_height};
-}
-
-Cell via2_cell(const Via2Cell& spec) {
-    using namespace layers;
-    Cell cell("via2", 2600, 2600);
-    const Rect a = first_via2(spec), b = second_via2(spec);
-    cell.add(Via2, a);
-    cell.add(Via2, b);
-    cell.add(Metal2, Rect{a.x0 - spec.metal2_side, a.y0 - spec.metal2_end, b.x1 + spec.metal2_side,
-                          a.y1 + spec.metal2_end});
-    if (spec.metal3) {
-        const Rect pad = metal3_pad(spec);
-        cell.add(Metal3, pad);
-        cell.add(Metal3, Rect{pad.x0, pad.y1, pad.x0 + spec.run_width, pad.y1 + 600});
-        cell.add(Metal3, metal3_piece(spec));
-    }
-    return cell;
-}
-
-Via2Cell with2(Coord Via2Cell::*field, Coord value) {
-    Via2Cell spec;
-    spec.*field = value;
-    return spec;
 }
 
 ViaCell with(Coord ViaCell::*field, Coord value) {
@@ -678,112 +637,62 @@ int main() {
     });
 
     // -----------------------------------------------------------------------
-    // Via1 and Metal2 in a whole cell
+    // Via1 with Metal2, Via2 with Metal3, in a whole cell
     // -----------------------------------------------------------------------
-    run("via cell at every Via1 and Metal2 limit passes check_cell", [] {
-        return none(check_cell(via_cell(ViaCell{})));
-    });
-    run("vias 195 and 185 fail check_cell with V1_a", [] {
-        const std::string over = exactly(check_cell(via_cell(with(&ViaCell::via, 195))), 2, "V1_a", "Via1");
-        if (!over.empty()) return over;
-        return exactly(check_cell(via_cell(with(&ViaCell::via, 185))), 2, "V1_a", "Via1");
-    });
-    run("via space 215 fails check_cell with V1_b", [] {
-        const ViaCell spec = with(&ViaCell::via_space, 215);
-        const Rect gap{first_via(spec).x1, kViaY, second_via(spec).x0, kViaY + spec.via};
-        return one_within(check_cell(via_cell(spec)), "V1_b", "Via1", gap);
-    });
-    run("Metal1 side enclosure 5 fails check_cell with V1_c", [] {
-        return exactly(check_cell(via_cell(with(&ViaCell::metal1_side, 5))), 2, "V1_c", "Via1");
-    });
-    run("Metal1 endcap 45 fails check_cell with V1_c1", [] {
-        return exactly(check_cell(via_cell(with(&ViaCell::metal1_end, 45))), 2, "V1_c1", "Via1");
-    });
-    run("Metal2 run 195 wide fails check_cell with Mn_a", [] {
-        const ViaCell spec = with(&ViaCell::run_width, 195);
-        const Rect pad = metal2_pad(spec);
-        return one_within(check_cell(via_cell(spec)), "Mn_a", "Metal2", {pad.x0, pad.y1, pad.x0 + 195, pad.y1 + 600});
-    });
-    run("Metal2 space 205 fails check_cell with Mn_b", [] {
-        const ViaCell spec = with(&ViaCell::piece_space, 205);
-        const Rect pad = metal2_pad(spec);
-        return one_within(check_cell(via_cell(spec)), "Mn_b", "Metal2", {pad.x1, pad.y0, pad.x1 + 205, pad.y1});
-    });
-    run("Metal2 side enclosure 0 fails check_cell with Mn_c", [] {
-        return exactly(check_cell(via_cell(with(&ViaCell::metal2_side, 0))), 2, "Mn_c", "Metal2");
-    });
-    run("Metal2 endcap 45 fails check_cell with M2_endcap", [] {
-        return exactly(check_cell(via_cell(with(&ViaCell::metal2_end, 45))), 2, "M2_endcap", "Metal2");
-    });
-    run("Metal2 piece of 0.145 um2 passes, 0.143 um2 fails check_cell with Mn_d", [] {
-        const std::string pass = none(check_cell(via_cell(with(&ViaCell::piece_height, 725))));
-        if (!pass.empty()) return pass;
-        const ViaCell spec = with(&ViaCell::piece_height, 715);
-        return one_within(check_cell(via_cell(spec)), "Mn_d", "Metal2", metal2_piece(spec));
-    });
-    run("vias without Metal2 fail check_cell with Mn_c and M2_endcap", [] {
-        ViaCell spec;
-        spec.metal2 = false;
-        const Violations found = check_cell(via_cell(spec));
-        Violations enclosure, endcap;
-        for (const Violation& v : found) (v.rule == "Mn_c" ? enclosure : endcap).push_back(v);
-        const std::string first = exactly(enclosure, 2, "Mn_c", "Metal2");
-        return first.empty() ? exactly(endcap, 2, "M2_endcap", "Metal2") : first;
-    });
-
-    // -----------------------------------------------------------------------
-    // Via2 and Metal3 in a whole cell
-    // -----------------------------------------------------------------------
-    run("via2 cell at every Via2 and Metal3 limit passes check_cell", [] {
-        return none(check_cell(via2_cell(Via2Cell{})));
-    });
-    run("Via2 195 and 185 fail check_cell with Vn_a", [] {
-        const std::string over = exactly(check_cell(via2_cell(with2(&Via2Cell::via, 195))), 2, "Vn_a", "Via2");
-        if (!over.empty()) return over;
-        return exactly(check_cell(via2_cell(with2(&Via2Cell::via, 185))), 2, "Vn_a", "Via2");
-    });
-    run("Via2 space 215 fails check_cell with Vn_b", [] {
-        const Via2Cell spec = with2(&Via2Cell::via_space, 215);
-        const Rect gap{first_via2(spec).x1, kViaY, second_via2(spec).x0, kViaY + spec.via};
-        return one_within(check_cell(via2_cell(spec)), "Vn_b", "Via2", gap);
-    });
-    run("Metal2 side enclosure 0 of Via2 fails check_cell with Vn_c", [] {
-        return exactly(check_cell(via2_cell(with2(&Via2Cell::metal2_side, 0))), 2, "Vn_c", "Via2");
-    });
-    run("Metal2 endcap 45 of Via2 fails check_cell with Vn_c1", [] {
-        return exactly(check_cell(via2_cell(with2(&Via2Cell::metal2_end, 45))), 2, "Vn_c1", "Via2");
-    });
-    run("Metal3 run 195 wide fails check_cell with Mn_a", [] {
-        const Via2Cell spec = with2(&Via2Cell::run_width, 195);
-        const Rect pad = metal3_pad(spec);
-        return one_within(check_cell(via2_cell(spec)), "Mn_a", "Metal3", {pad.x0, pad.y1, pad.x0 + 195, pad.y1 + 600});
-    });
-    run("Metal3 space 205 fails check_cell with Mn_b", [] {
-        const Via2Cell spec = with2(&Via2Cell::piece_space, 205);
-        const Rect pad = metal3_pad(spec);
-        return one_within(check_cell(via2_cell(spec)), "Mn_b", "Metal3", {pad.x1, pad.y0, pad.x1 + 205, pad.y1});
-    });
-    run("Metal3 side enclosure 0 fails check_cell with Mn_c", [] {
-        return exactly(check_cell(via2_cell(with2(&Via2Cell::metal3_side, 0))), 2, "Mn_c", "Metal3");
-    });
-    run("Metal3 endcap 45 fails check_cell with M3_endcap", [] {
-        return exactly(check_cell(via2_cell(with2(&Via2Cell::metal3_end, 45))), 2, "M3_endcap", "Metal3");
-    });
-    run("Metal3 piece of 0.145 um2 passes, 0.143 um2 fails check_cell with Mn_d", [] {
-        const std::string pass = none(check_cell(via2_cell(with2(&Via2Cell::piece_height, 725))));
-        if (!pass.empty()) return pass;
-        const Via2Cell spec = with2(&Via2Cell::piece_height, 715);
-        return one_within(check_cell(via2_cell(spec)), "Mn_d", "Metal3", metal3_piece(spec));
-    });
-    run("Via2 without Metal3 fails check_cell with Mn_c and M3_endcap", [] {
-        Via2Cell spec;
-        spec.metal3 = false;
-        const Violations found = check_cell(via2_cell(spec));
-        Violations enclosure, endcap;
-        for (const Violation& v : found) (v.rule == "Mn_c" ? enclosure : endcap).push_back(v);
-        const std::string first = exactly(enclosure, 2, "Mn_c", "Metal3");
-        return first.empty() ? exactly(endcap, 2, "M3_endcap", "Metal3") : first;
-    });
+    for (const ViaLevel* level : {&kVia1Level, &kVia2Level}) {
+        const ViaLevel& l = *level;
+        const std::string via = l.via_name, lower = l.lower_name, upper = l.upper_name;
+        run(via + " cell at every " + via + " and " + upper + " limit passes check_cell", [&l] {
+            return none(check_cell(via_cell(l, ViaCell{})));
+        });
+        run(via + " 195 and 185 fail check_cell with " + l.size_rule, [&l] {
+            const std::string over = exactly(check_cell(via_cell(l, with(&ViaCell::via, 195))), 2, l.size_rule, l.via_name);
+            if (!over.empty()) return over;
+            return exactly(check_cell(via_cell(l, with(&ViaCell::via, 185))), 2, l.size_rule, l.via_name);
+        });
+        run(via + " space 215 fails check_cell with " + l.space_rule, [&l] {
+            const ViaCell spec = with(&ViaCell::via_space, 215);
+            const Rect gap{first_via(spec).x1, kViaY, second_via(spec).x0, kViaY + spec.via};
+            return one_within(check_cell(via_cell(l, spec)), l.space_rule, l.via_name, gap);
+        });
+        run(lower + " side enclosure " + std::to_string(l.lower_side - 5) + " fails check_cell with " + l.side_rule, [&l] {
+            return exactly(check_cell(via_cell(l, with(&ViaCell::lower_side, l.lower_side - 5))), 2, l.side_rule, l.via_name);
+        });
+        run(lower + " endcap 45 fails check_cell with " + l.end_rule, [&l] {
+            return exactly(check_cell(via_cell(l, with(&ViaCell::lower_end, 45))), 2, l.end_rule, l.via_name);
+        });
+        run(upper + " run 195 wide fails check_cell with Mn_a", [&l] {
+            const ViaCell spec = with(&ViaCell::run_width, 195);
+            const Rect pad = upper_pad(spec);
+            return one_within(check_cell(via_cell(l, spec)), "Mn_a", l.upper_name, {pad.x0, pad.y1, pad.x0 + 195, pad.y1 + 600});
+        });
+        run(upper + " space 205 fails check_cell with Mn_b", [&l] {
+            const ViaCell spec = with(&ViaCell::piece_space, 205);
+            const Rect pad = upper_pad(spec);
+            return one_within(check_cell(via_cell(l, spec)), "Mn_b", l.upper_name, {pad.x1, pad.y0, pad.x1 + 205, pad.y1});
+        });
+        run(upper + " side enclosure 0 fails check_cell with Mn_c", [&l] {
+            return exactly(check_cell(via_cell(l, with(&ViaCell::upper_side, 0))), 2, "Mn_c", l.upper_name);
+        });
+        run(upper + " endcap 45 fails check_cell with " + l.upper_end_rule, [&l] {
+            return exactly(check_cell(via_cell(l, with(&ViaCell::upper_end, 45))), 2, l.upper_end_rule, l.upper_name);
+        });
+        run(upper + " piece of 0.145 um2 passes, 0.143 um2 fails check_cell with Mn_d", [&l] {
+            const std::string pass = none(check_cell(via_cell(l, with(&ViaCell::piece_height, 725))));
+            if (!pass.empty()) return pass;
+            const ViaCell spec = with(&ViaCell::piece_height, 715);
+            return one_within(check_cell(via_cell(l, spec)), "Mn_d", l.upper_name, upper_piece(spec));
+        });
+        run(via + " without " + upper + " fails check_cell with Mn_c and " + l.upper_end_rule, [&l] {
+            ViaCell spec;
+            spec.upper = false;
+            const Violations found = check_cell(via_cell(l, spec));
+            Violations enclosure, endcap;
+            for (const Violation& v : found) (v.rule == "Mn_c" ? enclosure : endcap).push_back(v);
+            const std::string first = exactly(enclosure, 2, "Mn_c", l.upper_name);
+            return first.empty() ? exactly(endcap, 2, l.upper_end_rule, l.upper_name) : first;
+        });
+    }
 
     std::printf("%d cases, %d failed\n", cases, failed);
     return failed == 0 ? 0 : 1;
