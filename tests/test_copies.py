@@ -298,35 +298,9 @@ UNKNOWN_STEPS = (
 )
 
 
-def test_unknown_pins_lose_the_bit_until_a_legal_write(tmp_path):
-    steps = "".join(f'        #1 in = 4\'b{levels}; #1 $display("unknown: {name} %b%b", q0, q1);\n'
-                    for name, levels, _ in UNKNOWN_STEPS)
-    (tmp_path / "tb.v").write_text(
-        "`timescale 1ns / 1ps\nmodule tb;\n    reg [3:0] in;\n    wire q0, q1;\n"
-        f"    {copies.CELL} dut (.D0(in[3]), .D1(in[2]), .G0(in[1]), .G1(in[0]), .Q0(q0), .Q1(q1));\n"
-        f"    initial begin\n{steps}    end\nendmodule\n")
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "tb.v", str(copies.MODEL)], cwd=tmp_path,
-                              capture_output=True, text=True, timeout=60)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stderr
-    printed = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("unknown:")]
-    assert printed == [[name, outputs] for name, _, outputs in UNKNOWN_STEPS]
-
-
 # ----------------------------------------------------------------------------
 # Replay
 # ----------------------------------------------------------------------------
-def test_model_matches_extracted_netlist_at_both_corners():
-    """Every case in both simulators; the model must give each rail that both corners agree on, else x."""
-    cases = copies.load_cases(CASE_DIR)
-    spice = copies.simulate_corners(cases, RUN_DIR)
-    model = copies.replay_model(cases, RUN_DIR)
-    misses = copies.compare(copies.decide(cases, spice), model)
-    assert not misses, "\n".join(f"{case} {phase} {output}: simulated {expected}, model {value}"
-                                 for case, phase, output, expected, value in misses)
-
-
 # ============================================================================
 # Register
 # ============================================================================
@@ -403,27 +377,38 @@ REGISTER_STEPS = (
 )
 
 
-def test_register_unknown_pins_lose_the_bit_until_a_legal_edge(tmp_path):
-    steps = "".join(f'        #1 in = 4\'b{levels}; #1 $display("unknown: {name} %b%b", q0, q1);\n'
-                    for name, levels, _ in REGISTER_STEPS)
+# ============================================================================
+# Both cells
+# ============================================================================
+UNKNOWN_CASES = [(copies.CELLS["jt_dicelatch_1"], UNKNOWN_STEPS), (REGISTER, REGISTER_STEPS)]
+
+
+@pytest.mark.parametrize("cell, steps", UNKNOWN_CASES, ids=[cell.name for cell, _ in UNKNOWN_CASES])
+def test_unknown_pins_lose_the_bit_until_a_legal_write(tmp_path, cell, steps):
+    lines = "".join(f'        #1 in = 4\'b{levels}; #1 $display("unknown: {name} %b%b", q0, q1);\n'
+                    for name, levels, _ in steps)
+    inputs = ", ".join(f".{pin}(in[{3 - index}])" for index, pin in enumerate(cell.pins[:4]))
     (tmp_path / "tb.v").write_text(
         "`timescale 1ns / 1ps\nmodule tb;\n    reg [3:0] in;\n    wire q0, q1;\n"
-        f"    {REGISTER.name} dut (.D0(in[3]), .D1(in[2]), .CK0(in[1]), .CK1(in[0]), .Q0(q0), .Q1(q1));\n"
-        f"    initial begin\n{steps}    end\nendmodule\n")
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "tb.v", str(REGISTER.model)], cwd=tmp_path,
+        f"    {cell.name} dut ({inputs}, .Q0(q0), .Q1(q1));\n"
+        f"    initial begin\n{lines}    end\nendmodule\n")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "tb.v", str(cell.model)], cwd=tmp_path,
                               capture_output=True, text=True, timeout=60)
     assert compiled.returncode == 0, compiled.stderr
     run = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     printed = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("unknown:")]
-    assert printed == [[name, outputs] for name, _, outputs in REGISTER_STEPS]
+    assert printed == [[name, outputs] for name, _, outputs in steps]
 
 
-def test_register_model_matches_extracted_netlist_at_both_corners():
-    cases = copies.load_cases(cell=REGISTER)
-    run_dir = RUN_DIR / REGISTER.name
-    spice = copies.simulate_corners(cases, run_dir, cell=REGISTER)
-    model = copies.replay_model(cases, run_dir, cell=REGISTER)
-    misses = copies.compare(copies.decide(cases, spice, cell=REGISTER), model)
+@pytest.mark.parametrize("name", sorted(copies.CELLS))
+def test_model_matches_extracted_netlist_at_both_corners(name):
+    """Every case in both simulators; the model must give each rail that both corners agree on, else x."""
+    cell = copies.CELLS[name]
+    cases = copies.load_cases(cell=cell)
+    run_dir = RUN_DIR / cell.name
+    spice = copies.simulate_corners(cases, run_dir, cell=cell)
+    model = copies.replay_model(cases, run_dir, cell=cell)
+    misses = copies.compare(copies.decide(cases, spice, cell=cell), model)
     assert not misses, "\n".join(f"{case} {phase} {output}: simulated {expected}, model {value}"
                                  for case, phase, output, expected, value in misses)
