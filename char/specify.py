@@ -131,8 +131,29 @@ def entry(rows, point):
 # ----------------------------------------------------------------------------
 # Paths and limits
 # ----------------------------------------------------------------------------
+EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
+CLOCK_EDGES = {"rising": "posedge", "falling": "negedge"}
+
+
+def verilog_expression(text):
+    """A Liberty function in Verilog operators."""
+    return re.sub(r"\s+", " ", text.replace("*", " & ").replace("+", " | ").replace("!", "~")).strip()
+
+
+def stored_data(cell):
+    """The data expression of the cell's latch or ff group, None without one."""
+    for kind, key in (("ff", "next_state"), ("latch", "data_in")):
+        for group in cell.all(kind):
+            if key not in group.attributes:
+                raise LibertyError(f"{cell.args[0]}: {kind} group without {key}")
+            return verilog_expression(group.attributes[key])
+    return None
+
+
 def cell_timing(cell):
-    """({(input, output): [rise, fall]}, {(data, clock): [setup, hold]}, clock names)."""
+    """({(input, output): [rise, fall, edge]}, {(data, clock): [setup, hold, edge]}, clock names).
+
+    An edge is None, posedge or negedge, and one pair must keep to one edge."""
     paths, limits, clocks = {}, {}, []
     for pin in cell.all("pin"):
         name = pin.args[0]
@@ -146,23 +167,37 @@ def cell_timing(cell):
             tables = {group.kind: values_of(group) for group in timing.groups}
             if kind in ("combinational", "rising_edge", "falling_edge"):
                 rise, fall = (entry(tables[key], DELAY_POINT) for key in ("cell_rise", "cell_fall"))
-                old = paths.get((related, name), [rise, fall])
-                paths[(related, name)] = [max(old[0], rise), max(old[1], fall)]
-            elif kind in ("setup_falling", "hold_falling"):
+                edge = EDGES.get(kind)
+                old = paths.get((related, name), [rise, fall, edge])
+                if old[2] != edge:
+                    raise LibertyError(f"{cell.args[0]}: {related} to {name} is timed on two edges")
+                paths[(related, name)] = [max(old[0], rise), max(old[1], fall), edge]
+            elif kind.startswith(("setup_", "hold_")) and kind.split("_")[1] in CLOCK_EDGES:
+                kind_name, clock_edge = kind.split("_")
+                edge = CLOCK_EDGES[clock_edge]
                 worst = max(value for key in ("rise_constraint", "fall_constraint") for row in tables[key] for value in row)
-                limits.setdefault((name, related), [None, None])[0 if kind.startswith("setup") else 1] = worst
+                limit = limits.setdefault((name, related), [None, None, edge])
+                if limit[2] != edge:
+                    raise LibertyError(f"{cell.args[0]}: {name} to {related} is constrained on two edges")
+                limit[0 if kind_name == "setup" else 1] = worst
     return paths, limits, clocks
 
 
 def specify_text(cell, lib_name):
     paths, limits, _ = cell_timing(cell)
+    data = stored_data(cell)
     lines = [BEGIN, "    specify"]
-    for (source, sink), (rise, fall) in sorted(paths.items(), key=lambda item: (item[0][1], item[0][0])):
-        lines.append(f"        ({source} => {sink}) = ({rise:.4f}, {fall:.4f});")
-    for (data, clock), (setup, hold) in sorted(limits.items()):
+    for (source, sink), (rise, fall, edge) in sorted(paths.items(), key=lambda item: (item[0][1], item[0][0])):
+        if edge is None:
+            lines.append(f"        ({source} => {sink}) = ({rise:.4f}, {fall:.4f});")
+            continue
+        if data is None:
+            raise LibertyError(f"{cell.args[0]}: {source} to {sink} is an edge arc, and the cell has no latch or ff group")
+        lines.append(f"        ({edge} {source} => ({sink} : {data})) = ({rise:.4f}, {fall:.4f});")
+    for (data_pin, clock), (setup, hold, edge) in sorted(limits.items()):
         if setup is None or hold is None:
-            raise LibertyError(f"{cell.args[0]}: {data} to {clock} lacks a setup or a hold")
-        lines.append(f"        $setuphold(negedge {clock}, {data}, {setup:.4f}, {hold:.4f});")
+            raise LibertyError(f"{cell.args[0]}: {data_pin} to {clock} lacks a setup or a hold")
+        lines.append(f"        $setuphold({edge} {clock}, {data_pin}, {setup:.4f}, {hold:.4f});")
     lines += ["    endspecify", END]
     return "\n".join(lines)
 

@@ -160,9 +160,12 @@ They were found by reading the plan, and none of them has been simulated.
        skewed setup of D0 rising is 89.9 ps to G0 and -71.7 ps to G1, against 108.7 ps with the
        copies together. The skewed copies store at the aligned setup at every further grid
        point except 5 (typ) and 3 (slow) of the 15 for D1 falling to G1, where the skewed setup
-       is searched and the larger written (build/lib/jotile_*.txt of `make lib`). Signoff arcs
-       passes the written setups with the copies together
-     - met for jt_dicelatch_1; recovery and the registers are not built yet
+       is searched and the larger written (build/lib/jotile_*.txt of `make lib`). For
+       jt_dicedff_1 at typ_1p20V_25C the skewed setup of D0 rising is 112.4 ps to CK0 and
+       22.2 ps to CK1, against 198.9 ps aligned, and the skewed copies store at the aligned
+       setup at every further point except 3 of the 15 for D1 falling to CK0 at typ_1p20V_25C.
+       Signoff arcs passes the written setups with the copies together
+     - met for jt_dicelatch_1 and jt_dicedff_1; recovery and jt_dicedffrs_1 are not built yet
    * - C3
      - Copy 0 and copy 1 buffer outputs (clock, data, set, reset) may sit side by side, and
        one strike on both writes A and C together.
@@ -536,6 +539,85 @@ industry-compatible programmable logic components", Table 1). The figures below 
 With copies that disagree, the register keeps its bit. The 20 cases of tests/cases/copies_dff/
 (40 transient runs) agree with verilog/jt_dicedff_1.v on the extracted register at both corners
 (seu/copies.py, tests/test_copies.py).
+
+10. Findings of the Register Characterisation Step
+==================================================
+
+jt_dicedff_1 is characterised by the latch's benches with a register's edges (Kind::Register in
+char/src/cells.cpp). The faults in the table below were found while those benches were added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - With the clocks low and D0 = D1 = 0, the operating point of the first setup bench left
+       the closed slave at 1 (Q1 at 1.2 V), so a bench that starts there may see no output
+       edge.
+     - high
+     - Every register bench starts with the clocks low and loads the slave with a quick rising
+       edge, 0.5 ns ahead of the latch's own sequence.
+     - the searches of `make lib`, which fail on a crossing that never comes, and signoff arcs
+       at both corners
+   * - T2
+     - With every search begun over its whole range, the register alone took 1101 transient
+       runs and 1068 s at typ_1p20V_25C on two workers, 324 and 348 of them in the two setup
+       jobs.
+     - medium
+     - Searches after the first grid point start from a guess made of their neighbours and
+       step out from it (guided_search in char/src/search.cpp), and the loading edges are
+       quick at every clock slew. The register's setup jobs then took 298 and 315 runs, and
+       `make lib` of all five cells took 2383 runs and 1384 s at typ_1p20V_25C and 2425 runs
+       and 1280 s at slow_1p08V_125C.
+     - tests of char/tests/test_char.cpp, signoff/pending (project:budget:register_lib)
+   * - T3
+     - The leakage of jotile-char, read after each state is held 1 us, is 0.96 to 1.31 times
+       that of an operating point with the storage nodes set by nodeset at typ_1p20V_25C
+       (0.95 to 1.03 at slow_1p08V_125C). Stack midpoints that only leakage charges are still
+       settling.
+     - low
+     - Not fixed. char/dff_check.py holds the two within 0.75 to 1.33, which still fails a
+       factor of 2, and signoff arcs passes the three states it checks.
+     - char/dff_check.py, tests/test_char_hand.py, leakage items of signoff arcs
+   * - T4
+     - The hold bench loads the slave with the bit that the edge must keep, so a master that
+       the late data has half written still reads as held. Signoff starts from the other bit,
+       and at slow_1p08V_125C the falling-data holds of D0 and D1 at data slews of 0.516 and
+       1.263 ns fail 21 to 28 ps above the table.
+     - high
+     - Open.
+     - hold items of signoff arcs, signoff/pending
+
+The figures that signoff judges only in part were simulated again by char/dff_check.py, with
+plain decks on the extracted register. Each pulse width must write at 1.05 times its stated
+value and fail at half of it, because a stated width lies within 6 ps of one that fails. The
+capture energy is twice the rise_power or fall_power of Q0 from CK0 at 0.0186 ns and 1 fF,
+since each output carries half of a capture. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - leakage, Liberty over operating point, 8 states
+     - 0.961 to 1.306
+     - 0.949 to 1.026
+   * - high pulse, 1.05 x and 0.5 x the Liberty width
+     - 308.9 ps writes, half does not
+     - 511.9 ps writes, half does not
+   * - low pulse, 1.05 x and 0.5 x the Liberty width
+     - 367.5 ps writes, half does not
+     - 593.9 ps writes, half does not
+   * - capture energy, Liberty over transient, Q rise / fall
+     - 0.999 / 0.996
+     - 0.923 / 0.897
 
 8. CI Time
 ==========

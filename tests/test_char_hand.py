@@ -101,3 +101,57 @@ def test_missing_cell_fails():
     library = specify.parse(LIB.read_text())
     with pytest.raises(hand_check.CheckError):
         hand_check.liberty_energy(library, cell="nokit_inv_1")
+
+
+# ----------------------------------------------------------------------------
+# Register states, pulse decks and the committed register Liberty
+# ----------------------------------------------------------------------------
+import dff_check  # noqa: E402
+
+DFF_EXTRACTED = REPO_DIR / "build" / "extracted" / "jt_dicedff_1.spice"
+
+
+@pytest.mark.parametrize("when, bits", [
+    ("!D0&!D1&!CK0&!CK1&Q0", (0, 1)),
+    ("D0&D1&!CK0&!CK1&!Q0", (1, 0)),
+    ("!D0&!D1&CK0&CK1&Q0", (1, 1)),
+    ("D0&D1&CK0&CK1&!Q0", (0, 0)),
+])
+def test_register_state_gives_master_and_slave(when, bits):
+    assert dff_check.stored_bits(dff_check.state_levels(when)) == bits
+
+
+@pytest.mark.parametrize("when", ["D0&D1&CK0&CK1", "D0&D1&CK0&CK1&Q0&&", "D0&D1&CK0&CK1&Q0|D1"])
+def test_short_or_garbled_state_fails(when):
+    with pytest.raises(hand_check.CheckError):
+        dff_check.state_levels(when)
+
+
+@pytest.mark.parametrize("text", ["", "q0_end = 1.2\nq0_end = 1.1\n", "q0_end = high\n"])
+def test_missing_repeated_or_garbled_value_fails(text):
+    with pytest.raises(hand_check.CheckError):
+        dff_check.read_numbers(text, ["q0_end"])
+
+
+def test_low_pulse_ends_on_the_rising_edge():
+    lines, start, stop = dff_check.pulse_deck("x.spice", "typ_1p20V_25C", False, 1, 0.2e-9)
+    assert start == pytest.approx(2.7e-9)
+    assert stop == pytest.approx(4.7e-9)
+    clock = next(line for line in lines if line.startswith("VCK0"))
+    assert clock.count(" 1.2") == 3
+
+
+def test_register_widths_read_high_then_low(tmp_path):
+    table = 'index_1 ("0.0186, 0.5"); values ("{0}, 0.9");'
+    text = ('library (x) { cell (jt_dicedff_1) { pin (CK0) { timing () { related_pin : "CK0"; '
+            'timing_type : min_pulse_width; rise_constraint (w) { ' + table.format(0.11) + ' } '
+            'fall_constraint (w) { ' + table.format(0.22) + ' } } } } }')
+    assert dff_check.liberty_widths(specify.parse(text)) == pytest.approx((0.11e-9, 0.22e-9))
+
+
+@pytest.mark.parametrize("when", ["!D0&!D1&!CK0&!CK1&!Q0", "D0&D1&CK0&CK1&Q0"])
+def test_register_leakage_against_operating_point(when):
+    library = specify.parse(LIB.read_text())
+    power = dff_check.leakage_power(DFF_EXTRACTED, "typ_1p20V_25C", when)
+    stated = hand_check.liberty_leakage(library, when, dff_check.CELL)
+    assert hand_check.within(stated, power, dff_check.LEAK_BAND)[1]

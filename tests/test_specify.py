@@ -15,9 +15,9 @@ TABLE = """index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02");
           values ("9, 9", "9, {a}");"""
 
 
-def timing(related, rise, fall, when=""):
+def timing(related, rise, fall, when="", kind="combinational"):
     when_line = f'when : "{when}";' if when else ""
-    return f"""timing () {{ related_pin : "{related}"; timing_type : combinational; {when_line}
+    return f"""timing () {{ related_pin : "{related}"; timing_type : {kind}; {when_line}
         cell_rise (t) {{ {TABLE.format(a=rise)} }}
         cell_fall (t) {{ {TABLE.format(a=fall)} }} }}"""
 
@@ -71,6 +71,45 @@ def test_setuphold_takes_the_worst_edge(tmp_path, rise, fall):
     code, text = run(tmp_path, library(pin))
     assert code == 0
     assert "$setuphold(negedge G, D, 0.0700, 0.0200);" in text
+
+
+FF = 'ff (IQ, IQN) { clocked_on : "(CK0*CK1)"; next_state : "(D0*D1)"; }'
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.5), (0.5, 0.3)])
+def test_edge_arc_is_an_edge_path_to_the_stored_data(tmp_path, first, second):
+    pin = ("pin (X) { direction : output; " + timing("CK0", first, 0.2, "D0", "rising_edge")
+           + timing("CK0", second, 0.2, "!D0", "rising_edge") + " }")
+    code, text = run(tmp_path, library(FF, pin))
+    assert code == 0
+    assert "(posedge CK0 => (X : (D0 & D1))) = (0.5000, 0.2000);" in text
+
+
+def test_setuphold_on_a_rising_clock(tmp_path):
+    pin = ("pin (D0) { direction : input; " + constraint("CK1", "setup_rising", 0.05, 0.08)
+           + constraint("CK1", "hold_rising", 0.03, -0.01) + " } pin (X) { direction : output; "
+           + timing("CK1", 0.2, 0.2, kind="rising_edge") + " }")
+    code, text = run(tmp_path, library(FF, pin))
+    assert code == 0
+    assert "$setuphold(posedge CK1, D0, 0.0800, 0.0300);" in text
+
+
+def test_edge_arc_without_storage_fails(tmp_path):
+    pin = "pin (X) { direction : output; " + timing("CK0", 0.2, 0.2, kind="rising_edge") + " }"
+    assert run(tmp_path, library(pin))[0] == 1
+
+
+def test_path_on_two_edges_fails(tmp_path):
+    pin = ("pin (X) { direction : output; " + timing("CK0", 0.2, 0.2, kind="rising_edge")
+           + timing("CK0", 0.2, 0.2, kind="falling_edge") + " }")
+    assert run(tmp_path, library(FF, pin))[0] == 1
+
+
+def test_setup_and_hold_on_two_edges_fail(tmp_path):
+    pin = ("pin (D0) { direction : input; " + constraint("CK0", "setup_rising", 0.05, 0.08)
+           + constraint("CK0", "hold_falling", 0.03, 0.01) + " } pin (X) { direction : output; "
+           + timing("CK0", 0.2, 0.2, kind="rising_edge") + " }")
+    assert run(tmp_path, library(FF, pin))[0] == 1
 
 
 def test_generated_block_is_marked_and_rewritten_in_place(tmp_path):

@@ -52,16 +52,16 @@ module jt_dicelatch_1 (
     specify
         (D0 => Q0) = (0.3594, 0.3821);
         (D1 => Q0) = (0.3594, 0.3821);
-        (G0 => Q0) = (0.3809, 0.4637);
-        (G1 => Q0) = (0.3809, 0.4637);
+        (posedge G0 => (Q0 : (D0 & D1))) = (0.3809, 0.4637);
+        (posedge G1 => (Q0 : (D0 & D1))) = (0.3809, 0.4637);
         (D0 => Q1) = (0.3924, 0.3765);
         (D1 => Q1) = (0.3924, 0.3765);
-        (G0 => Q1) = (0.4322, 0.4689);
-        (G1 => Q1) = (0.4322, 0.4689);
-        $setuphold(negedge G0, D0, 0.4694, 0.3645);
-        $setuphold(negedge G1, D0, 0.4694, 0.3645);
-        $setuphold(negedge G0, D1, 0.4694, 0.3645);
-        $setuphold(negedge G1, D1, 0.4694, 0.3645);
+        (posedge G0 => (Q1 : (D0 & D1))) = (0.4322, 0.4689);
+        (posedge G1 => (Q1 : (D0 & D1))) = (0.4322, 0.4689);
+        $setuphold(negedge G0, D0, 0.4701, 0.3624);
+        $setuphold(negedge G1, D0, 0.4701, 0.3624);
+        $setuphold(negedge G0, D1, 0.4701, 0.3624);
+        $setuphold(negedge G1, D1, 0.4701, 0.3624);
     endspecify
     // ---- end of generated specify block ----
 

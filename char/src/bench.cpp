@@ -28,6 +28,7 @@ std::string lower(std::string text) {
 
 std::string time_param(const std::string& pin, int k) { return "t_" + lower(pin) + "_" + std::to_string(k); }
 std::string ramp_param(const std::string& pin) { return "r_" + lower(pin); }
+std::string ramp_param(const std::string& pin, int k) { return "r_" + lower(pin) + "_" + std::to_string(k); }
 
 std::string edge_word(int direction) { return direction > 0 ? "rise=1" : "fall=1"; }
 
@@ -124,10 +125,11 @@ std::string Bench::deck(const Context& context, const CellRow& row, const std::s
         std::string points = "0 " + level0;
         for (int k = 1; k <= wave.toggles; ++k) {
             const std::string time = time_param(wave.pin, k);
-            params += " " + time + "=" + std::to_string(k) + "n";
+            const std::string edge_ramp = ramp_param(wave.pin, k);
+            params += " " + time + "=" + std::to_string(k) + "n " + edge_ramp + "=50p";
             const bool high_before = (wave.start + k - 1) % 2 == 1;
-            points += " {" + time + "-" + ramp + "/2} " + (high_before ? "{vdd}" : "0");
-            points += " {" + time + "+" + ramp + "/2} " + (high_before ? "0" : "{vdd}");
+            points += " {" + time + "-" + edge_ramp + "/2} " + (high_before ? "{vdd}" : "0");
+            points += " {" + time + "+" + edge_ramp + "/2} " + (high_before ? "0" : "{vdd}");
         }
         (void)level1;
         params += "\n";
@@ -187,14 +189,23 @@ std::map<std::string, double> Bench::run(const Setting& setting, const std::vect
         if (times == setting.times.end() || static_cast<int>(times->second.size()) != wave.toggles) {
             throw std::runtime_error("wrong count of toggle times for " + wave.pin);
         }
+        const auto own = setting.edge_ramps.find(wave.pin);
+        if (own != setting.edge_ramps.end() && own->second.size() > static_cast<size_t>(wave.toggles)) {
+            throw std::runtime_error("more edge ramps than toggles for " + wave.pin);
+        }
         double last = 0;
         for (int k = 0; k < wave.toggles; ++k) {
             const double time = times->second[k];
-            if (time - ramp->second / 2 <= last) {
+            double edge_ramp = ramp->second;
+            if (own != setting.edge_ramps.end() && static_cast<size_t>(k) < own->second.size() && own->second[k] > 0) {
+                edge_ramp = own->second[k];
+            }
+            if (time - edge_ramp / 2 <= last) {
                 throw std::runtime_error(wave.pin + ": toggle " + std::to_string(k + 1) + " overlaps the one before");
             }
-            last = time + ramp->second / 2;
+            last = time + edge_ramp / 2;
             lines.push_back("alterparam " + time_param(wave.pin, k + 1) + "=" + number(time));
+            lines.push_back("alterparam " + ramp_param(wave.pin, k + 1) + "=" + number(edge_ramp));
         }
         if (last >= setting.stop) throw std::runtime_error(wave.pin + ": toggles past the stop time");
     }

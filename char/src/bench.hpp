@@ -33,6 +33,7 @@ struct PinWave {
 struct Setting {
     std::map<std::string, std::vector<double>> times;
     std::map<std::string, double> ramps;
+    std::map<std::string, std::vector<double>> edge_ramps;   // per toggle where set above 0, else ramps
     double load = 1e-15;
     double stop = 0;
     double max_step = 0;      // 0: from the stop time

@@ -37,6 +37,8 @@ const std::vector<CellRow>& cell_table() {
          "lef/jt_mux2_1.lef"},
         {"jt_dicelatch_1", Kind::Latch, {"D0", "D1", "G0", "G1"}, {{"Q0", "IQ"}, {"Q1", "IQ"}},
          {{"D0", "G0"}, {"D1", "G1"}}, "(G0*G1)", "(D0*D1)", "lef/jt_dicelatch_1.lef"},
+        {"jt_dicedff_1", Kind::Register, {"D0", "D1", "CK0", "CK1"}, {{"Q0", "IQ"}, {"Q1", "IQ"}},
+         {{"D0", "CK0"}, {"D1", "CK1"}}, "(CK0*CK1)", "(D0*D1)", "lef/jt_dicedff_1.lef"},
         {"jt_tap", Kind::Physical, {}, {}, {}, "", "", "lef/jt_tap.lef"},
 
         {"sg13g2_inv_1", Kind::Combinational, {"A"}, {{"Y", "!A"}}, {}, "", "", kKitLef},

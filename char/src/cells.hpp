@@ -16,9 +16,9 @@ struct Corner {
     double settle_ns_per_pf;   // output settling allowance for the heaviest load
 };
 
-enum class Kind { Combinational, Latch, Physical };
+enum class Kind { Combinational, Latch, Register, Physical };
 
-// One data and clock pair of a latch; a DICE latch has one pair a copy.
+// One data and clock pair of a latch or register; a DICE cell has one pair a copy.
 struct Copy {
     std::string data;
     std::string clock;
@@ -34,9 +34,9 @@ struct CellRow {
     Kind kind;
     std::vector<std::string> inputs;
     std::vector<Output> outputs;
-    std::vector<Copy> copies;         // latches
-    std::string enable;               // latch group
-    std::string data_in;
+    std::vector<Copy> copies;         // latches and registers
+    std::string enable;               // latch enable, register clocked_on
+    std::string data_in;              // latch data_in, register next_state
     std::string lef;                  // file that holds its MACRO
 };
 

@@ -30,6 +30,7 @@ constexpr double kGlitch      = 0.1;      // share of the swing that ends a hold
 constexpr double kRail        = 0.1;      // share of the swing an output may stand off its rail
 constexpr double kSettle      = 1.2e-9;   // s, after the last edge of a race or pulse
 constexpr double kTolerance   = 6e-12;    // s
+constexpr double kGuessWindow = 50e-12;   // s, first step out from a search's guess
 
 std::string side_text(const Levels& side) {
     std::string text;
@@ -234,6 +235,22 @@ double settle_time(const Corner& corner, double ramp, double load_farad) {
     return ramp + 0.8e-9 + corner.settle_ns_per_pf * kNs * (load_farad / kPf);
 }
 
+double grid_guess(const Table& table, size_t i, size_t j) {
+    if (i == 0 && j == 0) throw std::runtime_error("the first grid point has no neighbour to guess from");
+    if (i == 0) return table.at(0, j - 1);
+    if (j == 0) return table.at(i - 1, 0);
+    return table.at(i, j - 1) + table.at(i - 1, j) - table.at(i - 1, j - 1);
+}
+
+Table larger_of(const Table& first, const Table& second) {
+    if (first.index1 != second.index1 || first.index2 != second.index2 || first.values.size() != second.values.size()) {
+        throw std::runtime_error("tables of different grids cannot be merged");
+    }
+    Table larger = first;
+    for (size_t k = 0; k < larger.values.size(); ++k) larger.values[k] = std::max(first.values[k], second.values[k]);
+    return larger;
+}
+
 void take_slowest(const std::vector<SideRun>& runs, EdgeTables& rise, EdgeTables& fall) {
     if (runs.empty()) throw std::runtime_error("an arc with no side state");
     rise = runs.front().rise;
@@ -407,21 +424,61 @@ void comb_jobs(const Context& context, const CellRow& row, CellFigures& figures,
 }  // namespace
 
 // ===========================================================================
-// Latches
+// Latches and registers
 // ===========================================================================
 namespace {
+
+constexpr double kMasterSettle = 0.6e-9;   // s, data ahead of a register's capturing edge
+constexpr double kSlaveLoad    = 0.5e-9;   // s, after the edge that loads a register's slave
 
 struct LatchPins {
     std::vector<std::string> data;
     std::vector<std::string> clocks;
     std::vector<std::string> outputs;
+    bool is_register = false;
 };
 
 LatchPins latch_pins(const CellRow& row) {
     LatchPins pins;
     for (const auto& copy : row.copies) { pins.data.push_back(copy.data); pins.clocks.push_back(copy.clock); }
     for (const auto& output : row.outputs) pins.outputs.push_back(output.pin);
+    pins.is_register = row.kind == Kind::Register;
     return pins;
+}
+
+std::string constraint_type(const LatchPins& pins, const std::string& kind) {
+    return kind + (pins.is_register ? "_rising" : "_falling");
+}
+
+double data_ahead(const LatchPins& pins) { return pins.is_register ? kMasterSettle : kLead; }
+
+// A register starts with its clocks low and its master open. The operating
+// point can leave the closed slave at either bit, so one quick rising edge
+// loads it with the master's bit first. After that edge the clocks are high,
+// as a latch's are at time 0, and the latch's sequence runs from loading_time.
+PinWave clock_wave(const LatchPins& pins, const std::string& pin, int toggles) {
+    return pins.is_register ? PinWave{pin, 0, toggles + 1} : PinWave{pin, 1, toggles};
+}
+
+double quick_ramp() { return ramp_of(kQuickSlew) * kNs; }
+
+double loading_edge() { return quick_ramp() / 2 + kLead; }
+
+double loading_time(const LatchPins& pins) {
+    return pins.is_register ? loading_edge() + quick_ramp() / 2 + kSlaveLoad : 0.0;
+}
+
+// An edge put before a pin's others, with a ramp of its own
+void insert_edge(Setting& setting, const std::string& pin, double time, double ramp) {
+    auto& times = setting.times[pin];
+    times.insert(times.begin(), time);
+    auto& ramps = setting.edge_ramps[pin];
+    ramps.insert(ramps.begin(), ramp);
+}
+
+void add_loading_edge(const LatchPins& pins, Setting& setting) {
+    if (!pins.is_register) return;
+    for (const auto& pin : pins.clocks) insert_edge(setting, pin, loading_edge(), quick_ramp());
 }
 
 bool is_in(const std::vector<std::string>& list, const std::string& item) {
@@ -434,7 +491,7 @@ void latch_delay(const Context& context, const CellRow& row, bool from_clock, st
     const LatchPins pins = latch_pins(row);
     std::vector<PinWave> waves;
     for (const auto& pin : pins.data) waves.push_back({pin, 0, 2});
-    for (const auto& pin : pins.clocks) waves.push_back({pin, 1, from_clock ? 4 : 0});
+    for (const auto& pin : pins.clocks) waves.push_back(from_clock ? clock_wave(pins, pin, 4) : PinWave{pin, 1, 0});
     Bench bench(context, row, from_clock ? "clock_to_q" : "data_to_q", waves, true);
     const double vdd = context.corner.vdd;
     const int share = static_cast<int>(pins.outputs.size());
@@ -450,27 +507,29 @@ void latch_delay(const Context& context, const CellRow& row, bool from_clock, st
             const double settle = settle_time(context.corner, ramp, load);
             Setting setting;
             setting.load = load;
-            double up, down;
+            double up, down, rise_end;
             if (from_clock) {
-                const double close1 = ramp / 2 + kLead;
+                const double close1 = loading_time(pins) + ramp / 2 + kLead;
                 const double data1 = close1 + ramp / 2 + kLead + quick / 2;
-                up = data1 + quick / 2 + kLead + ramp / 2;
+                up = data1 + quick / 2 + data_ahead(pins) + ramp / 2;
                 const double close2 = up + settle;
                 const double data2 = close2 + ramp / 2 + kLead + quick / 2;
-                down = data2 + quick / 2 + kLead + ramp / 2;
+                down = data2 + quick / 2 + data_ahead(pins) + ramp / 2;
                 for (const auto& pin : pins.data) { setting.times[pin] = {data1, data2}; setting.ramps[pin] = quick; }
                 for (const auto& pin : pins.clocks) { setting.times[pin] = {close1, up, close2, down}; setting.ramps[pin] = ramp; }
+                add_loading_edge(pins, setting);
                 setting.stop = stop_after(down, settle);
+                rise_end = close2 - ramp / 2;
             } else {
                 up = ramp / 2 + kLead;
                 down = up + settle;
                 for (const auto& pin : pins.data) { setting.times[pin] = {up, down}; setting.ramps[pin] = ramp; }
                 for (const auto& pin : pins.clocks) setting.ramps[pin] = quick;
                 setting.stop = stop_after(down, settle);
+                rise_end = down - ramp / 2;
             }
 
             // The rising window ends where the next preparing edge begins
-            const double rise_end = from_clock ? setting.times[pins.clocks.front()][2] - ramp / 2 : down - ramp / 2;
             const EdgeWindow rising{up, ramp, rise_end, 0.1 * settle};
             const EdgeWindow falling{down, ramp, setting.stop, 0.1 * settle};
             std::vector<Measure> measures;
@@ -507,9 +566,10 @@ void latch_delay(const Context& context, const CellRow& row, bool from_clock, st
     }
 }
 
-// A race between data and the falling clock. `late_data` moves at
-// close - lead; the other data pins move at close - early. `early_clock` falls
-// at close; the other clocks fall at close + skew.
+// A race between data and the closing clock edge, falling for a latch and
+// rising for a register. `late_data` moves at close - lead; the other data
+// pins move at close - early. `early_clock` moves at close; the other clocks
+// move at close + skew.
 struct Race {
     std::vector<std::string> late_data;
     std::string early_clock;
@@ -531,7 +591,11 @@ public:
         Setting setting;
         setting.load = kLightLoad * kPf;
         const double data_lead = race.hold ? -lead : lead;
-        const double close = std::max({data_lead, early, 0.0}) + std::max(data_ramp, clock_ramp) / 2 + kLead;
+
+        // A register's master opens again, on a quick edge, once its slave holds the old bit
+        const double reopen = loading_time(pins_) + quick_ramp() / 2 + kLead;
+        const double begin = pins_.is_register ? reopen + quick_ramp() / 2 : 0.0;
+        const double close = begin + std::max({data_lead, early, 0.0}) + std::max(data_ramp, clock_ramp) / 2 + kLead;
         for (const auto& pin : pins_.data) {
             setting.ramps[pin] = data_ramp;
             const bool late = is_in(race.late_data, pin);
@@ -540,21 +604,33 @@ public:
         for (const auto& pin : pins_.clocks) {
             setting.ramps[pin] = clock_ramp;
             setting.times[pin] = {pin == race.early_clock ? close : close + race.skew};
+            if (pins_.is_register) insert_edge(setting, pin, reopen, quick_ramp());
         }
+        add_loading_edge(pins_, setting);
         const double last = std::max(close + race.skew, close - data_lead);
         setting.stop = last + std::max(data_ramp, clock_ramp) / 2 + kSettle;
         return setting;
     }
 
-    // Each output's 50 % crossing after the first data move, from the late data
+    // A latch's delay runs from the late data, a register's from the last
+    // clock edge of the race
+    double origin(const Setting& setting, const Race& race) const {
+        double time = 0;
+        if (pins_.is_register) {
+            for (const auto& pin : pins_.clocks) time = std::max(time, setting.times.at(pin).back());
+            return time;
+        }
+        for (const auto& pin : pins_.data) if (is_in(race.late_data, pin)) time = setting.times.at(pin).front();
+        return time;
+    }
+
+    // Each output's 50 % crossing after the first data move, from the origin
     double reference_delay(const Setting& setting, const Race& race) {
         double first = 1e9;
-        double late = 0;
         for (const auto& pin : pins_.data) {
-            const double time = setting.times.at(pin).front();
-            first = std::min(first, time - setting.ramps.at(pin) / 2);
-            if (is_in(race.late_data, pin)) late = time;
+            first = std::min(first, setting.times.at(pin).front() - setting.ramps.at(pin) / 2);
         }
+        const double late = origin(setting, race);
         std::vector<Measure> measures;
         for (size_t k = 0; k < pins_.outputs.size(); ++k) {
             measures.push_back(crossing("q" + std::to_string(k), pins_.outputs[k], 0.5 * vdd_, edge_ ? 1 : -1, first));
@@ -565,15 +641,14 @@ public:
         return delay;
     }
 
-    // Setup: the new bit is at every output by the late data plus the pushed-out
+    // Setup: the new bit is at every output by the origin plus the pushed-out
     // delay, and stays. Hold: the old bit stays, and no output moves off it by
-    // more than kGlitch of the swing after the clock starts to fall.
+    // more than kGlitch of the swing after the clock starts to move.
     bool passes(const Setting& setting, const Race& race, double reference) {
         const double high = edge_ ? vdd_ : 0.0;      // rail of the new bit
         std::vector<Measure> measures;
-        double late = 0;
-        for (const auto& pin : pins_.data) if (is_in(race.late_data, pin)) late = setting.times.at(pin).front();
-        const double falling = setting.times.at(race.early_clock).front() - setting.ramps.at(race.early_clock) / 2;
+        const double late = origin(setting, race);
+        const double falling = setting.times.at(race.early_clock).back() - setting.ramps.at(race.early_clock) / 2;
         for (size_t k = 0; k < pins_.outputs.size(); ++k) {
             const std::string q = pins_.outputs[k];
             const std::string tag = "q" + std::to_string(k);
@@ -606,7 +681,7 @@ private:
     static std::vector<PinWave> waves(const LatchPins& pins, int data_edge) {
         std::vector<PinWave> list;
         for (const auto& pin : pins.data) list.push_back({pin, data_edge ? 0 : 1, 1});
-        for (const auto& pin : pins.clocks) list.push_back({pin, 1, 1});
+        for (const auto& pin : pins.clocks) list.push_back(pins.is_register ? PinWave{pin, 0, 3} : PinWave{pin, 1, 1});
         return list;
     }
 
@@ -637,9 +712,7 @@ RacePoint race_point(size_t i, size_t j) {
 }
 
 // Halvings that bring the range within the tolerance, fixed before the search
-int search_steps(double width) {
-    return static_cast<int>(std::ceil(std::log2(width / kTolerance)));
-}
+int search_steps(double width) { return halvings(width, kTolerance); }
 
 // The delay that a setup may push out, from the safe end
 double race_reference(RaceBench& bench, const Race& race, const RacePoint& point) {
@@ -651,21 +724,38 @@ bool race_passes(RaceBench& bench, const Race& race, const RacePoint& point, dou
     return bench.passes(bench.setting(race, lead, point.data_ramp, point.clock_ramp, point.early), race, reference);
 }
 
-// Least passing lead: a setup before the edge, a hold after it
-double race_search(RaceBench& bench, const Race& race, const RacePoint& point) {
+// Least passing lead: a setup before the edge, a hold after it. A guess (s)
+// starts the search near it.
+double race_search(RaceBench& bench, const Race& race, const RacePoint& point, const double* guess = nullptr) {
     const double reference = race_reference(bench, race, point);
     auto passes = [&](double lead) { return race_passes(bench, race, point, reference, lead); };
     const double failing = race.hold ? point.unsafe - 0.3e-9 : point.unsafe;
+    if (guess) return guided_search(passes, failing, point.safe, *guess, kGuessWindow, kTolerance).value;
     return bracket_search(passes, failing, point.safe, search_steps(point.safe - failing), kTolerance).value;
 }
 
-// Setup or hold over the constraint grid, in ns
+// Setup or hold over the constraint grid, in ns. Each point after the first
+// starts from a guess made of its neighbours.
 Table race_table(RaceBench& bench, const Race& race) {
     Table table(constraint_index(), constraint_index());
     for (size_t i = 0; i < constraint_index().size(); ++i) {
-        for (size_t j = 0; j < constraint_index().size(); ++j) table.at(i, j) = race_search(bench, race, race_point(i, j)) / kNs;
+        for (size_t j = 0; j < constraint_index().size(); ++j) {
+            if (i == 0 && j == 0) {
+                table.at(i, j) = race_search(bench, race, race_point(i, j)) / kNs;
+                continue;
+            }
+            const double guess = grid_guess(table, i, j) * kNs;
+            table.at(i, j) = race_search(bench, race, race_point(i, j), &guess) / kNs;
+        }
     }
     return table;
+}
+
+// The pulse widths of a clock pin, added when first asked for
+PulseWidth& pulse_entry(CellFigures& figures, const std::string& pin) {
+    for (auto& one : figures.pulses) if (one.pin == pin) return one;
+    figures.pulses.push_back({pin, Table(), Table()});
+    return figures.pulses.back();
 }
 
 // The constraint of a data and clock pin, added when first asked for
@@ -678,41 +768,57 @@ Constraint& constraint_entry(CellFigures& figures, const std::string& data, cons
     return figures.constraints.back();
 }
 
-// Least clock pulse that writes: clocks close, data moves, then one pulse
-double pulse_width(const Context& context, const CellRow& row, Bench& bench, int data_edge, double clock_ramp,
-                   bool& edge_bound) {
+// Clock waves of a pulse bench: a high pulse of a latch or register, or the
+// low pulse of a register
+PinWave pulse_wave(const LatchPins& pins, const std::string& pin, bool high) {
+    return clock_wave(pins, pin, high ? 3 : 2);
+}
+
+// Least clock pulse that writes. High: clocks fall, data moves, then one high
+// pulse. Low (registers): data moves while the clocks are high, then one low
+// pulse, and the output follows its rising end.
+double pulse_width(const Context& context, const CellRow& row, Bench& bench, int data_edge, bool high_pulse,
+                   double clock_ramp, bool& edge_bound) {
     const LatchPins pins = latch_pins(row);
     const double vdd = context.corner.vdd;
     const double quick = ramp_of(kQuickSlew) * kNs;
+    const double begin = loading_time(pins);
+    const double close = begin + clock_ramp / 2 + kLead;
+    const double data = (high_pulse ? close + clock_ramp / 2 + kLead : begin) + quick / 2;
+    const double open = data + quick / 2 + (high_pulse ? data_ahead(pins) : kLead) + clock_ramp / 2;
     auto setting = [&](double width) {
         Setting s;
         s.load = kLightLoad * kPf;
-        const double close = clock_ramp / 2 + kLead;
-        const double data = close + clock_ramp / 2 + kLead + quick / 2;
-        const double open = data + quick / 2 + kLead + clock_ramp / 2;
         for (const auto& pin : pins.data) { s.ramps[pin] = quick; s.times[pin] = {data}; }
-        for (const auto& pin : pins.clocks) { s.ramps[pin] = clock_ramp; s.times[pin] = {close, open, open + width}; }
+        for (const auto& pin : pins.clocks) {
+            s.ramps[pin] = clock_ramp;
+            s.times[pin] = high_pulse ? std::vector<double>{close, open, open + width} : std::vector<double>{open, open + width};
+        }
+        add_loading_edge(pins, s);
         s.stop = open + width + clock_ramp / 2 + kSettle;
         return s;
     };
+    auto output_edge = [&](double width) { return high_pulse ? open : open + width; };
     const double high = data_edge ? vdd : 0.0;
     const double wide = clock_ramp + 2e-9;
     const Setting reference_setting = setting(wide);
-    const double open = reference_setting.times.at(pins.clocks.front())[1];
     std::vector<Measure> reference_measures;
     for (size_t k = 0; k < pins.outputs.size(); ++k) {
         reference_measures.push_back(crossing("q" + std::to_string(k), pins.outputs[k], 0.5 * vdd, data_edge ? 1 : -1,
-                                              open - clock_ramp / 2));
+                                              output_edge(wide) - clock_ramp / 2));
     }
     double reference = 0;
-    for (const auto& [name, time] : bench.run(reference_setting, reference_measures)) reference = std::max(reference, time - open);
+    for (const auto& [name, time] : bench.run(reference_setting, reference_measures)) {
+        reference = std::max(reference, time - output_edge(wide));
+    }
 
     auto passes = [&](double width) {
         const Setting s = setting(width);
         std::vector<Measure> measures;
         for (size_t k = 0; k < pins.outputs.size(); ++k) {
             measures.push_back(value_at("q" + std::to_string(k) + "_end", pins.outputs[k], s.stop - 1e-12));
-            measures.push_back(value_at("q" + std::to_string(k) + "_due", pins.outputs[k], open + kPushOut * reference));
+            measures.push_back(value_at("q" + std::to_string(k) + "_due", pins.outputs[k],
+                                        output_edge(width) + kPushOut * reference));
         }
         const auto values = bench.run(s, measures);
         for (size_t k = 0; k < pins.outputs.size(); ++k) {
@@ -736,7 +842,7 @@ std::string skewed_clock_report(const Context& context, const CellRow& row, int&
     const double vdd = context.corner.vdd;
     std::vector<PinWave> waves;
     for (const auto& pin : pins.data) waves.push_back({pin, 0, 1});
-    for (const auto& pin : pins.clocks) waves.push_back({pin, 1, 2});
+    for (const auto& pin : pins.clocks) waves.push_back(clock_wave(pins, pin, 2));
     std::string text;
     for (int data_edge : {1, 0}) {
         std::vector<PinWave> edge_waves = waves;
@@ -748,15 +854,16 @@ std::string skewed_clock_report(const Context& context, const CellRow& row, int&
         for (int late = -1; late < static_cast<int>(pins.clocks.size()); ++late) {
             Setting s;
             s.load = load;
-            const double close = ramp / 2 + kLead;
+            const double close = loading_time(pins) + ramp / 2 + kLead;
             const double data = close + ramp / 2 + kLead + quick / 2;
-            const double open = data + quick / 2 + kLead + ramp / 2 + kSkew;
+            const double open = data + quick / 2 + data_ahead(pins) + ramp / 2 + kSkew;
             for (const auto& pin : pins.data) { s.ramps[pin] = quick; s.times[pin] = {data}; }
             for (size_t k = 0; k < pins.clocks.size(); ++k) {
                 s.ramps[pins.clocks[k]] = ramp;
                 const bool is_late = late < 0 || static_cast<int>(k) == late;
                 s.times[pins.clocks[k]] = {close, is_late ? open : open - kSkew};
             }
+            add_loading_edge(pins, s);
             s.stop = open + settle_time(context.corner, ramp, load);
             std::vector<Measure> measures;
             for (size_t k = 0; k < pins.outputs.size(); ++k) {
@@ -780,11 +887,34 @@ std::string skewed_clock_report(const Context& context, const CellRow& row, int&
     return text;
 }
 
+// Steps of the passive energy walk, as (data, clock), and where each edge is read
+struct QuietWalk {
+    struct DataEdges {
+        int clock;
+        size_t rise;
+        size_t fall;
+    };
+    std::vector<std::pair<int, int>> steps;
+    std::vector<size_t> clock_rise;
+    std::vector<size_t> clock_fall;
+    std::vector<DataEdges> data;
+};
+
+// A register's second step loads its slave and is not read
+QuietWalk quiet_walk(bool is_register) {
+    if (is_register) {
+        return {{{0, 0}, {0, 1}, {0, 0}, {0, 1}, {0, 0}, {1, 0}, {0, 0}, {0, 1}, {1, 1}, {0, 1}},
+                {3, 7}, {2, 4}, {{0, 5, 6}, {1, 8, 9}}};
+    }
+    return {{{0, 1}, {0, 0}, {0, 1}, {0, 0}, {1, 0}, {0, 0}}, {2}, {1, 3}, {{0, 4, 5}}};
+}
+
 void latch_jobs(const Context& context, const CellRow& row, CellFigures& figures, std::mutex& lock, std::vector<Job>& jobs) {
     const LatchPins pins = latch_pins(row);
 
-    // Delay tables
+    // Delay tables; a register has no arc from its data
     for (bool from_clock : {false, true}) {
+        if (pins.is_register && !from_clock) continue;
         jobs.push_back([=, &context, &row, &figures, &lock](int& transients) {
             std::vector<TimingArc> arcs;
             latch_delay(context, row, from_clock, arcs, transients);
@@ -794,7 +924,7 @@ void latch_jobs(const Context& context, const CellRow& row, CellFigures& figures
     }
 
     // Setup with the copies together. Then, for every data pin against every
-    // clock pin, the copies skewed: that clock falls first and the other
+    // clock pin, the copies skewed: that clock closes first and the other
     // clocks kSkew later, the other data early. Where the skewed copies store
     // at the aligned setup, the skewed setup is no longer and the aligned one
     // is written; elsewhere the skewed setup is searched and the larger one
@@ -813,6 +943,7 @@ void latch_jobs(const Context& context, const CellRow& row, CellFigures& figures
                     Table constraint = table;
                     if (pins.data.size() > 1) {
                         const Race skewed{{data}, clock, kSkew, false};
+                        Table skewed_table = table;
                         int searched = 0;
                         for (size_t i = 0; i < constraint_index().size(); ++i) {
                             for (size_t j = 0; j < constraint_index().size(); ++j) {
@@ -822,9 +953,11 @@ void latch_jobs(const Context& context, const CellRow& row, CellFigures& figures
                                     const double reference = race_reference(bench, skewed, point);
                                     if (race_passes(bench, skewed, point, reference, table.at(i, j) * kNs)) continue;
                                 }
-                                const double found = race_search(bench, skewed, point) / kNs;
+                                // Off the first point the aligned setup has just failed, so the skewed one lies above it
+                                const double guess = (table.at(i, j) * kNs) + kGuessWindow;
+                                const double found = race_search(bench, skewed, point, first ? nullptr : &guess) / kNs;
                                 searched += !first;
-                                constraint.at(i, j) = std::max(constraint.at(i, j), found);
+                                skewed_table.at(i, j) = found;
                                 if (first) {
                                     char line[200];
                                     std::snprintf(line, sizeof line,
@@ -837,6 +970,7 @@ void latch_jobs(const Context& context, const CellRow& row, CellFigures& figures
                         }
                         notes.push_back("setup " + data + " " + edge_name + " to " + clock + ": skewed copies searched at " +
                                         std::to_string(searched) + " of 15 further points");
+                        constraint = larger_of(table, skewed_table);
                     }
                     written[data + "/" + clock] = constraint;
                 }
@@ -846,7 +980,7 @@ void latch_jobs(const Context& context, const CellRow& row, CellFigures& figures
             for (const auto& [key, constraint] : written) {
                 const std::string data = key.substr(0, key.find('/'));
                 const std::string clock = key.substr(key.find('/') + 1);
-                Constraint& found = constraint_entry(figures, data, clock, "setup_falling");
+                Constraint& found = constraint_entry(figures, data, clock, constraint_type(pins, "setup"));
                 (edge ? found.rise : found.fall) = constraint;
             }
             for (const auto& note : notes) figures.notes.push_back(note);
@@ -865,52 +999,64 @@ void latch_jobs(const Context& context, const CellRow& row, CellFigures& figures
             figures.notes.push_back(table_note("hold aligned " + edge_name, table));
             for (const auto& data : pins.data) {
                 for (const auto& clock : pins.clocks) {
-                    Constraint& found = constraint_entry(figures, data, clock, "hold_falling");
+                    Constraint& found = constraint_entry(figures, data, clock, constraint_type(pins, "hold"));
                     (edge ? found.rise : found.fall) = table;
                 }
             }
         });
     }
 
-    // Least high pulse of the clocks, for either bit written
-    jobs.push_back([=, &context, &row, &figures, &lock](int& transients) {
-        std::vector<Table> tables;
-        std::vector<bool> bounds;
-        for (int edge : {1, 0}) {
-            std::vector<PinWave> waves;
-            for (const auto& pin : pins.data) waves.push_back({pin, edge ? 0 : 1, 1});
-            for (const auto& pin : pins.clocks) waves.push_back({pin, 1, 3});
-            Bench bench(context, row, std::string("pulse_") + (edge ? "rise" : "fall"), waves);
-            Table table(constraint_index(), {});
-            for (size_t i = 0; i < constraint_index().size(); ++i) {
-                bool edge_bound = false;
-                table.at(i) = pulse_width(context, row, bench, edge, ramp_of(constraint_index()[i]) * kNs, edge_bound) / kNs;
-                bounds.push_back(edge_bound);
+    // Least high pulse of the clocks, and a register's least low pulse, for
+    // either bit written
+    const std::vector<bool> pulse_levels = pins.is_register ? std::vector<bool>{true, false} : std::vector<bool>{true};
+    for (bool high_pulse : pulse_levels) {
+        jobs.push_back([=, &context, &row, &figures, &lock](int& transients) {
+            std::vector<Table> tables;
+            int bound = 0;
+            for (int edge : {1, 0}) {
+                std::vector<PinWave> waves;
+                for (const auto& pin : pins.data) waves.push_back({pin, edge ? 0 : 1, 1});
+                for (const auto& pin : pins.clocks) waves.push_back(pulse_wave(pins, pin, high_pulse));
+                Bench bench(context, row, std::string(high_pulse ? "pulse_" : "pulse_low_") + (edge ? "rise" : "fall"), waves);
+                Table table(constraint_index(), {});
+                for (size_t i = 0; i < constraint_index().size(); ++i) {
+                    bool edge_bound = false;
+                    table.at(i) = pulse_width(context, row, bench, edge, high_pulse, ramp_of(constraint_index()[i]) * kNs,
+                                              edge_bound) / kNs;
+                    bound += edge_bound;
+                }
+                tables.push_back(table);
+                transients += bench.transients();
             }
-            tables.push_back(table);
-            transients += bench.transients();
-        }
-        Table widest = tables[0];
-        for (size_t k = 0; k < widest.values.size(); ++k) widest.values[k] = std::max(tables[0].values[k], tables[1].values[k]);
-        std::lock_guard<std::mutex> guard(lock);
-        for (const auto& clock : pins.clocks) figures.pulses.push_back({clock, widest});
-        int bound = 0;
-        for (bool b : bounds) bound += b;
-        if (bound) figures.notes.push_back("pulse width: " + std::to_string(bound) + " of 8 searches end at the ramp, which already writes");
-    });
+            const Table widest = larger_of(tables[0], tables[1]);
+            std::lock_guard<std::mutex> guard(lock);
+            for (const auto& clock : pins.clocks) {
+                PulseWidth& pulse = pulse_entry(figures, clock);
+                (high_pulse ? pulse.high : pulse.low) = widest;
+            }
+            if (bound) {
+                figures.notes.push_back(std::string(high_pulse ? "high" : "low") + " pulse width: " + std::to_string(bound) +
+                                        " of 8 searches end at the ramp, which already writes");
+            }
+        });
+    }
 
     // Pin capacitance, leakage and the clock and data energy with quiet outputs
     jobs.push_back([=, &context, &row, &figures, &lock](int& transients) {
         Walk walk;
         for (const auto& pin : pins.data) walk.pins.push_back(pin);
         for (const auto& pin : pins.clocks) walk.pins.push_back(pin);
-        // data, clock, stored bit (-1: transparent), as the walk goes
-        const std::vector<std::array<int, 3>> plan = {
+        // data, clock, stored bit (-1: not known yet), as the walk goes
+        const std::vector<std::array<int, 3>> latch_plan = {
             {0, 1, 0}, {1, 1, 1}, {0, 1, 0}, {0, 0, 0}, {1, 0, 0}, {0, 0, 0}, {0, 1, 0},
             {1, 1, 1}, {1, 0, 1}, {0, 0, 1}, {1, 0, 1}, {0, 0, 1}, {0, 1, 0},
         };
+        const std::vector<std::array<int, 3>> register_plan = {
+            {0, 0, -1}, {0, 1, 0}, {1, 1, 0}, {1, 0, 0}, {1, 1, 1}, {0, 1, 1}, {0, 0, 1},
+            {1, 0, 1}, {0, 0, 1}, {0, 1, 0}, {0, 0, 0}, {1, 0, 0}, {0, 0, 0},
+        };
         std::vector<std::string> whens;
-        for (const auto& [data, clock, stored] : plan) {
+        for (const auto& [data, clock, stored] : pins.is_register ? register_plan : latch_plan) {
             Levels levels;
             for (const auto& pin : pins.data) levels[pin] = data;
             for (const auto& pin : pins.clocks) levels[pin] = clock;
@@ -919,7 +1065,7 @@ void latch_jobs(const Context& context, const CellRow& row, CellFigures& figures
             for (const auto& pin : pins.data) when += (when.empty() ? "" : "&") + std::string(data ? "" : "!") + pin;
             for (const auto& pin : pins.clocks) when += std::string("&") + (clock ? "" : "!") + pin;
             when += std::string("&") + (stored ? "" : "!") + pins.outputs.front();
-            whens.push_back(when);
+            whens.push_back(stored < 0 ? "" : when);
         }
         Bench bench(context, row, "pins", walk_waves(walk));
         const double step = 3e-9;
@@ -927,40 +1073,48 @@ void latch_jobs(const Context& context, const CellRow& row, CellFigures& figures
         leakage_walk(context, row, walk, whens, figures, lock, transients);
 
         // Passive energy over the slew grid: clocks toggle with the bit equal
-        // to the data, then data toggles while closed
+        // to the data, then data toggles while the clocks hold still. A
+        // register's data moves with its master open and again with it closed.
+        const QuietWalk plan = quiet_walk(pins.is_register);
         Walk quiet;
         quiet.pins = walk.pins;
-        for (const auto& [data, clock] : std::vector<std::pair<int, int>>{{0, 1}, {0, 0}, {0, 1}, {0, 0}, {1, 0}, {0, 0}}) {
+        for (const auto& [data, clock] : plan.steps) {
             Levels levels;
             for (const auto& pin : pins.data) levels[pin] = data;
             for (const auto& pin : pins.clocks) levels[pin] = clock;
             quiet.vectors.push_back(levels);
         }
         Bench passive_bench(context, row, "passive", walk_waves(quiet));
-        Table clock_rise(slew_index(), {}), clock_fall(slew_index(), {}), data_rise(slew_index(), {}), data_fall(slew_index(), {});
+        Table clock_rise(slew_index(), {}), clock_fall(slew_index(), {});
+        std::vector<std::pair<Table, Table>> data_tables(plan.data.size(), {Table(slew_index(), {}), Table(slew_index(), {})});
         const double vdd = context.corner.vdd;
         const double copies = static_cast<double>(pins.clocks.size());
         for (size_t i = 0; i < slew_index().size(); ++i) {
             const double ramp = ramp_of(slew_index()[i]) * kNs;
             const double quiet_step = ramp + 3e-9;
             const auto figures_of = run_walk(passive_bench, quiet, quiet_step, ramp, kLightLoad * kPf);
-            auto energy = [&](size_t k) {
-                const double window = quiet_step;
-                return drawn_energy(vdd, figures_of[k].supply_charge, figures_of[k].standing, window) / copies / kPf;
+            auto energy = [&](const std::vector<size_t>& indices) {
+                double sum = 0;
+                for (size_t k : indices) sum += drawn_energy(vdd, figures_of[k].supply_charge, figures_of[k].standing, quiet_step);
+                return sum / indices.size() / copies / kPf;
             };
-            clock_fall.at(i) = 0.5 * (energy(1) + energy(3));
-            clock_rise.at(i) = energy(2);
-            data_rise.at(i) = energy(4);
-            data_fall.at(i) = energy(5);
+            clock_fall.at(i) = energy(plan.clock_fall);
+            clock_rise.at(i) = energy(plan.clock_rise);
+            for (size_t d = 0; d < plan.data.size(); ++d) {
+                data_tables[d].first.at(i) = energy({plan.data[d].rise});
+                data_tables[d].second.at(i) = energy({plan.data[d].fall});
+            }
         }
         transients += bench.transients() + passive_bench.transients();
 
-        std::string closed;
-        for (const auto& pin : pins.clocks) closed += (closed.empty() ? "!" : "&!") + pin;
         std::lock_guard<std::mutex> guard(lock);
         store_capacitance(walk, steps, vdd, figures);
         for (const auto& pin : pins.clocks) figures.passive.push_back({pin, "", clock_rise, clock_fall});
-        for (const auto& pin : pins.data) figures.passive.push_back({pin, closed, data_rise, data_fall});
+        for (size_t d = 0; d < plan.data.size(); ++d) {
+            std::string when;
+            for (const auto& pin : pins.clocks) when += (when.empty() ? "" : "&") + std::string(plan.data[d].clock ? "" : "!") + pin;
+            for (const auto& pin : pins.data) figures.passive.push_back({pin, when, data_tables[d].first, data_tables[d].second});
+        }
     });
 
     if (pins.clocks.size() > 1) {
@@ -977,7 +1131,7 @@ void latch_jobs(const Context& context, const CellRow& row, CellFigures& figures
 std::vector<Job> cell_jobs(const Context& context, const CellRow& row, CellFigures& figures, std::mutex& lock) {
     std::vector<Job> jobs;
     if (row.kind == Kind::Combinational) comb_jobs(context, row, figures, lock, jobs);
-    if (row.kind == Kind::Latch) latch_jobs(context, row, figures, lock, jobs);
+    if (row.kind == Kind::Latch || row.kind == Kind::Register) latch_jobs(context, row, figures, lock, jobs);
     return jobs;
 }
 

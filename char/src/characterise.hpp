@@ -23,6 +23,13 @@ struct SideRun {
     EdgeTables fall;
 };
 
+// A guess at entry (i, j) from the entries before it: the one to the left
+// plus the step between the two above
+double grid_guess(const Table& table, size_t i, size_t j);
+
+// Point by point the larger entry of two tables on one grid
+Table larger_of(const Table& first, const Table& second);
+
 // Every entry from the side state with the longest delay, for each output edge
 void take_slowest(const std::vector<SideRun>& runs, EdgeTables& rise, EdgeTables& fall);
 

@@ -47,7 +47,7 @@ struct TimingArc {
 struct Constraint {
     std::string pin;
     std::string related;
-    std::string type;          // setup_falling, hold_falling
+    std::string type;          // setup_falling, hold_rising, ...
     Table rise;
     Table fall;
 };
@@ -55,6 +55,7 @@ struct Constraint {
 struct PulseWidth {
     std::string pin;
     Table high;                // index1: the pin's slew
+    Table low;                 // registers only
 };
 
 struct PassivePower {

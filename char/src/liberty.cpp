@@ -158,6 +158,7 @@ void input_pin(Writer& w, const CellFigures& cell, const std::string& pin) {
         w.quoted("related_pin", pin);
         w.attribute("timing_type", "min_pulse_width");
         w.table("rise_constraint", kWidthTemplate, pulse.high);
+        if (!pulse.low.values.empty()) w.table("fall_constraint", kWidthTemplate, pulse.low);
         w.close();
     }
     for (const auto& passive : cell.passive) {
@@ -225,6 +226,12 @@ void cell_group(Writer& w, const CellFigures& cell) {
         w.open("latch (IQ, IQN)");
         w.quoted("enable", cell.row.enable);
         w.quoted("data_in", cell.row.data_in);
+        w.close();
+    }
+    if (cell.row.kind == Kind::Register) {
+        w.open("ff (IQ, IQN)");
+        w.quoted("clocked_on", cell.row.enable);
+        w.quoted("next_state", cell.row.data_in);
         w.close();
     }
     for (const auto& output : cell.row.outputs) output_pin(w, cell, output);

@@ -24,4 +24,14 @@ struct SearchResult {
 SearchResult bracket_search(const std::function<bool(double)>& passes, double fail_end,
                             double pass_end, int steps, double tolerance);
 
+// The same search over [fail_end, pass_end], begun at `guess`. Steps of
+// `window`, then twice and four times as much, go out from the guess until
+// the outcome turns; then the bracket is halved. An end reached without the
+// outcome turning fails.
+SearchResult guided_search(const std::function<bool(double)>& passes, double fail_end, double pass_end,
+                           double guess, double window, double tolerance);
+
+// Halvings that bring `width` within `tolerance`
+int halvings(double width, double tolerance);
+
 }  // namespace jotile::characterise

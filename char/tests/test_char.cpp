@@ -75,6 +75,33 @@ void searches() {
         bracket_search(above, -1e-9, 1e-9, 10, 2e-12);
         return "";
     });
+    run("guided search finds a limit inside its window", [&]() -> std::string {
+        const auto found = guided_search(above, -1e-9, 1e-9, 0.13e-9, 50e-12, 6e-12);
+        if (found.value < limit || found.value - limit > 6e-12) return "value " + std::to_string(found.value);
+        return found.runs == 6 ? "" : "runs " + std::to_string(found.runs);
+    });
+    run("guided search with no limit below its guess fails", [&]() {
+        auto never = [](double) { return true; };
+        return throws<SearchError>([&]() { guided_search(never, -1e-9, 1e-9, 0.2e-9, 50e-12, 6e-12); }, "does not fail");
+    });
+    run("guided search with no limit above its guess fails", [&]() {
+        auto never = [](double) { return false; };
+        return throws<SearchError>([&]() { guided_search(never, -1e-9, 1e-9, 0.2e-9, 50e-12, 6e-12); }, "does not pass");
+    });
+    for (double guess : {limit - 51e-12, limit + 51e-12}) {
+        run("guided search finds a limit just outside its window, guess " + std::to_string(guess * 1e12) + " ps",
+            [&, guess]() -> std::string {
+                const auto found = guided_search(above, -1e-9, 1e-9, guess, 50e-12, 6e-12);
+                return found.value >= limit && found.value - limit <= 6e-12 ? "" : "value " + std::to_string(found.value);
+            });
+    }
+    run("guided search far from its guess widens its steps", [&]() -> std::string {
+        const auto found = guided_search(above, -1e-9, 1e-9, 0.98e-9, 50e-12, 6e-12);
+        return found.value >= limit && found.value - limit <= 6e-12 ? "" : "value " + std::to_string(found.value);
+    });
+    run("guided search with no limit in its range fails", [&]() {
+        return throws<SearchError>([&]() { guided_search(above, 0.5e-9, 1e-9, 0.7e-9, 50e-12, 6e-12); }, "does not fail");
+    });
     run("search counts its runs", [&]() -> std::string {
         int calls = 0;
         auto counted = [&](double lead) { ++calls; return lead >= limit; };
@@ -150,6 +177,45 @@ void slowest() {
 }
 
 // ---------------------------------------------------------------------------
+// Merged and guessed tables
+// ---------------------------------------------------------------------------
+void tables() {
+    auto pair = [](double first, double second) {
+        Table table({0.1, 0.2}, {0.1});
+        table.at(0) = first;
+        table.at(1) = second;
+        return table;
+    };
+    // Aligned against skewed setup, and a high pulse against a low one
+    run("larger of two tables, larger first", [&]() -> std::string {
+        const Table found = larger_of(pair(0.30, 0.10), pair(0.20, 0.15));
+        return found.at(0) == 0.30 && found.at(1) == 0.15 ? "" : "wrong entries";
+    });
+    run("larger of two tables, larger second", [&]() -> std::string {
+        const Table found = larger_of(pair(0.20, 0.15), pair(0.30, 0.10));
+        return found.at(0) == 0.30 && found.at(1) == 0.15 ? "" : "wrong entries";
+    });
+    run("tables of different grids do not merge", [&]() {
+        return throws<std::runtime_error>([&]() { larger_of(pair(0.1, 0.1), Table({0.1, 0.3}, {0.1})); }, "different grids");
+    });
+    run("an empty table does not merge", [&]() {
+        return throws<std::runtime_error>([&]() { larger_of(pair(0.1, 0.1), Table()); });
+    });
+    run("grid guess from the neighbours", []() -> std::string {
+        Table table({1, 2}, {1, 2});
+        table.at(0, 0) = 0.10;
+        table.at(0, 1) = 0.04;
+        table.at(1, 0) = 0.25;
+        if (std::fabs(grid_guess(table, 0, 1) - 0.10) > 1e-12) return "first row";
+        if (std::fabs(grid_guess(table, 1, 0) - 0.10) > 1e-12) return "first column";
+        return std::fabs(grid_guess(table, 1, 1) - 0.19) < 1e-12 ? "" : "inner point";
+    });
+    run("the first grid point has no guess", []() {
+        return throws<std::runtime_error>([]() { grid_guess(Table({1}, {1}), 0, 0); });
+    });
+}
+
+// ---------------------------------------------------------------------------
 // Functions and arcs
 // ---------------------------------------------------------------------------
 void functions() {
@@ -181,6 +247,12 @@ void functions() {
     run("inverter arc is negative", []() -> std::string {
         const auto states = sensitising_states(cell_row("jt_inv_1"), "Y", "A");
         return states.size() == 1 && states[0].second < 0 ? "" : "wrong";
+    });
+    run("the register is a register with one clock a copy", []() -> std::string {
+        const CellRow& row = cell_row("jt_dicedff_1");
+        if (row.kind != Kind::Register) return "not a register";
+        if (row.copies.size() != 2 || row.copies[1].data != "D1" || row.copies[1].clock != "CK1") return "copies wrong";
+        return row.enable == "(CK0*CK1)" && row.data_in == "(D0*D1)" ? "" : "clocked_on or next_state wrong";
     });
     run("an unknown cell fails", []() {
         return throws<std::runtime_error>([]() { cell_row("nokit_inv_1"); }, "no characterisation row");
@@ -226,6 +298,38 @@ void files() {
         const std::string text = liberty_text("x", corner("typ_1p20V_25C"), {cell});
         return text.find("values (\"0, 0\");") != std::string::npos ? "" : "1-D values not on one row";
     });
+    run("register Liberty: ff group, rising constraints and both pulse widths", []() -> std::string {
+        CellFigures cell;
+        cell.row = cell_row("jt_dicedff_1");
+        cell.area = 220.15;
+        for (const auto& pin : cell.row.inputs) cell.capacitance[pin] = {0.002, 0.002};
+        cell.leakage.push_back({"!D0&!D1&!CK0&!CK1&!Q0", 1e-10});
+        const Table grid(constraint_index(), constraint_index());
+        cell.constraints.push_back({"D0", "CK0", "setup_rising", grid, grid});
+        Table high(constraint_index(), {}), low(constraint_index(), {});
+        high.at(0) = 0.111;
+        low.at(0) = 0.222;
+        cell.pulses.push_back({"CK0", high, low});
+        const std::string text = liberty_text("x", corner("typ_1p20V_25C"), {cell});
+        if (text.find("ff (IQ, IQN) {") == std::string::npos) return "no ff group";
+        if (text.find("clocked_on : \"(CK0*CK1)\";") == std::string::npos) return "no clocked_on";
+        if (text.find("next_state : \"(D0*D1)\";") == std::string::npos) return "no next_state";
+        if (text.find("latch (") != std::string::npos) return "a latch group too";
+        if (text.find("timing_type : setup_rising;") == std::string::npos) return "no setup_rising";
+        const size_t rise = text.find("rise_constraint (width_template_4)");
+        const size_t fall = text.find("fall_constraint (width_template_4)");
+        if (rise == std::string::npos || fall == std::string::npos) return "a pulse width missing";
+        return text.find("0.111", rise) < fall && text.find("0.222", fall) != std::string::npos ? "" : "high and low exchanged";
+    });
+    run("a latch pulse has no low width", []() -> std::string {
+        CellFigures cell;
+        cell.row = cell_row("jt_dicelatch_1");
+        for (const auto& pin : cell.row.inputs) cell.capacitance[pin] = {0.002, 0.002};
+        cell.leakage.push_back({"G0", 1e-10});
+        cell.pulses.push_back({"G0", Table(constraint_index(), {}), Table()});
+        const std::string text = liberty_text("x", corner("typ_1p20V_25C"), {cell});
+        return text.find("fall_constraint (width_template_4)") == std::string::npos ? "" : "a low width written";
+    });
     run("a cell with no leakage state fails", []() {
         CellFigures cell;
         cell.row = cell_row("jt_inv_1");
@@ -264,6 +368,30 @@ void live(const std::string& netlists, const std::string& decks) {
         setting.stop = 2.5e-9;
         return throws<std::runtime_error>([&]() { bench.run(setting, {value_at("y", "Y", 1e-9)}); }, "overlaps");
     });
+    run("an edge ramp of its own that overlaps fails", [&]() {
+        if (!pdk_root) return std::string("PDK_ROOT is not set");
+        const Context context{corner("typ_1p20V_25C"), pdk_root, decks, netlists,
+                              (fs::temp_directory_path() / "jotile_char_tests" / "live").string()};
+        Bench bench(context, cell_row("jt_inv_1"), "edge_ramp", {{"A", 0, 2}});
+        Setting setting;
+        setting.ramps["A"] = 50e-12;
+        setting.times["A"] = {0.5e-9, 1.5e-9};
+        setting.edge_ramps["A"] = {0, 2.2e-9};
+        setting.stop = 4e-9;
+        return throws<std::runtime_error>([&]() { bench.run(setting, {value_at("y", "Y", 1e-9)}); }, "overlaps");
+    });
+    run("more edge ramps than toggles fail", [&]() {
+        if (!pdk_root) return std::string("PDK_ROOT is not set");
+        const Context context{corner("typ_1p20V_25C"), pdk_root, decks, netlists,
+                              (fs::temp_directory_path() / "jotile_char_tests" / "live").string()};
+        Bench bench(context, cell_row("jt_inv_1"), "edge_ramps", {{"A", 0, 2}});
+        Setting setting;
+        setting.ramps["A"] = 50e-12;
+        setting.times["A"] = {0.5e-9, 1.5e-9};
+        setting.edge_ramps["A"] = {50e-12, 50e-12, 50e-12};
+        setting.stop = 4e-9;
+        return throws<std::runtime_error>([&]() { bench.run(setting, {value_at("y", "Y", 1e-9)}); }, "more edge ramps");
+    });
     run("inverter delay at one point", [&]() -> std::string {
         if (!pdk_root) return "PDK_ROOT is not set";
         const Context context{corner("typ_1p20V_25C"), pdk_root, decks, netlists,
@@ -292,6 +420,7 @@ int main(int argc, char** argv) {
     searches();
     values();
     slowest();
+    tables();
     functions();
     files();
     live(fs::absolute(netlists).string(), fs::absolute(decks).string());

@@ -105,10 +105,12 @@ same benches as well.
 | jt_mux2_1 A0 to X, rise / fall  | 175 / 179 |   183 / 204 | 260 / 268 |     269 / 302 |
 | jt_dicelatch_1 D0 to Q0         | 359 / 382 |   277 / 246 | 565 / 598 |     417 / 373 |
 | jt_dicelatch_1 G0 to Q0         | 381 / 464 |   251 / 252 | 598 / 732 |     377 / 385 |
+| jt_dicedff_1 CK0 to Q0          | 530 / 517 |   260 / 247 | 840 / 821 |     388 / 375 |
 
-The kit figures are those of the kit's Liberty for sg13g2_inv_1, sg13g2_mux2_1 and
-sg13g2_dlhq_1. The latch rows are read from the committed Liberty of the stacked latch, while
-char/compare.rst was made before the stacks were added. Run through the same benches on their extracted netlists, these kit cells come
+The kit figures are those of the kit's Liberty for sg13g2_inv_1, sg13g2_mux2_1,
+sg13g2_dlhq_1 and sg13g2_dfrbpq_1. The latch and register rows are read from the committed
+Liberty, while char/compare.rst was made before the latch's stacks were added. Run through the
+same benches on their extracted netlists, these kit cells come
 within 0.87 to 1.05 times the kit's own delays at this point, and their setup times within 16 ps
 of its own. The latch has arcs from each data and each clock pin to both outputs, and setup
 and hold from each data pin to each clock pin, so that a late clock copy shows in timing. Its
@@ -116,6 +118,21 @@ setup is searched with the copies together and, for every pair of pins, with tha
 300 ps before the other. Where the skewed copies store the bit at the aligned setup, the aligned
 setup is written, and elsewhere the larger of the two. The Verilog specify blocks are written from
 the committed typical Liberty by char/specify.py (`make specify`).
+
+The register has rising_edge arcs from each clock pin to both outputs and no arc from its data.
+Setup and hold are given from each data pin to each clock pin, searched as for the latch with that
+clock rising 300 ps before the other, and a setup's push-out is counted from the last clock edge.
+The operating point can leave the closed slave at either bit, so every register bench starts with
+the clocks low and loads the slave with one quick rising edge before its own sequence. The least
+pulse width is given for the high phase (slave open) and the low phase (master open). The
+following table gives the register's constraints at 0.0186 ns on both pins, against the kit's
+Liberty for sg13g2_dfrbpq_1.
+
+| figure (ps)                         | typ         | kit typ     | slow        | kit slow    |
+|-------------------------------------|------------:|------------:|------------:|------------:|
+| setup D0 to CK0, rise / fall        | 199 / 176   | 112 / 112   | 327 / 289   | 191 / 178   |
+| hold D0 to CK0, rise / fall         | -84 / -118  | -59 / -34   | -128 / -202 | -98 / -49   |
+| least pulse width, high / low       | 309 / 367   | 93 / 131    | 512 / 594   | 144 / 214   |
 
 ## 3. Commands
 
