@@ -573,7 +573,8 @@ char/src/cells.cpp). The faults in the table below were found while those benche
        step out from it (guided_search in char/src/search.cpp), and the loading edges are
        quick at every clock slew. The register's setup jobs then took 298 and 315 runs, and
        `make lib` of all five cells took 2383 runs and 1384 s at typ_1p20V_25C and 2425 runs
-       and 1280 s at slow_1p08V_125C.
+       and 1280 s at slow_1p08V_125C. With the hold bench of T4 the register alone takes 1015
+       runs and 942 s at typ_1p20V_25C on two workers, and 1020 runs at slow_1p08V_125C.
      - tests of char/tests/test_char.cpp, signoff/pending (project:budget:register_lib)
    * - T3
      - The leakage of jotile-char, read after each state is held 1 us, is 0.96 to 1.31 times
@@ -585,13 +586,15 @@ char/src/cells.cpp). The faults in the table below were found while those benche
        factor of 2, and signoff arcs passes the three states it checks.
      - char/dff_check.py, tests/test_char_hand.py, leakage items of signoff arcs
    * - T4
-     - The hold bench loads the slave with the bit that the edge must keep, so a master that
-       the late data has half written still reads as held. Signoff starts from the other bit,
+     - The hold bench loaded the slave with the bit that the edge must keep, so a master that
+       the late data had half written still read as held. Signoff starts from the other bit,
        and at slow_1p08V_125C the falling-data holds of D0 and D1 at data slews of 0.516 and
-       1.263 ns fail 21 to 28 ps above the table.
+       1.263 ns failed 21 to 28 ps above the table.
      - high
-     - Open.
-     - hold items of signoff arcs, signoff/pending
+     - A register's hold bench loads the slave with the late data's bit, moves the data to
+       the kept bit, and judges the hold like a setup, by the push-out of the output's delay
+       from the last clock edge.
+     - hold items of signoff arcs at both corners
 
 The figures that signoff judges only in part were simulated again by char/dff_check.py, with
 plain decks on the extracted register. Each pulse width must write at 1.05 times its stated

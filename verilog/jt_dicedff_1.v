@@ -62,10 +62,10 @@ module jt_dicedff_1 (
         (posedge CK1 => (Q0 : (D0 & D1))) = (0.5302, 0.5173);
         (posedge CK0 => (Q1 : (D0 & D1))) = (0.4594, 0.5451);
         (posedge CK1 => (Q1 : (D0 & D1))) = (0.4594, 0.5451);
-        $setuphold(posedge CK0, D0, 0.5669, 0.4443);
-        $setuphold(posedge CK1, D0, 0.5669, 0.4443);
-        $setuphold(posedge CK0, D1, 0.5669, 0.4443);
-        $setuphold(posedge CK1, D1, 0.5669, 0.4443);
+        $setuphold(posedge CK0, D0, 0.5669, 0.4776);
+        $setuphold(posedge CK1, D0, 0.5669, 0.4776);
+        $setuphold(posedge CK0, D1, 0.5669, 0.4776);
+        $setuphold(posedge CK1, D1, 0.5669, 0.4776);
     endspecify
     // ---- end of generated specify block ----
 

@@ -579,11 +579,17 @@ struct Race {
 
 class RaceBench {
 public:
-    RaceBench(const Context& context, const CellRow& row, const std::string& task, int data_edge)
-        : pins_(latch_pins(row)), edge_(data_edge), vdd_(context.corner.vdd),
-          bench_(context, row, task, waves(latch_pins(row), data_edge)) {}
+    // A register's hold bench starts with the late data's bit in the slave,
+    // so that the edge must write the bit ahead of it. With the slave already
+    // at the kept bit, a half-written master would still read as held.
+    RaceBench(const Context& context, const CellRow& row, const std::string& task, int data_edge, bool hold = false)
+        : pins_(latch_pins(row)), edge_(data_edge), vdd_(context.corner.vdd), writes_old_(hold && pins_.is_register),
+          bench_(context, row, task, waves(latch_pins(row), data_edge, writes_old_)) {}
 
     int transients() const { return bench_.transients(); }
+
+    // Whether the outputs move in a race: always in a setup, and in a register's hold
+    bool switching(const Race& race) const { return !race.hold || writes_old_; }
 
     // Lead of the data before the closing clock: positive for a setup, and
     // for a hold the time after it (then negative leads)
@@ -595,11 +601,14 @@ public:
         // A register's master opens again, on a quick edge, once its slave holds the old bit
         const double reopen = loading_time(pins_) + quick_ramp() / 2 + kLead;
         const double begin = pins_.is_register ? reopen + quick_ramp() / 2 : 0.0;
-        const double close = begin + std::max({data_lead, early, 0.0}) + std::max(data_ramp, clock_ramp) / 2 + kLead;
+        double close = begin + std::max({data_lead, early, 0.0}) + std::max(data_ramp, clock_ramp) / 2 + kLead;
+        const double old_bit = begin + data_ramp / 2 + kLead;
+        if (writes_old_) close = std::max(close, old_bit + early + data_ramp + kLead);
         for (const auto& pin : pins_.data) {
             setting.ramps[pin] = data_ramp;
             const bool late = is_in(race.late_data, pin);
             setting.times[pin] = {close - (late ? data_lead : early)};
+            if (writes_old_) setting.times[pin].insert(setting.times[pin].begin(), old_bit);
         }
         for (const auto& pin : pins_.clocks) {
             setting.ramps[pin] = clock_ramp;
@@ -633,7 +642,7 @@ public:
         const double late = origin(setting, race);
         std::vector<Measure> measures;
         for (size_t k = 0; k < pins_.outputs.size(); ++k) {
-            measures.push_back(crossing("q" + std::to_string(k), pins_.outputs[k], 0.5 * vdd_, edge_ ? 1 : -1, first));
+            measures.push_back(crossing("q" + std::to_string(k), pins_.outputs[k], 0.5 * vdd_, written_bit(race) ? 1 : -1, first));
         }
         const auto values = bench_.run(setting, measures);
         double delay = 0;
@@ -645,7 +654,7 @@ public:
     // delay, and stays. Hold: the old bit stays, and no output moves off it by
     // more than kGlitch of the swing after the clock starts to move.
     bool passes(const Setting& setting, const Race& race, double reference) {
-        const double high = edge_ ? vdd_ : 0.0;      // rail of the new bit
+        const double high = written_bit(race) ? vdd_ : 0.0;      // rail of the bit the edge must leave
         std::vector<Measure> measures;
         const double late = origin(setting, race);
         const double falling = setting.times.at(race.early_clock).back() - setting.ramps.at(race.early_clock) / 2;
@@ -653,7 +662,7 @@ public:
             const std::string q = pins_.outputs[k];
             const std::string tag = "q" + std::to_string(k);
             measures.push_back(value_at(tag + "_end", q, setting.stop - 1e-12));
-            if (race.hold) {
+            if (!switching(race)) {
                 measures.push_back(extreme(tag + "_max", "max", q, falling, setting.stop));
                 measures.push_back(extreme(tag + "_min", "min", q, falling, setting.stop));
             } else {
@@ -663,8 +672,8 @@ public:
         const auto values = bench_.run(setting, measures);
         for (size_t k = 0; k < pins_.outputs.size(); ++k) {
             const std::string tag = "q" + std::to_string(k);
-            if (race.hold) {
-                const double old_rail = vdd_ - high;
+            if (!switching(race)) {
+                const double old_rail = high;
                 if (std::fabs(values.at(tag + "_end") - old_rail) > kRail * vdd_) return false;
                 const double moved = std::max(std::fabs(values.at(tag + "_max") - old_rail),
                                               std::fabs(values.at(tag + "_min") - old_rail));
@@ -678,9 +687,14 @@ public:
     }
 
 private:
-    static std::vector<PinWave> waves(const LatchPins& pins, int data_edge) {
+    // The data's bit after the race for a setup, before it for a hold
+    bool written_bit(const Race& race) const { return race.hold ? !edge_ : edge_; }
+
+    static std::vector<PinWave> waves(const LatchPins& pins, int data_edge, bool writes_old) {
         std::vector<PinWave> list;
-        for (const auto& pin : pins.data) list.push_back({pin, data_edge ? 0 : 1, 1});
+        for (const auto& pin : pins.data) {
+            list.push_back(writes_old ? PinWave{pin, data_edge ? 1 : 0, 2} : PinWave{pin, data_edge ? 0 : 1, 1});
+        }
         for (const auto& pin : pins.clocks) list.push_back(pins.is_register ? PinWave{pin, 0, 3} : PinWave{pin, 1, 1});
         return list;
     }
@@ -688,6 +702,7 @@ private:
     LatchPins pins_;
     int edge_;
     double vdd_;
+    bool writes_old_;
     Bench bench_;
 };
 
@@ -716,7 +731,7 @@ int search_steps(double width) { return halvings(width, kTolerance); }
 
 // The delay that a setup may push out, from the safe end
 double race_reference(RaceBench& bench, const Race& race, const RacePoint& point) {
-    if (race.hold) return 0;
+    if (!bench.switching(race)) return 0;
     return bench.reference_delay(bench.setting(race, point.safe, point.data_ramp, point.clock_ramp, point.early), race);
 }
 
@@ -991,7 +1006,7 @@ void latch_jobs(const Context& context, const CellRow& row, CellFigures& figures
     for (int edge : {1, 0}) {
         jobs.push_back([=, &context, &row, &figures, &lock](int& transients) {
             const std::string edge_name = edge ? "rise" : "fall";
-            RaceBench bench(context, row, "hold_" + edge_name, edge);
+            RaceBench bench(context, row, "hold_" + edge_name, edge, true);
             const Race aligned{pins.data, pins.clocks.front(), 0.0, true};
             const Table table = race_table(bench, aligned);
             transients += bench.transients();

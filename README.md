@@ -121,7 +121,9 @@ the committed typical Liberty by char/specify.py (`make specify`).
 
 The register has rising_edge arcs from each clock pin to both outputs and no arc from its data.
 Setup and hold are given from each data pin to each clock pin, searched as for the latch with that
-clock rising 300 ps before the other, and a setup's push-out is counted from the last clock edge.
+clock rising 300 ps before the other. Setup and hold both end where the output's delay from the
+last clock edge is pushed out by 10 %, and the hold bench starts with the late data's bit in the
+slave, so that the edge must write the bit it keeps.
 The operating point can leave the closed slave at either bit, so every register bench starts with
 the clocks low and loads the slave with one quick rising edge before its own sequence. The least
 pulse width is given for the high phase (slave open) and the low phase (master open). The
@@ -131,7 +133,7 @@ Liberty for sg13g2_dfrbpq_1.
 | figure (ps)                         | typ         | kit typ     | slow        | kit slow    |
 |-------------------------------------|------------:|------------:|------------:|------------:|
 | setup D0 to CK0, rise / fall        | 199 / 176   | 112 / 112   | 327 / 289   | 191 / 178   |
-| hold D0 to CK0, rise / fall         | -84 / -118  | -59 / -34   | -128 / -202 | -98 / -49   |
+| hold D0 to CK0, rise / fall         | -10 / -30   | -59 / -34   | 0 / -30     | -98 / -49   |
 | least pulse width, high / low       | 309 / 367   | 93 / 131    | 512 / 594   | 144 / 214   |
 
 ## 3. Commands
