@@ -12,7 +12,7 @@ PYTEST_PIN := pytest==8.3.4
 
 CORNERS    := typ_1p20V_25C slow_1p08V_125C
 comma      := ,
-CHAR_CELLS := jt_dicedff_1,jt_dicelatch_1,jt_mux2_1,jt_inv_1,jt_tap
+CHAR_CELLS := jt_dicelatch_1,jt_mux2_1,jt_inv_1,jt_tap
 
 .PHONY: all gds lef extract lib specify kit-compare test deps unit pytest-unit signoff pair-table seu-report clean
 

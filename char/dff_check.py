@@ -15,11 +15,10 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO / "char"))
 
 import specify  # noqa: E402
-from hand_check import CheckError, liberty_leakage, within  # noqa: E402
+from hand_check import LEAK_BAND, CheckError, liberty_leakage, within  # noqa: E402
 
 CELL       = "jt_dicedff_1"
 CORNERS    = {"typ_1p20V_25C": ("mos_tt", 1.2, 25), "slow_1p08V_125C": ("mos_ss", 1.08, 125)}
-LEAK_BAND    = (0.75, 1.33)  # a factor of 2 lies outside
 ENERGY_BAND  = (0.8, 1.25)
 SLEW         = 0.0186        # ns, first index of the width table
 LOAD         = 1e-15         # F on each output

@@ -545,6 +545,9 @@ With copies that disagree, the register keeps its bit. The 20 cases of tests/cas
 
 jt_dicedff_1 is characterised by the latch's benches with a register's edges (Kind::Register in
 char/src/cells.cpp). The faults in the table below were found while those benches were added.
+Their figures come from `make lib` with the register in CHAR_CELLS at commit cc17736, run with
+two workers while other benches shared the machine. The register is then left out of
+CHAR_CELLS, so the committed Liberty and the CI hold the other four cells only (T5).
 
 .. list-table::
    :header-rows: 1
@@ -582,9 +585,9 @@ char/src/cells.cpp). The faults in the table below were found while those benche
        (0.95 to 1.03 at slow_1p08V_125C). Stack midpoints that only leakage charges are still
        settling.
      - low
-     - Not fixed. char/dff_check.py holds the two within 0.75 to 1.33, which still fails a
-       factor of 2, and signoff arcs passes the three states it checks.
-     - char/dff_check.py, tests/test_char_hand.py, leakage items of signoff arcs
+     - Not fixed. char/dff_check.py holds the two within the 0.9 to 1.1 of char/hand_check.py,
+       which the typical corner misses. Signoff arcs passed the three states it checks.
+     - char/dff_check.py (listed miss in signoff/pending)
    * - T4
      - The hold bench loaded the slave with the bit that the edge must keep, so a master that
        the late data had half written still read as held. Signoff starts from the other bit,
@@ -595,6 +598,16 @@ char/src/cells.cpp). The faults in the table below were found while those benche
        the kept bit, and judges the hold like a setup, by the push-out of the output's delay
        from the last clock edge.
      - hold items of signoff arcs at both corners
+   * - T5
+     - With the register in CHAR_CELLS, `make lib` takes about 23 minutes a corner on two
+       workers, and the arcs check adds 98 items. The CI on two cores would then pass 60
+       minutes.
+     - high
+     - Open. The register stays out of CHAR_CELLS and the committed Liberty until its
+       characterisation is cheaper, and its Liberty items stand in signoff/pending with
+       the figures of the run above.
+     - signoff/pending (jotile:liberty:jt_dicedff_1/*, jotile:arcs:jt_dicedff_1/*,
+       project:budget:register_lib)
 
 The figures that signoff judges only in part were simulated again by char/dff_check.py, with
 plain decks on the extracted register. Each pulse width must write at 1.05 times its stated

@@ -104,11 +104,10 @@ def test_missing_cell_fails():
 
 
 # ----------------------------------------------------------------------------
-# Register states, pulse decks and the committed register Liberty
+# Register states and pulse decks
 # ----------------------------------------------------------------------------
 import dff_check  # noqa: E402
 
-DFF_EXTRACTED = REPO_DIR / "build" / "extracted" / "jt_dicedff_1.spice"
 
 
 @pytest.mark.parametrize("when, bits", [
@@ -147,11 +146,3 @@ def test_register_widths_read_high_then_low(tmp_path):
             'timing_type : min_pulse_width; rise_constraint (w) { ' + table.format(0.11) + ' } '
             'fall_constraint (w) { ' + table.format(0.22) + ' } } } } }')
     assert dff_check.liberty_widths(specify.parse(text)) == pytest.approx((0.11e-9, 0.22e-9))
-
-
-@pytest.mark.parametrize("when", ["!D0&!D1&!CK0&!CK1&!Q0", "D0&D1&CK0&CK1&Q0"])
-def test_register_leakage_against_operating_point(when):
-    library = specify.parse(LIB.read_text())
-    power = dff_check.leakage_power(DFF_EXTRACTED, "typ_1p20V_25C", when)
-    stated = hand_check.liberty_leakage(library, when, dff_check.CELL)
-    assert hand_check.within(stated, power, dff_check.LEAK_BAND)[1]
