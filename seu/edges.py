@@ -28,7 +28,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "char"))
 import hits                                     # noqa: E402
 import specify                                  # noqa: E402
 from deck_tools import fill_deck                # noqa: E402
-from hits import BenchError, Measure            # noqa: E402
+from hits import BenchError, Copy, Measure      # noqa: E402
+from hits import hit_measures, state_measures   # noqa: E402
 
 REPO_DIR = Path(__file__).resolve().parents[1]
 DECK     = REPO_DIR / "seu" / "decks" / "hit_copies.sp"
@@ -93,39 +94,6 @@ RAMP           = hits.EDGE       # 20 ps ramps; times are taken at their middle
 BEFORE         = hits.BEFORE
 TIME_STEP      = 10e-12
 EPSILON        = 1e-15
-
-
-@dataclass(frozen=True)
-class Copy:
-    """One copy of the cell in the deck: its struck sites and their charge."""
-    index: int
-    sites: tuple
-    charge: float
-    node: bool = False
-
-    @property
-    def site(self):
-        return self.sites[0]
-
-    @property
-    def key(self):
-        return f"k{self.index}"
-
-    @property
-    def instance(self):
-        return f"x{self.index}"
-
-    def net(self, name):
-        return f"{self.instance}.{name.lower()}"
-
-    def pin(self, name):
-        return f"{name.lower()}_{self.key}"
-
-    def sense(self, position=0):
-        return f"s{self.key}_{position}"
-
-    def source(self, position=0):
-        return f"vs{self.key}_{position}"
 
 
 def copies_of(cell, sites):
@@ -221,48 +189,26 @@ def liberty_timing(text, cell):
 # ----------------------------------------------------------------------------
 # Deck and runs
 # ----------------------------------------------------------------------------
-def write_deck(header, netlist, cell, copies):
+def write_deck(header, netlist, cell, copies, back=False):
     """Every copy on the same inputs, with one pulse source on each of its sites. A copy's
-    charge and each site's sense are parameters, so alterparam can change them."""
-    factor = 1 / (hits.TAU_FALL - hits.TAU_RISE)
-    params = [f"q{copy.key}={copy.charge:.6g} " + " ".join(f"{copy.sense(j)}=0" for j in range(len(copy.sites)))
-              for copy in copies]
+    charge and each site's sense are parameters, so alterparam can change them. With back,
+    the clocks return to their first level at tback."""
     data = [f"V{pin} {pin} 0 pwl(0 {{(1-bit)*vdd}} {{tchange-{RAMP / 2:.6g}}} {{(1-bit)*vdd}} "
             f"{{tchange+{RAMP / 2:.6g}}} {{bit*vdd}})" for pin in cell.data]
     before, after = ("vdd", "0") if cell.open_level else ("0", "vdd")
-    clocks = [f"V{pin} {pin} 0 pwl(0 {before} {{tedge-{RAMP / 2:.6g}}} {before} "
-              f"{{tedge+{RAMP / 2:.6g}}} {after})" for pin in cell.clocks]
-    lines = []
-    for copy in copies:
-        ports = [pin if pin in cell.data or pin in cell.clocks else
-                 ("VDD" if pin == "VDD" else "0" if pin == "VSS" else copy.pin(pin)) for pin in cell.ports]
-        lines += [f"* {copy.key}: {' '.join(copy.sites)}",
-                  f"X{copy.index} {' '.join(ports)} {cell.name}"]
-        for j, site in enumerate(copy.sites):
-            lines += [f"I{copy.key}_{j} 0 h{copy.key}_{j} exp(0 {{{copy.sense(j)}*q{copy.key}*{factor:.9g}}} {{thit}} "
-                      f"{hits.TAU_RISE:.6g} {{thit}} {hits.TAU_FALL:.6g})",
-                      f"V{copy.source(j)[1:]} h{copy.key}_{j} {copy.net(site)} 0"]
+    ramp = f"{RAMP / 2:.6g}"
+    tail = f" {{tback-{ramp}}} {after} {{tback+{ramp}}} {before}" if back else ""
+    clocks = [f"V{pin} {pin} 0 pwl(0 {before} {{tedge-{ramp}}} {before} "
+              f"{{tedge+{ramp}}} {after}{tail})" for pin in cell.clocks]
+    params = ([".param tback=1n"] if back else []) + hits.copy_params(copies)
     fields = {"HEADER": str(header), "NETLIST": str(netlist), "CELL": cell.name,
-              "SENSES": "\n".join(f".param {line}" for line in params), "DATA": "\n".join(data),
-              "CLOCKS": "\n".join(clocks), "COPIES": "\n".join(lines)}
+              "SENSES": "\n".join(params), "DATA": "\n".join(data),
+              "CLOCKS": "\n".join(clocks), "COPIES": "\n".join(hits.copy_lines(cell, copies))}
     return fill_deck(DECK, fields, BenchError)
-
-
-def state_measures(cell, copy, when, at):
-    measures = [Measure(f"{node.lower()}_{copy.key}_{when}", "at", copy.net(node), at) for node in cell.nodes]
-    return measures + [Measure(f"{pin.lower()}_{copy.key}_{when}", "at", copy.pin(pin), at)
-                       for pin in cell.outputs]
 
 
 def output_measures(cell, copy, when, at):
     return [Measure(f"{pin.lower()}_{copy.key}_{when}", "at", copy.pin(pin), at) for pin in cell.outputs]
-
-
-def hit_measures(copy, hit, stop):
-    return [Measure(f"hit_{copy.key}_before", "at", copy.net(copy.site), hit - BEFORE),
-            Measure(f"hit_{copy.key}_max", "max", copy.net(copy.site), hit, stop),
-            Measure(f"hit_{copy.key}_min", "min", copy.net(copy.site), hit, stop),
-            Measure(f"hit_{copy.key}_charge", "charge", copy.source(), 0.0, stop)]
 
 
 def params(bit, times, hit, senses):

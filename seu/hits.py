@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ============================================================================
-# hits.py  DICE latch single-hit bench and ngspice sessions
+# hits.py  single-hit bench of the storage cells, ngspice sessions
 # ============================================================================
-"""usage: hits.py latch --netlist FILE --header FILE --dir DIR --vdd V"""
+"""usage: hits.py [--cell CELL] --netlist FILE --header FILE --dir DIR --vdd V"""
 import argparse
 import math
 import os
@@ -19,13 +19,7 @@ from pathlib import Path
 from deck_tools import fill_deck
 
 REPO_DIR = Path(__file__).resolve().parents[1]
-DECK     = REPO_DIR / "seu" / "decks" / "hit_latch.sp"
-CELL     = "jt_dicelatch_1"
-PORTS    = ("D0", "D1", "G0", "G1", "Q0", "Q1", "VDD", "VSS")
-NODES    = ("A", "B", "C", "D")
-BUFFERS  = ("DB0", "DB1", "GB0", "GBB0", "GB1", "GBB1")
-SITES    = NODES + BUFFERS
-OUTPUTS  = ("Q0", "Q1")
+DECK     = REPO_DIR / "seu" / "decks" / "hit_cell.sp"
 BITS     = (0, 1)
 
 # Pulse
@@ -34,20 +28,17 @@ TAU_RISE         = 10e-12
 TAU_FALL         = 200e-12
 CHARGE_TOLERANCE = 0.01
 
-# Stimulus, closed and open hits
-EDGE           = 20e-12
-DATA_START     = 0.1e-9
-CLOSE_WRITE    = 0.6e-9
-DATA_OPPOSITE  = 0.9e-9
-HIT_START      = 1.5e-9
-CLOSE_OPEN     = 2.9e-9
-DATA_OPEN      = 3.2e-9
-CHECK          = 4.5e-9
-BEFORE         = 10e-12
-RAIL_FRACTION  = 0.10
-MIN_SWING      = 0.3
+# Stimulus and decisions
+EDGE          = 20e-12
+HIT_START     = 1.5e-9
+CHECK         = 4.5e-9
+BEFORE        = 10e-12
+RAIL_FRACTION = 0.10
+MIN_SWING     = 0.3
 
-# Simulator
+# Simulator. One copy a deck struck site after site is the fastest here: a
+# transient of ten latch copies took 19 s, against 1.2 s for one copy.
+COPIES        = 1
 WORKERS       = 2
 NGSPICE       = "ngspice"
 COMMAND_LIMIT = 600
@@ -58,6 +49,91 @@ VALUE_LINE    = re.compile(r"^value:\s+(\S+)\s+(\S+)\s*$")
 
 class BenchError(Exception):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+# Waves are (time, level) steps from time 0, each ramp EDGE long from its
+# time. A data level of 1 is the stored bit and 0 its opposite; clock levels
+# are absolute.
+@dataclass(frozen=True)
+class HitPhase:
+    name: str
+    data: tuple
+    clocks: tuple
+    follows: tuple = ()      # latches open to the data pins at the hit and the check
+    hit: float = HIT_START
+    check: float = CHECK
+
+    def data_level(self, at):
+        level = self.data[0][1]
+        for time_, next_level in self.data[1:]:
+            if at >= time_ + EDGE:
+                level = next_level
+        return level
+
+
+@dataclass(frozen=True)
+class HitCell:
+    name: str
+    ports: tuple
+    data: tuple
+    clocks: tuple
+    nodes: dict              # memory node: (latch, 1 if it holds the stored bit, 0 if its complement)
+    buffers: tuple
+    outputs: tuple
+    phases: tuple
+
+    @property
+    def sites(self):
+        return tuple(self.nodes) + self.buffers
+
+    def expected(self, phase, bit, at):
+        """Level of every node and output for a stored bit. A latch that follows the data
+        pins carries their value, which is no flip."""
+        levels = {}
+        for node, (latch, polarity) in self.nodes.items():
+            value = bit if latch not in phase.follows or phase.data_level(at) else 1 - bit
+            levels[node] = value if polarity else 1 - value
+        levels.update({pin: bit for pin in self.outputs})
+        return levels
+
+
+# The latch holds while G is low. The register's master is open while CK is
+# low and its slave while CK is high. Both of its phases write the bit on a
+# rising edge and turn the data while the holding latch is closed. The hit
+# waits 1.3 ns after CK falls, because the open master takes about 0.55 ns
+# at typ_1p20V_25C to follow the data and longer at slow_1p08V_125C.
+LATCH = HitCell(
+    name="jt_dicelatch_1",
+    ports=("D0", "D1", "G0", "G1", "Q0", "Q1", "VDD", "VSS"),
+    data=("D0", "D1"),
+    clocks=("G0", "G1"),
+    nodes={"A": ("latch", 1), "B": ("latch", 0), "C": ("latch", 1), "D": ("latch", 0)},
+    buffers=("DB0", "DB1", "GB0", "GBB0", "GB1", "GBB1"),
+    outputs=("Q0", "Q1"),
+    phases=(HitPhase("closed", data=((0, 1), (0.9e-9, 0)), clocks=((0, 1), (0.6e-9, 0))),
+            HitPhase("open",   data=((0, 1), (3.2e-9, 0)), clocks=((0, 1), (2.9e-9, 0)))))
+
+REGISTER = HitCell(
+    name="jt_dicedff_1",
+    ports=("D0", "D1", "CK0", "CK1", "Q0", "Q1", "VDD", "VSS"),
+    data=("D0", "D1"),
+    clocks=("CK0", "CK1"),
+    nodes={"MA": ("master", 1), "MB": ("master", 0), "MC": ("master", 1), "MD": ("master", 0),
+           "SA": ("slave", 1),  "SB": ("slave", 0),  "SC": ("slave", 1),  "SD": ("slave", 0)},
+    buffers=("DB0", "DB1", "CKB0", "CKBB0", "CKB1", "CKBB1"),
+    outputs=("Q0", "Q1"),
+    phases=(HitPhase("ck_low",  data=((0, 1), (0.9e-9, 0)), clocks=((0, 0), (0.3e-9, 1), (1.2e-9, 0)),
+                     follows=("master",), hit=2.5e-9, check=5.5e-9),
+            HitPhase("ck_high", data=((0, 1), (0.9e-9, 0)), clocks=((0, 0), (0.3e-9, 1)),
+                     hit=2.5e-9, check=5.5e-9)))
+
+CELLS   = {cell.name: cell for cell in (LATCH, REGISTER)}
+CELL    = LATCH.name
+PORTS   = LATCH.ports
+OUTPUTS = LATCH.outputs
 
 
 # ----------------------------------------------------------------------------
@@ -115,11 +191,6 @@ def pulse_amplitude(charge=CHARGE, tau_rise=TAU_RISE, tau_fall=TAU_FALL):
     if not 0 < tau_rise < tau_fall:
         raise BenchError(f"time constants {tau_rise:g} and {tau_fall:g} are not rising")
     return charge / (tau_fall - tau_rise)
-
-
-def state_nodes(bit):
-    """A to D, Q0 and Q1 for a stored bit."""
-    return {"A": bit, "B": 1 - bit, "C": bit, "D": 1 - bit, "Q0": bit, "Q1": bit}
 
 
 # ----------------------------------------------------------------------------
@@ -243,106 +314,106 @@ def read_values(output, names):
 
 
 # ----------------------------------------------------------------------------
-# Decks and runs
+# Decks
 # ----------------------------------------------------------------------------
-def probe(site):
-    return f"x1.{site.lower()}"
+@dataclass(frozen=True)
+class Copy:
+    """One copy of the cell in a deck: its struck sites and their charge."""
+    index: int
+    sites: tuple
+    charge: float
+    node: bool = False
+
+    @property
+    def site(self):
+        return self.sites[0]
+
+    @property
+    def key(self):
+        return f"k{self.index}"
+
+    @property
+    def instance(self):
+        return f"x{self.index}"
+
+    def net(self, name):
+        return f"{self.instance}.{name.lower()}"
+
+    def pin(self, name):
+        return f"{name.lower()}_{self.key}"
+
+    def sense(self, position=0):
+        return f"s{self.key}_{position}"
+
+    def source(self, position=0):
+        return f"vs{self.key}_{position}"
 
 
-def source(site):
-    return f"vs{site.lower()}"
+def copy_params(copies):
+    """A charge for each copy and a sense for each of its sites, for alterparam."""
+    return [f".param q{copy.key}={copy.charge:.6g} " + " ".join(f"{copy.sense(j)}=0" for j in range(len(copy.sites)))
+            for copy in copies]
 
 
-def write_deck(header, netlist, sites):
-    senses = " ".join(f"s{site.lower()}=0" for site in sites)
-    sources = []
-    for site in sites:
-        key = site.lower()
-        sources += [f"I{key} 0 h{key} exp(0 {{s{key}*amp}} {{thit}} {TAU_RISE:.6g} {{thit}} {TAU_FALL:.6g})",
-                    f"V{source(site)[1:]} h{key} {probe(site)} 0"]
+def copy_lines(cell, copies):
+    """Every copy on the shared data and clock pins with its own outputs, and one pulse
+    source on each of its sites."""
+    factor = 1 / (TAU_FALL - TAU_RISE)
+    lines = []
+    for copy in copies:
+        ports = [pin if pin in cell.data or pin in cell.clocks else
+                 ("VDD" if pin == "VDD" else "0" if pin == "VSS" else copy.pin(pin)) for pin in cell.ports]
+        lines += [f"* {copy.key}: {' '.join(copy.sites)}",
+                  f"X{copy.index} {' '.join(ports)} {cell.name}"]
+        for j, site in enumerate(copy.sites):
+            lines += [f"I{copy.key}_{j} 0 h{copy.key}_{j} exp(0 {{{copy.sense(j)}*q{copy.key}*{factor:.9g}}} {{thit}} "
+                      f"{TAU_RISE:.6g} {{thit}} {TAU_FALL:.6g})",
+                      f"V{copy.source(j)[1:]} h{copy.key}_{j} {copy.net(site)} 0"]
+    return lines
+
+
+def wave(steps, level):
+    """pwl of (time, level) steps, each ramping over EDGE from its time."""
+    points = [f"0 {level(steps[0][1])}"]
+    for (at, new), (_, old) in zip(steps[1:], steps):
+        points += [f"{at:.6g} {level(old)}", f"{at + EDGE:.6g} {level(new)}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def write_deck(header, netlist, cell, phase, bit, copies):
+    def data(level):
+        return "{vdd}" if (bit if level else 1 - bit) else "0"
+
+    def clock(level):
+        return "{vdd}" if level else "0"
+
+    sources = [f"V{pin} {pin} 0 {wave(phase.data, data)}" for pin in cell.data]
+    sources += [f"V{pin} {pin} 0 {wave(phase.clocks, clock)}" for pin in cell.clocks]
     fields = {
-        "HEADER":   str(header),
-        "NETLIST":  str(netlist),
-        "CELL":     CELL,
-        "EDGE":     f"{EDGE:.6g}",
-        "TAU_RISE": f"{TAU_RISE:.6g}",
-        "TAU_FALL": f"{TAU_FALL:.6g}",
-        "SENSES":   f".param {senses}" if senses else "",
-        "SOURCES":  "\n".join(sources),
+        "HEADER":  str(header),
+        "NETLIST": str(netlist),
+        "CELL":    cell.name,
+        "PHASE":   f"{phase.name}, stored {bit}",
+        "HIT":     f"{phase.hit:.6g}",
+        "SENSES":  "\n".join(copy_params(copies)),
+        "SOURCES": "\n".join(sources),
+        "COPIES":  "\n".join(copy_lines(cell, copies)),
     }
     return fill_deck(DECK, fields, BenchError)
 
 
-@dataclass
-class Run:
-    """One hit: stimulus, struck sites with their senses, and the result."""
-    bench: str
-    site: str
-    bit: int
-    phase: str
-    charge: float
-    senses: dict
-    hit: float
-    check: float
-    expected: int
-    params: dict = field(default_factory=dict)
-    values: dict = field(default_factory=dict)
-
-    @property
-    def struck(self):
-        return tuple(self.senses)
+def state_measures(cell, copy, when, at):
+    measures = [Measure(f"{node.lower()}_{copy.key}_{when}", "at", copy.net(node), at) for node in cell.nodes]
+    return measures + [Measure(f"{pin.lower()}_{copy.key}_{when}", "at", copy.pin(pin), at)
+                       for pin in cell.outputs]
 
 
-def stimulus(phase, bit, hit=HIT_START):
-    """Parameters and check time of a closed or open run for a stored bit."""
-    if phase == "closed":
-        return {"d1a": bit, "d1b": bit, "d1c": 1 - bit, "t1": DATA_START, "t2": DATA_OPPOSITE,
-                "g": 1, "tclose": CLOSE_WRITE, "thit": hit}, CHECK
-    if phase == "open":
-        return {"d1a": bit, "d1b": bit, "d1c": 1 - bit, "t1": DATA_START, "t2": DATA_OPEN,
-                "g": 1, "tclose": CLOSE_OPEN, "thit": hit}, CHECK
-    raise BenchError(f"unknown phase {phase}")
-
-
-def state_measures(when, at):
-    return [Measure(f"{node.lower()}_{when}", "at", probe(node) if node in NODES else node.lower(), at)
-            for node in NODES + OUTPUTS]
-
-
-def hit_measures(sites, hit, check):
-    measures = []
-    for site in sites:
-        key = "hit_" + site.lower()
-        measures += [Measure(f"{key}_before", "at", probe(site), hit - BEFORE),
-                     Measure(f"{key}_max", "max", probe(site), hit, check),
-                     Measure(f"{key}_min", "min", probe(site), hit, check),
-                     Measure(f"{key}_charge", "charge", source(site), 0.0, check)]
-    return measures
-
-
-def simulate(session, run, sites):
-    """Fill in run.values; every site of the deck gets its sense, zero where not struck."""
-    params, check = stimulus(run.phase, run.expected, run.hit)
-    params["q"] = run.charge
-    for site in sites:
-        params[f"s{site.lower()}"] = run.senses.get(site, 0)
-    run.params = params
-    measures = hit_measures(run.struck, run.hit, check) + state_measures("end", check)
-    measures += state_measures("before", run.hit - BEFORE)
-    run.values = session.run(params, check + 0.1e-9, measures)
-    return run
-
-
-def reference(session, phase, bit, sites, probes, times):
-    """Voltages of the probed sites at the given times, with every pulse of the deck off."""
-    params, check = stimulus(phase, bit)
-    params["q"] = 0.0
-    params.update({f"s{site.lower()}": 0 for site in sites})
-    measures = [Measure(f"{site.lower()}_at{index}", "at", probe(site), at)
-                for index, at in enumerate(times) for site in probes]
-    measures += state_measures("end", check)
-    values = session.run(params, check + 0.1e-9, measures)
-    return {(site, index): values[f"{site.lower()}_at{index}"] for index in range(len(times)) for site in probes}, values
+def hit_measures(copy, hit, stop, position=0):
+    net = copy.net(copy.sites[position])
+    return [Measure(f"hit_{copy.key}_before", "at", net, hit - BEFORE),
+            Measure(f"hit_{copy.key}_max", "max", net, hit, stop),
+            Measure(f"hit_{copy.key}_min", "min", net, hit, stop),
+            Measure(f"hit_{copy.key}_charge", "charge", copy.source(position), 0.0, stop)]
 
 
 # ----------------------------------------------------------------------------
@@ -363,25 +434,42 @@ def sense(voltage, vdd):
     return 1 if voltage < vdd / 2 else -1
 
 
-def held(values, when, bit, vdd):
-    """Nodes that are off their rail or at the wrong one, for a stored bit."""
-    expected = state_nodes(bit)
+@dataclass
+class Hit:
+    """One struck site of a copy: the phase, stored bit and sense of its pulse, and the run's values."""
+    copy: Copy
+    position: int
+    phase: HitPhase
+    bit: int
+    sense: int
+    values: dict
+
+    @property
+    def site(self):
+        return self.copy.sites[self.position]
+
+    @property
+    def before(self):
+        return self.values[f"hit_{self.copy.key}_before"]
+
+    @property
+    def swing(self):
+        key = f"hit_{self.copy.key}"
+        return max(self.values[f"{key}_max"] - self.before, self.before - self.values[f"{key}_min"])
+
+    @property
+    def charge_error(self):
+        return abs(abs(self.values[f"hit_{self.copy.key}_charge"]) - self.copy.charge) / self.copy.charge
+
+
+def off_levels(hit, when, levels, vdd):
+    """Nodes and outputs off their rail or at the wrong one."""
     wrong = []
-    for node in NODES + OUTPUTS:
-        level = rail(values[f"{node.lower()}_{when}"], vdd)
-        if level != expected[node]:
-            wrong.append(node if level is not None else f"{node}?")
+    for name, level in levels.items():
+        found = rail(hit.values[f"{name.lower()}_{hit.copy.key}_{when}"], vdd)
+        if found != level:
+            wrong.append(name if found is not None else f"{name}?")
     return wrong
-
-
-def swing(values, site):
-    key = "hit_" + site.lower()
-    before = values[f"{key}_before"]
-    return max(values[f"{key}_max"] - before, before - values[f"{key}_min"])
-
-
-def charge_error(values, site, charge):
-    return abs(abs(values[f"hit_{site.lower()}_charge"]) - charge) / charge
 
 
 @dataclass
@@ -391,43 +479,42 @@ class Verdict:
     notes: list
 
 
-def judge(run, vdd):
-    """Flip and soundness of one run. A flip is any node or output off its value at the end,
-    undecided levels included; a site is unsound when it starts off a rail or swings too little."""
+def judge(cell, hit, vdd):
+    """Flip and soundness of one hit. A flip is any node or output off its level before the
+    pulse or at the check, undecided levels included; a site is unsound when it starts off a
+    rail, on the side its pulse pushes toward, or swings too little."""
     notes = []
     sound = True
-    for site in run.struck:
-        before = run.values[f"hit_{site.lower()}_before"]
-        if rail(before, vdd) is None:
-            sound = False
-            notes.append(f"{site} starts at {before:.3f} V, off a rail")
-        if sense(before, vdd) != run.senses[site]:
-            sound = False
-            notes.append(f"{site} is not on the side it held with no pulse")
-        if run.charge >= CHARGE and swing(run.values, site) < MIN_SWING:
-            sound = False
-            notes.append(f"{site} moves {swing(run.values, site):.3f} V, under {MIN_SWING} V")
-        error = charge_error(run.values, site, run.charge)
-        if error > CHARGE_TOLERANCE:
-            raise BenchError(f"{run.bench} {site}: the pulse carried "
-                             f"{abs(run.values['hit_' + site.lower() + '_charge']) * 1e15:.3f} fC, not "
-                             f"{run.charge * 1e15:.3f} fC")
-    if "a_before" in run.values:
-        wrong = held(run.values, "before", run.bit, vdd)
-        if wrong:
-            notes.append(f"does not hold {run.bit} before the pulse ({' '.join(wrong)})")
-            return Verdict(True, sound, notes)
-    wrong = held(run.values, "end", run.expected, vdd)
+    site, phase = hit.site, hit.phase
+    if rail(hit.before, vdd) is None:
+        sound = False
+        notes.append(f"{site} starts at {hit.before:.3f} V, off a rail")
+    if sense(hit.before, vdd) != hit.sense:
+        sound = False
+        notes.append(f"{site} is not on the side it held with no pulse")
+    if hit.copy.charge >= CHARGE and hit.swing < MIN_SWING:
+        sound = False
+        notes.append(f"{site} moves {hit.swing:.3f} V, under {MIN_SWING} V")
+    if hit.charge_error > CHARGE_TOLERANCE:
+        raise BenchError(f"{cell.name} {site}: the pulse carried "
+                         f"{abs(hit.values[f'hit_{hit.copy.key}_charge']) * 1e15:.3f} fC, not "
+                         f"{hit.copy.charge * 1e15:.3f} fC")
+    wrong = off_levels(hit, "before", cell.expected(phase, hit.bit, phase.hit - BEFORE), vdd)
     if wrong:
-        notes.append(f"ends off {run.expected} ({' '.join(wrong)})")
+        notes.append(f"does not hold {hit.bit} before the pulse ({' '.join(wrong)})")
+        return Verdict(True, sound, notes)
+    wrong = off_levels(hit, "end", cell.expected(phase, hit.bit, phase.check), vdd)
+    if wrong:
+        notes.append(f"ends off {hit.bit} ({' '.join(wrong)})")
     return Verdict(bool(wrong), sound, notes)
 
 
 # ----------------------------------------------------------------------------
-# Benches
+# Bench
 # ----------------------------------------------------------------------------
 @dataclass
 class Context:
+    cell: HitCell
     header: Path
     netlist: Path
     folder: Path
@@ -437,9 +524,6 @@ class Context:
     missing: tuple
     transients: int = 0
     lock: threading.Lock = field(default_factory=threading.Lock)
-
-    def session(self, name):
-        return Session(self.folder / name, write_deck(self.header, self.netlist, self.sites), self.pdk_root)
 
     def count(self, session):
         with self.lock:
@@ -452,47 +536,69 @@ def in_parallel(jobs):
         return [future.result() for future in futures]
 
 
-def hold_senses(context, session, phase, bit, probes):
-    """Sense of each site from its voltage just before the pulse time, with no pulse."""
-    values, _ = reference(session, phase, bit, context.sites, probes, [HIT_START - BEFORE])
-    return {site: sense(values[(site, 0)], context.vdd) for site in probes}
-
-
-def latch_job(context, phase, bit):
-    session = context.session(f"latch_{phase}_{bit}")
+def phase_job(context, phase, bit):
+    """One deck of copies with a pulse source on every site. A run with no pulse gives each
+    site's sense, then each run strikes every copy on a site of its own."""
+    cell, sites = context.cell, context.sites
+    copies = [Copy(index + 1, sites, CHARGE) for index in range(min(COPIES, len(sites)))]
+    deck = write_deck(context.header, context.netlist, cell, phase, bit, copies)
+    session = Session(context.folder / f"{phase.name}_{bit}", deck, context.pdk_root)
+    stop = phase.check + 0.1e-9
+    quiet = {copy.sense(position): 0 for copy in copies for position in range(len(sites))}
     try:
-        senses = hold_senses(context, session, phase, bit, context.sites)
-        runs = []
-        for site in context.sites:
-            run = Run("seu_latch", site, bit, phase, CHARGE, {site: senses[site]}, HIT_START, CHECK, bit)
-            runs.append(simulate(session, run, context.sites))
-        return runs
+        probes = [Measure(f"ref_{site.lower()}", "at", copies[0].net(site), phase.hit - BEFORE) for site in sites]
+        reference = session.run(quiet, stop, probes)
+        senses = [sense(reference[f"ref_{site.lower()}"], context.vdd) for site in sites]
+        results = []
+        for start in range(0, len(sites), len(copies)):
+            struck = list(zip(copies, range(start, min(start + len(copies), len(sites)))))
+            params = dict(quiet)
+            measures = []
+            for copy, position in struck:
+                params[copy.sense(position)] = senses[position]
+                measures += hit_measures(copy, phase.hit, phase.check, position)
+                measures += state_measures(cell, copy, "before", phase.hit - BEFORE)
+                measures += state_measures(cell, copy, "end", phase.check)
+            values = session.run(params, stop, measures)
+            results += [Hit(copy, position, phase, bit, senses[position], values) for copy, position in struck]
+        return results
     finally:
         session.close()
         context.count(session)
 
 
-def bench_latch(context):
-    jobs = [lambda phase=phase, bit=bit: latch_job(context, phase, bit)
-            for phase in ("closed", "open") for bit in BITS]
-    runs = [run for group in in_parallel(jobs) for run in group]
+def figures(cell, results, missing, vdd):
+    """Print every hit and return the bench figures. A missing site counts as a bad site."""
     flips = 0
-    unsound = len(context.missing)
+    unsound = len(missing)
     worst_charge = 0.0
-    print(f"    {'site':5} {'stored':6} {'phase':6} {'before':>7} {'swing':>6} {'flip':4}  notes")
-    for site in context.missing:
-        print(f"hit {site:5} {'-':6} {'-':6} {'-':>7} {'-':>6} {'-':4}  missing from the netlist, not hit")
-    for run in runs:
-        verdict = judge(run, context.vdd)
+    print(f"    {'site':5} {'stored':6} {'phase':7} {'before':>7} {'swing':>6} {'flip':4}  notes")
+    for site in missing:
+        print(f"hit {site:5} {'-':6} {'-':7} {'-':>7} {'-':>6} {'-':4}  missing from the netlist, not hit")
+    for hit in results:
+        verdict = judge(cell, hit, vdd)
         flips += verdict.flip
         unsound += not verdict.sound
-        worst_charge = max(worst_charge, charge_error(run.values, run.site, run.charge))
-        print(f"hit {run.site:5} {run.bit:<6} {run.phase:6} {run.values['hit_' + run.site.lower() + '_before']:7.3f} "
-              f"{swing(run.values, run.site):6.3f} {'yes' if verdict.flip else 'no':4}  {'; '.join(verdict.notes)}")
+        worst_charge = max(worst_charge, hit.charge_error)
+        print(f"hit {hit.site:5} {hit.bit:<6} {hit.phase.name:7} {hit.before:7.3f} {hit.swing:6.3f} "
+              f"{'yes' if verdict.flip else 'no':4}  {'; '.join(verdict.notes)}")
     return {"single_hit_flips": flips, "bad_sites": unsound, "charge_error_pct": worst_charge * 100}
 
 
-BENCHES = {"latch": bench_latch}
+def bench(context):
+    jobs = [lambda phase=phase, bit=bit: phase_job(context, phase, bit)
+            for phase in context.cell.phases for bit in BITS]
+    results = [hit for group in in_parallel(jobs) for hit in group]
+    return figures(context.cell, results, context.missing, context.vdd)
+
+
+def split_sites(cell, nets):
+    """Sites of the cell that are nets of the netlist, and those that are not."""
+    present = tuple(site for site in cell.sites if site.lower() in nets)
+    missing = tuple(site for site in cell.sites if site.lower() not in nets)
+    if not present:
+        raise BenchError(f"no hit site of {cell.name} is in the netlist")
+    return present, missing
 
 
 # ----------------------------------------------------------------------------
@@ -532,22 +638,24 @@ def print_figures(figures, transients, started):
 
 
 def main(argv):
-    parser = bench_arguments("DICE latch hit benches")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser = bench_arguments("single hits on a storage cell")
+    parser.add_argument("--cell", default=LATCH.name)
     args = parser.parse_args(argv[1:])
     started = time.monotonic()
     try:
+        if args.cell not in CELLS:
+            raise BenchError(f"no hit sites for cell {args.cell}")
+        cell = CELLS[args.cell]
         pdk_root = kit_and_inputs(args)
-        nets = subckt_nets(Path(args.netlist).read_text())
-        sites = tuple(site for site in SITES if site.lower() in nets)
-        missing = tuple(site for site in SITES if site.lower() not in nets)
-        context = Context(Path(args.header).resolve(), Path(args.netlist).resolve(), Path(args.dir).resolve(),
-                          args.vdd, pdk_root, sites, missing)
-        figures = BENCHES[args.bench](context)
+        nets = subckt_nets(Path(args.netlist).read_text(), cell.name, cell.ports)
+        sites, missing = split_sites(cell, nets)
+        context = Context(cell, Path(args.header).resolve(), Path(args.netlist).resolve(),
+                          Path(args.dir).resolve(), args.vdd, pdk_root, sites, missing)
+        values = bench(context)
     except (BenchError, OSError) as error:
         print(f"hits.py: {error}", file=sys.stderr)
         return 1
-    print_figures(figures, context.transients, started)
+    print_figures(values, context.transients, started)
     return 0
 
 
