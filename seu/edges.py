@@ -39,6 +39,15 @@ DECK     = REPO_DIR / "seu" / "decks" / "hit_copies.sp"
 # Cells
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
+class Latch:
+    """Memory nodes that hold a bit together. A latch that returns holds once the clocks are
+    back at the level they had before the edge, as a register's slave does."""
+    name: str
+    nodes: tuple
+    returns: bool = False
+
+
+@dataclass(frozen=True)
 class EdgeCell:
     """A storage cell as the edge grid sees it."""
     name: str
@@ -50,6 +59,12 @@ class EdgeCell:
     buffers: tuple           # input and clock buffer outputs
     outputs: tuple           # outputs, each equal to the stored bit
     members: dict            # memory node: nets joined to it through a series device
+    latches: tuple = ()      # every node in one latch when empty
+    primed: bool = False     # a first clock pulse writes the old bit, as a register's slave needs
+
+    @property
+    def latch_list(self):
+        return self.latches or (Latch("latch", tuple(self.nodes)),)
 
     @property
     def closing(self):
@@ -74,6 +89,30 @@ CELLS = {
                  "B": ("PB1", "PB2", "PB3", "NB1", "NB2", "NB3"),
                  "C": ("HP1", "HN1", "WP1", "WN1"),
                  "D": ("PD1", "PD2", "PD3", "ND1", "ND2", "ND3")}),
+    "jt_dicedff_1": EdgeCell(
+        name="jt_dicedff_1",
+        ports=("D0", "D1", "CK0", "CK1", "Q0", "Q1", "VDD", "VSS"),
+        data=("D0", "D1"),
+        clocks=("CK0", "CK1"),
+        open_level=0,
+        nodes={"MA": 1, "MB": 0, "MC": 1, "MD": 0, "SA": 1, "SB": 0, "SC": 1, "SD": 0},
+        buffers=("DB0", "DB1", "CKB0", "CKBB0", "CKB1", "CKBB1"),
+        outputs=("Q0", "Q1"),
+        # Only the stack midpoints next to the node are sites. On the latch no
+        # case with a midpoint two or more devices from its node flipped at
+        # 1 pC, and the register's 24 sites a latch would take 238 cases a
+        # latch and bit, against 110 with these 16.
+        members={"MA": ("MHP0", "MHN0", "MWP0", "MWN0"),
+                 "MB": ("MPB3", "MNB3"),
+                 "MC": ("MHP1", "MHN1", "MWP1", "MWN1"),
+                 "MD": ("MPD3", "MND3"),
+                 "SA": ("SHP0", "SHN0", "SWP0", "SWN0"),
+                 "SB": ("SPB3", "SNB3"),
+                 "SC": ("SHP1", "SHN1", "SWP1", "SWN1"),
+                 "SD": ("SPD3", "SND3")},
+        latches=(Latch("master", ("MA", "MB", "MC", "MD")),
+                 Latch("slave", ("SA", "SB", "SC", "SD"), returns=True)),
+        primed=True),
 }
 
 # ----------------------------------------------------------------------------
@@ -90,6 +129,8 @@ SPLIT_MARGIN   = 200e-12
 AFTER_EDGE     = 2e-9
 STOP_MARGIN    = 20e-12          # the transient runs this far past the last reading
 DATA_START     = 0.12e-9         # start of the data ramp
+PRIME          = (0.1e-9, 0.9e-9)    # first clock pulse of a primed cell, middle of each ramp
+PRIMED_START   = 1.2e-9          # start of its data ramp
 RAMP           = hits.EDGE       # 20 ps ramps; times are taken at their middle
 BEFORE         = hits.BEFORE
 TIME_STEP      = 10e-12
@@ -132,8 +173,8 @@ class Timing:
         return self.change + offset
 
 
-def timing(lead, clock_to_q):
-    change = DATA_START + RAMP / 2
+def timing(lead, clock_to_q, start=DATA_START):
+    change = start + RAMP / 2
     edge = change + lead
     return Timing(change, edge, edge + clock_to_q + SPLIT_MARGIN, edge + AFTER_EDGE)
 
@@ -189,16 +230,19 @@ def liberty_timing(text, cell):
 # ----------------------------------------------------------------------------
 # Deck and runs
 # ----------------------------------------------------------------------------
-def write_deck(header, netlist, cell, copies, back=False):
+def write_deck(header, netlist, cell, copies, back=False, prime=False):
     """Every copy on the same inputs, with one pulse source on each of its sites. A copy's
     charge and each site's sense are parameters, so alterparam can change them. With back,
-    the clocks return to their first level at tback."""
+    the clocks return to their first level at tback; with prime, a first clock pulse
+    (PRIME) comes before the edge."""
     data = [f"V{pin} {pin} 0 pwl(0 {{(1-bit)*vdd}} {{tchange-{RAMP / 2:.6g}}} {{(1-bit)*vdd}} "
             f"{{tchange+{RAMP / 2:.6g}}} {{bit*vdd}})" for pin in cell.data]
     before, after = ("vdd", "0") if cell.open_level else ("0", "vdd")
     ramp = f"{RAMP / 2:.6g}"
     tail = f" {{tback-{ramp}}} {after} {{tback+{ramp}}} {before}" if back else ""
-    clocks = [f"V{pin} {pin} 0 pwl(0 {before} {{tedge-{ramp}}} {before} "
+    head = "".join(f" {at - RAMP / 2:.6g} {old} {at + RAMP / 2:.6g} {new}"
+                   for at, old, new in zip(PRIME, (before, after), (after, before))) if prime else ""
+    clocks = [f"V{pin} {pin} 0 pwl(0 {before}{head} {{tedge-{ramp}}} {before} "
               f"{{tedge+{ramp}}} {after}{tail})" for pin in cell.clocks]
     params = ([".param tback=1n"] if back else []) + hits.copy_params(copies)
     fields = {"HEADER": str(header), "NETLIST": str(netlist), "CELL": cell.name,
@@ -220,10 +264,10 @@ def params(bit, times, hit, senses):
 # ----------------------------------------------------------------------------
 # Decisions
 # ----------------------------------------------------------------------------
-def stored(cell, values, key, when, vdd):
-    """The bit that every node and output holds at a rail, or None."""
+def stored(cell, values, key, when, vdd, nodes=None):
+    """The bit that every node (or every one given) and output holds at a rail, or None."""
     bits = set()
-    for node in cell.nodes:
+    for node in cell.nodes if nodes is None else nodes:
         level = hits.rail(values[f"{node.lower()}_{key}_{when}"], vdd)
         if level is None:
             return None
@@ -299,10 +343,11 @@ class Context:
     missing: tuple
     setup: float
     clock_to_q: float
+    timing_from: str = "Liberty"
     transients: int = 0
 
     def session(self, name):
-        deck = write_deck(self.header, self.netlist, self.cell, self.copies)
+        deck = write_deck(self.header, self.netlist, self.cell, self.copies, prime=self.cell.primed)
         return hits.Session(self.folder / name, deck, self.pdk_root)
 
 
@@ -313,7 +358,7 @@ def run(session, measures, values, stop):
 def grid_job(context, bit, lead, offsets):
     """One reference with no pulse, then one run an offset with every copy struck."""
     cell, vdd = context.cell, context.vdd
-    times = timing(lead, context.clock_to_q)
+    times = timing(lead, context.clock_to_q, PRIMED_START if cell.primed else DATA_START)
     session = context.session(f"edges_{bit}_{lead * 1e12:.0f}")
     try:
         first = context.copies[0]
@@ -356,7 +401,7 @@ def bench(context):
     results = [entry for group, _ in outcome for entry in group]
     errors = splits = 0
     unsound = len(context.missing)
-    print(f"setup {context.setup * 1e12:.1f} ps, clock-to-Q {context.clock_to_q * 1e12:.1f} ps (Liberty)")
+    print(f"setup {context.setup * 1e12:.1f} ps, clock-to-Q {context.clock_to_q * 1e12:.1f} ps ({context.timing_from})")
     print(f"     {'site':5} {'fC':>5} {'capture':7} {'lead_ps':>7} {'offset_ps':>9} {'before':>7} {'swing':>6} "
           f"{'error':5} {'split':5}  notes")
     for site in context.missing:
@@ -381,7 +426,9 @@ def bench(context):
 # ----------------------------------------------------------------------------
 def main(argv):
     parser = hits.bench_arguments("hits across the closing clock edge")
-    parser.add_argument("--liberty", required=True)
+    parser.add_argument("--liberty")
+    parser.add_argument("--setup-ps", type=float)
+    parser.add_argument("--clock-to-q-ps", type=float)
     parser.add_argument("--cell", default="jt_dicelatch_1")
     args = parser.parse_args(argv[1:])
     started = time.monotonic()
@@ -389,8 +436,14 @@ def main(argv):
         if args.cell not in CELLS:
             raise BenchError(f"no edge grid for cell {args.cell}")
         cell = CELLS[args.cell]
-        pdk_root = hits.kit_and_inputs(args, args.liberty)
-        setup, clock_to_q = liberty_timing(Path(args.liberty).read_text(), cell)
+        fixed = (args.setup_ps, args.clock_to_q_ps)
+        if (args.liberty is None and None in fixed) or (args.liberty is not None and fixed != (None, None)):
+            raise BenchError("give --liberty, or --setup-ps and --clock-to-q-ps in its place")
+        pdk_root = hits.kit_and_inputs(args, *([args.liberty] if args.liberty else []))
+        if args.liberty:
+            setup, clock_to_q = liberty_timing(Path(args.liberty).read_text(), cell)
+        else:
+            setup, clock_to_q = args.setup_ps * 1e-12, args.clock_to_q_ps * 1e-12
         nets = hits.subckt_nets(Path(args.netlist).read_text(), cell.name, cell.ports)
         sites = tuple(cell.nodes) + cell.buffers
         present = tuple(site for site in sites if site.lower() in nets)
@@ -399,7 +452,7 @@ def main(argv):
             raise BenchError(f"no memory node of {cell.name} is in the netlist")
         context = Context(cell, Path(args.header).resolve(), Path(args.netlist).resolve(),
                           Path(args.dir).resolve(), args.vdd, pdk_root, copies_of(cell, present),
-                          missing, setup, clock_to_q)
+                          missing, setup, clock_to_q, "Liberty" if args.liberty else "fixed")
         figures = bench(context)
     except (BenchError, OSError) as error:
         print(f"edges.py: {error}", file=sys.stderr)

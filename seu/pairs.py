@@ -4,12 +4,12 @@
 # ============================================================================
 """usage: pairs.py --netlist FILE --header FILE --dir DIR --vdd V [--cell CELL]
 
-The cell holds its bit with both clocks closed and the data opposite. Every
+Each latch of the cell holds its bit closed with the data opposite. Every
 site of a memory node (the node and each diffusion joined to it through a
-series device) is hit alone, and every two sites of different nodes together.
-Each site is pushed away from the rail it sits nearest with no pulse. Every
-case is first run at 1 pC, and the least charge that flips is searched only
-where 1 pC flips; a case that holds at 1 pC reports 1000 fC.
+series device) is hit alone, and every two sites of different nodes of one
+latch together. Each site is pushed away from the rail it sits nearest with
+no pulse. Every case is first run at 1 pC, and the least charge that flips
+is searched only where 1 pC flips; a case that holds at 1 pC reports 1000 fC.
 """
 import math
 import sys
@@ -31,6 +31,8 @@ STORE_CLOSE = 0.2e-9          # clocks close on the stored bit
 DATA_FLIP   = 0.35e-9         # data turns to the other bit
 HIT         = 0.5e-9
 AFTER_HIT   = 2e-9
+RETURN      = 1.0e-9          # clocks back, for a latch that holds then
+HIT_RETURN  = 1.2e-9
 COPIES      = 32              # copies of the cell a deck
 TIME_STEP   = edges.TIME_STEP
 
@@ -57,10 +59,11 @@ class Case:
         return len(self.sites) == 2
 
 
-def site_owners(cell, present):
-    """Each present site with the node it belongs to, nodes first."""
+def site_owners(cell, present, nodes=None):
+    """Each present site of the nodes (every node when None) with the node it belongs to,
+    nodes first."""
     owners = {}
-    for node in cell.nodes:
+    for node in cell.nodes if nodes is None else nodes:
         for site in (node,) + cell.members.get(node, ()):
             if site in present:
                 owners[site] = node
@@ -91,12 +94,23 @@ class Context:
     folder: Path
     vdd: float
     pdk_root: Path
-    owners: dict
+    present: set
     transients: int = 0
 
+    def owners(self, latch):
+        return site_owners(self.cell, self.present, latch.nodes)
 
-def stimulus(stored_bit):
-    """Deck times for a hold: written with the clocks open, then closed, then the data turns."""
+    def deck(self, latch, copies):
+        return edges.write_deck(self.header, self.netlist, self.cell, copies, back=latch.returns)
+
+
+def stimulus(stored_bit, latch=None):
+    """Deck times for a hold: written with the clocks open, then closed, then the data turns.
+    A latch that returns holds once the clocks are back, and is hit after that."""
+    if latch is not None and latch.returns:
+        times = {"bit": 1 - stored_bit, "tedge": STORE_CLOSE, "tchange": DATA_FLIP, "tback": RETURN,
+                 "thit": HIT_RETURN}
+        return times, HIT_RETURN + AFTER_HIT
     times = {"bit": 1 - stored_bit, "tedge": STORE_CLOSE, "tchange": DATA_FLIP, "thit": HIT}
     return times, HIT + AFTER_HIT
 
@@ -104,17 +118,17 @@ def stimulus(stored_bit):
 class Group:
     """One deck of copies, each struck on the sites of one case."""
 
-    def __init__(self, context, name, cases):
+    def __init__(self, context, latch, name, cases):
         self.context = context
+        self.latch = latch
         self.cases = cases
         self.copies = [edges.Copy(index + 1, case.sites, hits.CHARGE) for index, case in enumerate(cases)]
-        deck = edges.write_deck(context.header, context.netlist, context.cell, self.copies)
-        self.session = hits.Session(context.folder / name, deck, context.pdk_root)
+        self.session = hits.Session(context.folder / name, context.deck(latch, self.copies), context.pdk_root)
 
     def run(self, stored_bit, charges, senses):
-        """Flip of each copy at its own charge."""
+        """Flip of each copy at its own charge: the latch and the outputs off the stored bit."""
         cell, vdd = self.context.cell, self.context.vdd
-        params, stop = stimulus(stored_bit)
+        params, stop = stimulus(stored_bit, self.latch)
         measures = []
         for copy, charge in zip(self.copies, charges):
             params[f"q{copy.key}"] = charge
@@ -129,7 +143,7 @@ class Group:
                 carried = abs(values[f"charge_{copy.key}_{position}"])
                 if abs(carried - charge) / charge > hits.CHARGE_TOLERANCE:
                     raise BenchError(f"{site}: the pulse carried {carried * 1e15:.4f} fC, not {charge * 1e15:.4f} fC")
-            flips.append(edges.stored(cell, values, copy.key, "end", vdd) != stored_bit)
+            flips.append(edges.stored(cell, values, copy.key, "end", vdd, self.latch.nodes) != stored_bit)
         return flips
 
     def close(self):
@@ -137,21 +151,23 @@ class Group:
         return self.session.transients
 
 
-def reference(context, stored_bit):
+def reference(context, latch, stored_bit):
     """Sense of every site from its voltage just before the hit, with no pulse."""
     cell = context.cell
-    copy = edges.Copy(1, (next(iter(context.owners)),), hits.CHARGE)
-    deck = edges.write_deck(context.header, context.netlist, cell, [copy])
-    session = hits.Session(context.folder / f"reference_{stored_bit}", deck, context.pdk_root)
+    owners = context.owners(latch)
+    copy = edges.Copy(1, (next(iter(owners)),), hits.CHARGE)
+    session = hits.Session(context.folder / f"reference_{latch.name}_{stored_bit}", context.deck(latch, [copy]),
+                           context.pdk_root)
     try:
-        params, stop = stimulus(stored_bit)
+        params, stop = stimulus(stored_bit, latch)
         params[copy.sense()] = 0
-        measures = [Measure(f"before_{site.lower()}", "at", copy.net(site), HIT - hits.BEFORE) for site in context.owners]
+        measures = [Measure(f"before_{site.lower()}", "at", copy.net(site), params["thit"] - hits.BEFORE)
+                    for site in owners]
         measures += edges.state_measures(cell, copy, "end", stop)
         values = session.run(params, stop + edges.STOP_MARGIN, measures, max_step=TIME_STEP)
-        if edges.stored(cell, values, copy.key, "end", context.vdd) != stored_bit:
-            raise BenchError(f"with no pulse the cell does not hold {stored_bit}")
-        return {site: hits.sense(values[f"before_{site.lower()}"], context.vdd) for site in context.owners}
+        if edges.stored(cell, values, copy.key, "end", context.vdd, latch.nodes) != stored_bit:
+            raise BenchError(f"with no pulse the {latch.name} does not hold {stored_bit}")
+        return {site: hits.sense(values[f"before_{site.lower()}"], context.vdd) for site in owners}
     finally:
         session.close()
         context.transients += session.transients
@@ -194,12 +210,12 @@ def search(group, stored_bit, senses):
     return [(case, b * 1e15, a * 1e15) for case, (a, b) in zip(group.cases, bounds)]
 
 
-def bit_job(context, stored_bit):
-    senses = reference(context, stored_bit)
-    cases = cases_for(context.owners, stored_bit)
+def bit_job(context, latch, stored_bit):
+    senses = reference(context, latch, stored_bit)
+    cases = cases_for(context.owners(latch), stored_bit)
     results, flipping, transients = [], [], 0
     for number, part in enumerate(chunks(cases, COPIES)):
-        group = Group(context, f"screen_{stored_bit}_{number}", part)
+        group = Group(context, latch, f"screen_{latch.name}_{stored_bit}_{number}", part)
         try:
             flips = group.run(stored_bit, [QCRIT_HIGH] * len(part), senses)
         finally:
@@ -210,7 +226,7 @@ def bit_job(context, stored_bit):
             else:
                 results.append((case, NO_FLIP_FC, None))
     for number, part in enumerate(chunks(flipping, COPIES)):
-        group = Group(context, f"search_{stored_bit}_{number}", part)
+        group = Group(context, latch, f"search_{latch.name}_{stored_bit}_{number}", part)
         try:
             results += search(group, stored_bit, senses)
         finally:
@@ -234,11 +250,12 @@ def figures(results, nodes):
 
 
 def bench(context):
-    jobs = [lambda bit=bit: bit_job(context, bit) for bit in hits.BITS]
+    latches = context.cell.latch_list
+    jobs = [lambda latch=latch, bit=bit: bit_job(context, latch, bit) for latch in latches for bit in hits.BITS]
     outcome = hits.in_parallel(jobs)
     context.transients += sum(count for _, count in outcome)
     results = [entry for group, _ in outcome for entry in group]
-    expected = 2 * len(cases_for(context.owners, 0))
+    expected = 2 * sum(len(cases_for(context.owners(latch), 0)) for latch in latches)
     if len(results) != expected:
         raise BenchError(f"{len(results)} results, expected {expected}")
     print(f"      {'case':12} {'nodes':5} {'stored':6} {'qcrit_fC':>9} {'holds_fC':>9}")
@@ -266,7 +283,7 @@ def main(argv):
         if missing:
             raise BenchError(f"sites {' '.join(missing)} are missing from the netlist")
         context = Context(cell, Path(args.header).resolve(), Path(args.netlist).resolve(), Path(args.dir).resolve(),
-                          args.vdd, pdk_root, site_owners(cell, set(wanted)))
+                          args.vdd, pdk_root, set(wanted))
         values = bench(context)
     except (BenchError, OSError) as error:
         print(f"pairs.py: {error}", file=sys.stderr)

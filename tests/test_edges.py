@@ -287,3 +287,55 @@ def test_netlist_without_a_memory_node_fails(tmp_path, capsys):
     netlist.write_text(NETLIST.replace(" a ", " p ").replace(" b ", " r "))
     assert edges.main(arguments(tmp_path, netlist=netlist)) == 1
     assert "no memory node" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Register
+# ----------------------------------------------------------------------------
+REGISTER = edges.CELLS["jt_dicedff_1"]
+
+
+def test_register_closes_on_the_rising_edge():
+    assert REGISTER.closing == "setup_rising"
+    assert [latch.name for latch in REGISTER.latch_list] == ["master", "slave"]
+    assert LATCH.latch_list[0].nodes == ("A", "B", "C", "D")
+
+
+def test_register_slave_takes_the_old_bit_before_the_data_change(tmp_path):
+    copies = edges.copies_of(REGISTER, ("SA", "CKB1"))
+    deck = edges.write_deck(tmp_path / "h.spice", tmp_path / "n.spice", REGISTER, copies, prime=True)
+    assert "VCK1 CK1 0 pwl(0 0 9e-11 0 1.1e-10 vdd 8.9e-10 vdd 9.1e-10 0 {tedge-1e-11} 0 {tedge+1e-11} vdd)" in deck
+    times = edges.timing(400 * PS, 650 * PS, edges.PRIMED_START)
+    assert times.hit(edges.FINE_OFFSETS[0]) > edges.PRIME[1] + 200 * PS
+    assert [copy.charge for copy in copies] == [1e-12, 100e-15, 1e-12]
+
+
+def test_stored_bit_of_one_latch_leaves_out_the_other():
+    values = {f"{node.lower()}_k1_end": REGISTER.node_value(node, 1) * VDD for node in REGISTER.nodes}
+    values.update({"q0_k1_end": VDD, "q1_k1_end": VDD, "ma_k1_end": 0.0, "mb_k1_end": VDD})
+    assert edges.stored(REGISTER, values, "k1", "end", VDD) is None
+    assert edges.stored(REGISTER, values, "k1", "end", VDD, ("SA", "SB", "SC", "SD")) == 1
+
+
+def register_arguments(tmp_path, *extra):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.replace("jt_dicelatch_1 D0 D1 G0 G1", "jt_dicedff_1 D0 D1 CK0 CK1")
+                       .replace("jt_dicelatch_1", "jt_dicedff_1").replace(" a ", " ma ").replace(" b ", " mb "))
+    return ["edges.py", "--cell", "jt_dicedff_1", "--netlist", str(netlist), "--header", str(header),
+            "--dir", str(tmp_path / "run"), "--vdd", "1.2"] + list(extra)
+
+
+@pytest.mark.parametrize("extra", [(), ("--setup-ps", "400"), ("--clock-to-q-ps", "650"),
+                                   ("--liberty", "x.lib", "--setup-ps", "400", "--clock-to-q-ps", "650")])
+def test_register_timing_needs_the_liberty_or_both_fixed_values(tmp_path, capsys, extra):
+    assert edges.main(register_arguments(tmp_path, *extra)) == 1
+    assert "give --liberty" in capsys.readouterr().err
+
+
+def test_register_liberty_without_the_cell_fails(tmp_path, capsys):
+    lib = tmp_path / "cells.lib"
+    lib.write_text(liberty())
+    assert edges.main(register_arguments(tmp_path, "--liberty", str(lib))) == 1
+    assert "0 cell groups named jt_dicedff_1" in capsys.readouterr().err

@@ -222,7 +222,7 @@ def test_data_turns_while_the_holding_latch_is_closed():
         assert rise + hits.EDGE < turn < phase.hit
         assert phase.data_level(phase.hit) == 0
     fall = CK_LOW.clocks[2][0]
-    assert turn < fall and fall + 1e-9 < CK_LOW.hit
+    assert CK_LOW.data[1][0] < fall and fall + 1e-9 < CK_LOW.hit
 
 
 def test_master_at_the_data_with_ck_low_is_no_flip():

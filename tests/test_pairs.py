@@ -167,3 +167,81 @@ def test_netlist_without_the_midpoints_fails(tmp_path, capsys):
 def test_unknown_cell_fails(tmp_path, capsys):
     assert pairs.main(arguments(tmp_path, cell="nokit_cell")) == 1
     assert "no hit sites" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Register
+# ----------------------------------------------------------------------------
+REGISTER = edges.CELLS["jt_dicedff_1"]
+MASTER, SLAVE = REGISTER.latch_list
+
+
+def register_sites():
+    return {site for node in REGISTER.nodes for site in (node,) + REGISTER.members[node]}
+
+
+def test_register_pairs_stay_within_one_latch():
+    for latch in (MASTER, SLAVE):
+        owners = pairs.site_owners(REGISTER, register_sites(), latch.nodes)
+        assert set(owners.values()) == set(latch.nodes)
+        cases = pairs.cases_for(owners, 0)
+        assert len(cases) == 110
+        assert all(set(case.owners) <= set(latch.nodes) for case in cases)
+    owners = pairs.site_owners(REGISTER, register_sites(), SLAVE.nodes)
+    assert owners["SPB3"] == "SB" and owners["SWN1"] == "SC" and "MA" not in owners
+
+
+def test_slave_is_hit_once_the_clocks_are_back():
+    params, stop = pairs.stimulus(1, SLAVE)
+    assert params["bit"] == 0
+    assert params["tedge"] < params["tchange"] < params["tback"] < params["thit"]
+    assert stop - params["thit"] == pytest.approx(2e-9)
+    assert pairs.stimulus(1, MASTER) == pairs.stimulus(1)
+
+
+def test_slave_deck_returns_the_clocks(tmp_path):
+    copies = [edges.Copy(1, ("SA", "SB"), 1e-12)]
+    deck = edges.write_deck(tmp_path / "h.spice", tmp_path / "n.spice", REGISTER, copies, back=SLAVE.returns)
+    assert "VCK0 CK0 0 pwl(0 0 {tedge-1e-11} 0 {tedge+1e-11} vdd {tback-1e-11} vdd {tback+1e-11} 0)" in deck
+    assert ".param tback=1n" in deck
+    master = edges.write_deck(tmp_path / "h.spice", tmp_path / "n.spice", REGISTER, copies, back=MASTER.returns)
+    assert "tback" not in master
+
+
+def register_results(master_value, slave_value):
+    return [(pairs.Case(("MA",), ("MA",), 0), 1000.0, None),
+            (pairs.Case(("SA",), ("SA",), 1), 700.0, None),
+            (pairs.Case(("MPB3", "MC"), ("MB", "MC"), 0), master_value, master_value * 0.99),
+            (pairs.Case(("SB", "SC"), ("SB", "SC"), 1), slave_value, slave_value * 0.99)]
+
+
+@pytest.mark.parametrize("master_value, slave_value", [(21.5, 19.0), (19.0, 21.5)])
+def test_least_register_pair_in_both_orders(master_value, slave_value):
+    values, case = pairs.figures(register_results(master_value, slave_value), tuple(REGISTER.nodes))
+    assert values["min_pair_qcrit_fC"] == 19.0
+    assert case.name == ("SB+SC" if slave_value < master_value else "MPB3+MC")
+    assert values["min_single_qcrit_fC"] == 700.0
+
+
+def test_register_just_past_the_search_tolerance_fails():
+    flips_at, _ = thresholds(18.4)
+    bounds = pairs.bisect_together(flips_at, ["SB+SC"])
+    assert bounds[0][1] / bounds[0][0] - 1 <= pairs.QCRIT_TOLERANCE
+    with pytest.raises(SearchError, match="wider"):
+        pairs.bisect_together(flips_at, ["SB+SC"], tolerance=bounds[0][1] / bounds[0][0] - 1.0001)
+
+
+REGISTER_NETLIST = """* register stand-in
+.subckt jt_dicedff_1 D0 D1 CK0 CK1 Q0 Q1 VDD VSS
+X0 ma mb VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+X1 sa sb VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+.ends jt_dicedff_1
+"""
+
+
+def test_register_netlist_without_its_midpoints_fails(tmp_path, capsys):
+    argv = arguments(tmp_path, cell="jt_dicedff_1")
+    (tmp_path / "cells.spice").write_text(REGISTER_NETLIST)
+    assert pairs.main(argv) == 1
+    error = capsys.readouterr().err
+    assert "MHP0" in error and "SND3" in error

@@ -17,13 +17,14 @@ SITES = ("A", "B", "GB0")
 PAIRS = (("A", "A"), ("A+B", "AB"), ("PB1+PD1", "BD"))
 
 
-def latch_log(flip_site=None, flip_corner=None, corner=""):
+def latch_log(flip_site=None, flip_corner=None, corner="", cell=report.LATCH):
     lines = ["    site  stored phase   before  swing flip  notes"]
-    for phase in report.PHASES:
+    for phase in cell.phases:
         for bit in report.BITS:
             for site in SITES:
-                flip = "yes" if (site, corner) == (flip_site, flip_corner) and (phase, bit) == ("closed", "0") else "no"
-                lines.append(f"hit {site:5} {bit:<6} {phase:6} {0.0 if bit == '0' else 1.2:7.3f}  2.216 {flip:4}  ")
+                flip = "yes" if (site, corner) == (flip_site, flip_corner) and (phase, bit) == (cell.phases[0], "0") \
+                    else "no"
+                lines.append(f"hit {site:5} {bit:<6} {phase:7} {0.0 if bit == '0' else 1.2:7.3f}  2.216 {flip:4}  ")
     return "\n".join(lines + ["single_hit_flips = 0", "transient runs 44, 10.7 s", ""])
 
 
@@ -37,8 +38,8 @@ def pairs_log(least):
     return "\n".join(lines + ["least pair A+B (AB), stored 0", "transient runs 60, 39.0 s", ""])
 
 
-def edges_log(errors, splits=()):
-    lines = ["setup 108.7 ps, clock-to-Q 287.6 ps (Liberty)",
+def edges_log(errors, splits=(), source="Liberty"):
+    lines = [f"setup 108.7 ps, clock-to-Q 287.6 ps ({source})",
              "     site     fC capture lead_ps offset_ps  before  swing error split  notes"]
     for site in SITES:
         for lead in (108.7, 400.0):
@@ -51,27 +52,31 @@ def edges_log(errors, splits=()):
     return "\n".join(lines + ["transient runs 184, 48.2 s", ""])
 
 
-def make_run(folder, flips=None, least=None, errors=None, splits=None):
+def make_run(folder, flips=None, least=None, errors=None, splits=None, dff_flips=None):
     flips = flips or {}
+    dff_flips = dff_flips or {}
     least = least or {corner: {"0": 14.4, "1": 12.7} for corner in report.CORNERS}
     errors = errors or {corner: set() for corner in report.CORNERS}
     splits = splits or {corner: set() for corner in report.CORNERS}
     spec = folder / "spec"
     rows = ["row,where,value,unit,netlist"]
-    for corner in report.CORNERS:
-        pair = min(least[corner].values())
-        rows += [f"latch_single_hit,{corner},{float(flips.get(corner, 0))},flips,layout",
-                 f"latch_hit_sites,{corner},0.0,sites,layout",
-                 f"hit_charge_error,{corner},0.092,%,layout",
-                 f"pair_qcrit,{corner},{pair},fC,layout",
-                 f"edge_hit_errors,{corner},{float(len(errors[corner]))},errors,layout",
-                 f"edge_split_outputs,{corner},{float(len(splits[corner]))},hits,layout",
-                 f"edge_hit_sites,{corner},0.0,sites,layout"]
-        for bench, text in (("seu_latch", latch_log("A" if flips.get(corner) else None, corner, corner)),
-                            ("seu_pairs", pairs_log(least[corner])),
-                            ("seu_edges", edges_log(errors[corner], splits[corner]))):
-            (spec / bench / corner).mkdir(parents=True)
-            (spec / bench / corner / "command.log").write_text(text)
+    for cell, cell_flips, source in ((report.LATCH, flips, "Liberty"), (report.REGISTER, dff_flips, "fixed")):
+        names = cell.rows
+        for corner in report.CORNERS:
+            pair = min(least[corner].values())
+            rows += [f"{names['single']},{corner},{float(cell_flips.get(corner, 0))},flips,layout",
+                     f"{names['sites']},{corner},0.0,sites,layout",
+                     f"{names['charge']},{corner},0.092,%,layout",
+                     f"{names['pair']},{corner},{pair},fC,layout",
+                     f"{names['errors']},{corner},{float(len(errors[corner]))},errors,layout",
+                     f"{names['splits']},{corner},{float(len(splits[corner]))},hits,layout",
+                     f"{names['edge_sites']},{corner},0.0,sites,layout"]
+            logs = ((cell.benches["latch"], latch_log("A" if cell_flips.get(corner) else None, corner, corner, cell)),
+                    (cell.benches["pairs"], pairs_log(least[corner])),
+                    (cell.benches["edges"], edges_log(errors[corner], splits[corner], source)))
+            for bench, text in logs:
+                (spec / bench / corner).mkdir(parents=True)
+                (spec / bench / corner / "command.log").write_text(text)
     (spec / "values.csv").write_text("\n".join(rows) + "\n")
     (folder / "report.json").write_text(json.dumps({"version": "1.6c", "verdict": "OPEN", "inputs": {
         name: "0" * 64 for name in report.INPUTS}}))
@@ -191,3 +196,38 @@ def test_missing_hit_in_table_fails(tmp_path):
 def test_main_fails_without_a_run(tmp_path, capsys):
     assert report.main(["report.py", "--run", str(tmp_path / "none"), "--rst", str(tmp_path / "out.rst")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_register_flip_is_listed_under_its_own_phase(tmp_path):
+    data = report.read_run(make_run(tmp_path, dff_flips={"typ_1p20V_25C": 1}))
+    text = report.render(data)
+    assert "5. Single Hits of jt_dicedff_1" in text and "typ_1p20V_25C, ck_high 1" in text
+    assert "   * - A\n     - flip (2.22 V)\n     - holds (2.22 V)" in text
+    assert "fixed values, the slow_1p08V_125C ones rounded up" in text.replace("\n", " ")
+    data["values"][("dff_single_hit", "typ_1p20V_25C")] = 0.0
+    with pytest.raises(ReportError, match="flips in the log"):
+        report.render(data)
+
+
+def test_register_log_with_a_latch_phase_is_no_register_hit(tmp_path):
+    run = make_run(tmp_path)
+    log = run / "spec" / "seu_dff" / "slow_1p08V_125C" / "command.log"
+    log.write_text(log.read_text().replace("ck_high", "open   "))
+    with pytest.raises(ReportError, match="no hit on A stored 0 ck_high"):
+        report.render(report.read_run(run))
+
+
+def test_missing_register_log_fails(tmp_path):
+    run = make_run(tmp_path)
+    (run / "spec" / "seu_dff_pairs" / "typ_1p20V_25C" / "command.log").unlink()
+    with pytest.raises(ReportError, match="seu_dff_pairs"):
+        report.read_run(run)
+
+
+def test_missing_register_row_fails(tmp_path):
+    run = make_run(tmp_path)
+    values = run / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines()
+                                if not line.startswith("dff_edge_split_outputs,typ")) + "\n")
+    with pytest.raises(ReportError, match="dff_edge_split_outputs at typ_1p20V_25C"):
+        report.read_run(run)
