@@ -41,10 +41,12 @@ DECK     = REPO_DIR / "seu" / "decks" / "hit_copies.sp"
 @dataclass(frozen=True)
 class Latch:
     """Memory nodes that hold a bit together. A latch that returns holds once the clocks are
-    back at the level they had before the edge, as a register's slave does."""
+    back at the level they had before the edge, as a register's slave does. Times are
+    (parameter, seconds) pairs that replace the pair bench's hold times."""
     name: str
     nodes: tuple
     returns: bool = False
+    times: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -110,8 +112,13 @@ CELLS = {
                  "SB": ("SPB3", "SNB3"),
                  "SC": ("SHP1", "SHN1", "SWP1", "SWN1"),
                  "SD": ("SPD3", "SND3")},
-        latches=(Latch("master", ("MA", "MB", "MC", "MD")),
-                 Latch("slave", ("SA", "SB", "SC", "SD"), returns=True)),
+        # Held bits are hit once the register has settled. The data turn 0.3 ns
+        # after the edge, when the clock chains have closed the master, and
+        # the hit waits until the slave has followed or has closed again.
+        latches=(Latch("master", ("MA", "MB", "MC", "MD"),
+                       times=(("tchange", 0.5e-9), ("thit", 1.1e-9))),
+                 Latch("slave", ("SA", "SB", "SC", "SD"), returns=True,
+                       times=(("tchange", 0.5e-9), ("tback", 1.1e-9), ("thit", 1.6e-9)))),
         primed=True),
 }
 

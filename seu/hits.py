@@ -68,8 +68,8 @@ class HitPhase:
 
     def data_level(self, at):
         level = self.data[0][1]
-        for time_, next_level in self.data[1:]:
-            if at >= time_ + EDGE:
+        for start, next_level in self.data[1:]:
+            if at >= start + EDGE:
                 level = next_level
         return level
 
@@ -130,10 +130,9 @@ REGISTER = HitCell(
             HitPhase("ck_high", data=((0, 1), (0.9e-9, 0)), clocks=((0, 0), (0.3e-9, 1)),
                      hit=2.5e-9, check=5.5e-9)))
 
-CELLS   = {cell.name: cell for cell in (LATCH, REGISTER)}
-CELL    = LATCH.name
-PORTS   = LATCH.ports
-OUTPUTS = LATCH.outputs
+CELLS = {cell.name: cell for cell in (LATCH, REGISTER)}
+CELL  = LATCH.name
+PORTS = LATCH.ports
 
 
 # ----------------------------------------------------------------------------

@@ -107,12 +107,12 @@ class Context:
 def stimulus(stored_bit, latch=None):
     """Deck times for a hold: written with the clocks open, then closed, then the data turns.
     A latch that returns holds once the clocks are back, and is hit after that."""
-    if latch is not None and latch.returns:
-        times = {"bit": 1 - stored_bit, "tedge": STORE_CLOSE, "tchange": DATA_FLIP, "tback": RETURN,
-                 "thit": HIT_RETURN}
-        return times, HIT_RETURN + AFTER_HIT
     times = {"bit": 1 - stored_bit, "tedge": STORE_CLOSE, "tchange": DATA_FLIP, "thit": HIT}
-    return times, HIT + AFTER_HIT
+    if latch is not None:
+        if latch.returns:
+            times.update(tback=RETURN, thit=HIT_RETURN)
+        times.update(dict(latch.times))
+    return times, times["thit"] + AFTER_HIT
 
 
 class Group:

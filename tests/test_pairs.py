@@ -196,7 +196,15 @@ def test_slave_is_hit_once_the_clocks_are_back():
     assert params["bit"] == 0
     assert params["tedge"] < params["tchange"] < params["tback"] < params["thit"]
     assert stop - params["thit"] == pytest.approx(2e-9)
-    assert pairs.stimulus(1, MASTER) == pairs.stimulus(1)
+
+
+def test_register_is_hit_once_it_has_settled():
+    master, _ = pairs.stimulus(0, MASTER)
+    slave, _ = pairs.stimulus(0, SLAVE)
+    assert master["tchange"] - master["tedge"] >= 0.29e-9
+    assert master["thit"] - master["tedge"] >= 0.89e-9
+    assert slave["thit"] - slave["tback"] >= 0.49e-9
+    assert pairs.stimulus(1, edges.CELLS["jt_dicelatch_1"].latch_list[0]) == pairs.stimulus(1)
 
 
 def test_slave_deck_returns_the_clocks(tmp_path):
