@@ -312,9 +312,10 @@ def pair_section(data, cell, number, least, pair_rows, case_count):
         lines += paragraph(
             "Each latch of the register is searched as the latch is, with its sites limited to the nodes, the "
             "keeper and write midpoints and the stack midpoints next to a node. Pairs join sites of two "
-            "nodes of one latch. The master holds its bit with CK high and the data opposite, and the slave "
-            f"with CK low after a write. Of the {case_count} cases of each stored bit and corner, those that "
-            "flip at 1 pC somewhere are listed below.")
+            "nodes of one latch. The master holds its bit with CK high and the data opposite, and is hit "
+            "0.9 ns after the rising edge. The slave holds it with CK low after a write, and is hit 0.5 ns "
+            f"after CK falls. Of the {case_count} cases of each stored bit and corner, those that flip at "
+            "1 pC somewhere are listed below.")
     lines += table("The least flipping charge is given in fC below. No flip means that 1 pC does not flip it.",
                    ("case", "nodes") + tuple(f"{corner}, stored {bit}" for corner in CORNERS for bit in BITS),
                    pair_rows)
