@@ -28,7 +28,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "char"))
 import hits                                     # noqa: E402
 import specify                                  # noqa: E402
 from deck_tools import fill_deck                # noqa: E402
-from hits import BenchError, Measure            # noqa: E402
+from hits import BenchError, Copy, Measure      # noqa: E402
+from hits import hit_measures, state_measures   # noqa: E402
 
 REPO_DIR = Path(__file__).resolve().parents[1]
 DECK     = REPO_DIR / "seu" / "decks" / "hit_copies.sp"
@@ -37,6 +38,17 @@ DECK     = REPO_DIR / "seu" / "decks" / "hit_copies.sp"
 # ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Latch:
+    """Memory nodes that hold a bit together. A latch that returns holds once the clocks are
+    back at the level they had before the edge, as a register's slave does. Times are
+    (parameter, seconds) pairs that replace the pair bench's hold times."""
+    name: str
+    nodes: tuple
+    returns: bool = False
+    times: tuple = ()
+
+
 @dataclass(frozen=True)
 class EdgeCell:
     """A storage cell as the edge grid sees it."""
@@ -49,6 +61,12 @@ class EdgeCell:
     buffers: tuple           # input and clock buffer outputs
     outputs: tuple           # outputs, each equal to the stored bit
     members: dict            # memory node: nets joined to it through a series device
+    latches: tuple = ()      # every node in one latch when empty
+    primed: bool = False     # a first clock pulse writes the old bit, as a register's slave needs
+
+    @property
+    def latch_list(self):
+        return self.latches or (Latch("latch", tuple(self.nodes)),)
 
     @property
     def closing(self):
@@ -73,6 +91,35 @@ CELLS = {
                  "B": ("PB1", "PB2", "PB3", "NB1", "NB2", "NB3"),
                  "C": ("HP1", "HN1", "WP1", "WN1"),
                  "D": ("PD1", "PD2", "PD3", "ND1", "ND2", "ND3")}),
+    "jt_dicedff_1": EdgeCell(
+        name="jt_dicedff_1",
+        ports=("D0", "D1", "CK0", "CK1", "Q0", "Q1", "VDD", "VSS"),
+        data=("D0", "D1"),
+        clocks=("CK0", "CK1"),
+        open_level=0,
+        nodes={"MA": 1, "MB": 0, "MC": 1, "MD": 0, "SA": 1, "SB": 0, "SC": 1, "SD": 0},
+        buffers=("DB0", "DB1", "CKB0", "CKBB0", "CKB1", "CKBB1"),
+        outputs=("Q0", "Q1"),
+        # Only the stack midpoints next to the node are sites. On the latch no
+        # case with a midpoint two or more devices from its node flipped at
+        # 1 pC, and the register's 24 sites a latch would take 238 cases a
+        # latch and bit, against 110 with these 16.
+        members={"MA": ("MHP0", "MHN0", "MWP0", "MWN0"),
+                 "MB": ("MPB3", "MNB3"),
+                 "MC": ("MHP1", "MHN1", "MWP1", "MWN1"),
+                 "MD": ("MPD3", "MND3"),
+                 "SA": ("SHP0", "SHN0", "SWP0", "SWN0"),
+                 "SB": ("SPB3", "SNB3"),
+                 "SC": ("SHP1", "SHN1", "SWP1", "SWN1"),
+                 "SD": ("SPD3", "SND3")},
+        # Held bits are hit once the register has settled. The data turn 0.3 ns
+        # after the edge, when the clock chains have closed the master, and
+        # the hit waits until the slave has followed or has closed again.
+        latches=(Latch("master", ("MA", "MB", "MC", "MD"),
+                       times=(("tchange", 0.5e-9), ("thit", 1.1e-9))),
+                 Latch("slave", ("SA", "SB", "SC", "SD"), returns=True,
+                       times=(("tchange", 0.5e-9), ("tback", 1.1e-9), ("thit", 1.6e-9)))),
+        primed=True),
 }
 
 # ----------------------------------------------------------------------------
@@ -89,43 +136,12 @@ SPLIT_MARGIN   = 200e-12
 AFTER_EDGE     = 2e-9
 STOP_MARGIN    = 20e-12          # the transient runs this far past the last reading
 DATA_START     = 0.12e-9         # start of the data ramp
+PRIME          = (0.1e-9, 0.9e-9)    # first clock pulse of a primed cell, middle of each ramp
+PRIMED_START   = 1.2e-9          # start of its data ramp
 RAMP           = hits.EDGE       # 20 ps ramps; times are taken at their middle
 BEFORE         = hits.BEFORE
 TIME_STEP      = 10e-12
 EPSILON        = 1e-15
-
-
-@dataclass(frozen=True)
-class Copy:
-    """One copy of the cell in the deck: its struck sites and their charge."""
-    index: int
-    sites: tuple
-    charge: float
-    node: bool = False
-
-    @property
-    def site(self):
-        return self.sites[0]
-
-    @property
-    def key(self):
-        return f"k{self.index}"
-
-    @property
-    def instance(self):
-        return f"x{self.index}"
-
-    def net(self, name):
-        return f"{self.instance}.{name.lower()}"
-
-    def pin(self, name):
-        return f"{name.lower()}_{self.key}"
-
-    def sense(self, position=0):
-        return f"s{self.key}_{position}"
-
-    def source(self, position=0):
-        return f"vs{self.key}_{position}"
 
 
 def copies_of(cell, sites):
@@ -164,8 +180,8 @@ class Timing:
         return self.change + offset
 
 
-def timing(lead, clock_to_q):
-    change = DATA_START + RAMP / 2
+def timing(lead, clock_to_q, start=DATA_START):
+    change = start + RAMP / 2
     edge = change + lead
     return Timing(change, edge, edge + clock_to_q + SPLIT_MARGIN, edge + AFTER_EDGE)
 
@@ -221,48 +237,29 @@ def liberty_timing(text, cell):
 # ----------------------------------------------------------------------------
 # Deck and runs
 # ----------------------------------------------------------------------------
-def write_deck(header, netlist, cell, copies):
+def write_deck(header, netlist, cell, copies, back=False, prime=False):
     """Every copy on the same inputs, with one pulse source on each of its sites. A copy's
-    charge and each site's sense are parameters, so alterparam can change them."""
-    factor = 1 / (hits.TAU_FALL - hits.TAU_RISE)
-    params = [f"q{copy.key}={copy.charge:.6g} " + " ".join(f"{copy.sense(j)}=0" for j in range(len(copy.sites)))
-              for copy in copies]
+    charge and each site's sense are parameters, so alterparam can change them. With back,
+    the clocks return to their first level at tback; with prime, a first clock pulse
+    (PRIME) comes before the edge."""
     data = [f"V{pin} {pin} 0 pwl(0 {{(1-bit)*vdd}} {{tchange-{RAMP / 2:.6g}}} {{(1-bit)*vdd}} "
             f"{{tchange+{RAMP / 2:.6g}}} {{bit*vdd}})" for pin in cell.data]
     before, after = ("vdd", "0") if cell.open_level else ("0", "vdd")
-    clocks = [f"V{pin} {pin} 0 pwl(0 {before} {{tedge-{RAMP / 2:.6g}}} {before} "
-              f"{{tedge+{RAMP / 2:.6g}}} {after})" for pin in cell.clocks]
-    lines = []
-    for copy in copies:
-        ports = [pin if pin in cell.data or pin in cell.clocks else
-                 ("VDD" if pin == "VDD" else "0" if pin == "VSS" else copy.pin(pin)) for pin in cell.ports]
-        lines += [f"* {copy.key}: {' '.join(copy.sites)}",
-                  f"X{copy.index} {' '.join(ports)} {cell.name}"]
-        for j, site in enumerate(copy.sites):
-            lines += [f"I{copy.key}_{j} 0 h{copy.key}_{j} exp(0 {{{copy.sense(j)}*q{copy.key}*{factor:.9g}}} {{thit}} "
-                      f"{hits.TAU_RISE:.6g} {{thit}} {hits.TAU_FALL:.6g})",
-                      f"V{copy.source(j)[1:]} h{copy.key}_{j} {copy.net(site)} 0"]
+    ramp = f"{RAMP / 2:.6g}"
+    tail = f" {{tback-{ramp}}} {after} {{tback+{ramp}}} {before}" if back else ""
+    head = "".join(f" {at - RAMP / 2:.6g} {old} {at + RAMP / 2:.6g} {new}"
+                   for at, old, new in zip(PRIME, (before, after), (after, before))) if prime else ""
+    clocks = [f"V{pin} {pin} 0 pwl(0 {before}{head} {{tedge-{ramp}}} {before} "
+              f"{{tedge+{ramp}}} {after}{tail})" for pin in cell.clocks]
+    params = ([".param tback=1n"] if back else []) + hits.copy_params(copies)
     fields = {"HEADER": str(header), "NETLIST": str(netlist), "CELL": cell.name,
-              "SENSES": "\n".join(f".param {line}" for line in params), "DATA": "\n".join(data),
-              "CLOCKS": "\n".join(clocks), "COPIES": "\n".join(lines)}
+              "SENSES": "\n".join(params), "DATA": "\n".join(data),
+              "CLOCKS": "\n".join(clocks), "COPIES": "\n".join(hits.copy_lines(cell, copies))}
     return fill_deck(DECK, fields, BenchError)
-
-
-def state_measures(cell, copy, when, at):
-    measures = [Measure(f"{node.lower()}_{copy.key}_{when}", "at", copy.net(node), at) for node in cell.nodes]
-    return measures + [Measure(f"{pin.lower()}_{copy.key}_{when}", "at", copy.pin(pin), at)
-                       for pin in cell.outputs]
 
 
 def output_measures(cell, copy, when, at):
     return [Measure(f"{pin.lower()}_{copy.key}_{when}", "at", copy.pin(pin), at) for pin in cell.outputs]
-
-
-def hit_measures(copy, hit, stop):
-    return [Measure(f"hit_{copy.key}_before", "at", copy.net(copy.site), hit - BEFORE),
-            Measure(f"hit_{copy.key}_max", "max", copy.net(copy.site), hit, stop),
-            Measure(f"hit_{copy.key}_min", "min", copy.net(copy.site), hit, stop),
-            Measure(f"hit_{copy.key}_charge", "charge", copy.source(), 0.0, stop)]
 
 
 def params(bit, times, hit, senses):
@@ -274,10 +271,10 @@ def params(bit, times, hit, senses):
 # ----------------------------------------------------------------------------
 # Decisions
 # ----------------------------------------------------------------------------
-def stored(cell, values, key, when, vdd):
-    """The bit that every node and output holds at a rail, or None."""
+def stored(cell, values, key, when, vdd, nodes=None):
+    """The bit that every node (or every one given) and output holds at a rail, or None."""
     bits = set()
-    for node in cell.nodes:
+    for node in cell.nodes if nodes is None else nodes:
         level = hits.rail(values[f"{node.lower()}_{key}_{when}"], vdd)
         if level is None:
             return None
@@ -353,10 +350,11 @@ class Context:
     missing: tuple
     setup: float
     clock_to_q: float
+    timing_from: str = "Liberty"
     transients: int = 0
 
     def session(self, name):
-        deck = write_deck(self.header, self.netlist, self.cell, self.copies)
+        deck = write_deck(self.header, self.netlist, self.cell, self.copies, prime=self.cell.primed)
         return hits.Session(self.folder / name, deck, self.pdk_root)
 
 
@@ -367,7 +365,7 @@ def run(session, measures, values, stop):
 def grid_job(context, bit, lead, offsets):
     """One reference with no pulse, then one run an offset with every copy struck."""
     cell, vdd = context.cell, context.vdd
-    times = timing(lead, context.clock_to_q)
+    times = timing(lead, context.clock_to_q, PRIMED_START if cell.primed else DATA_START)
     session = context.session(f"edges_{bit}_{lead * 1e12:.0f}")
     try:
         first = context.copies[0]
@@ -410,7 +408,7 @@ def bench(context):
     results = [entry for group, _ in outcome for entry in group]
     errors = splits = 0
     unsound = len(context.missing)
-    print(f"setup {context.setup * 1e12:.1f} ps, clock-to-Q {context.clock_to_q * 1e12:.1f} ps (Liberty)")
+    print(f"setup {context.setup * 1e12:.1f} ps, clock-to-Q {context.clock_to_q * 1e12:.1f} ps ({context.timing_from})")
     print(f"     {'site':5} {'fC':>5} {'capture':7} {'lead_ps':>7} {'offset_ps':>9} {'before':>7} {'swing':>6} "
           f"{'error':5} {'split':5}  notes")
     for site in context.missing:
@@ -435,7 +433,9 @@ def bench(context):
 # ----------------------------------------------------------------------------
 def main(argv):
     parser = hits.bench_arguments("hits across the closing clock edge")
-    parser.add_argument("--liberty", required=True)
+    parser.add_argument("--liberty")
+    parser.add_argument("--setup-ps", type=float)
+    parser.add_argument("--clock-to-q-ps", type=float)
     parser.add_argument("--cell", default="jt_dicelatch_1")
     args = parser.parse_args(argv[1:])
     started = time.monotonic()
@@ -443,8 +443,14 @@ def main(argv):
         if args.cell not in CELLS:
             raise BenchError(f"no edge grid for cell {args.cell}")
         cell = CELLS[args.cell]
-        pdk_root = hits.kit_and_inputs(args, args.liberty)
-        setup, clock_to_q = liberty_timing(Path(args.liberty).read_text(), cell)
+        fixed = (args.setup_ps, args.clock_to_q_ps)
+        if (args.liberty is None and None in fixed) or (args.liberty is not None and fixed != (None, None)):
+            raise BenchError("give --liberty, or --setup-ps and --clock-to-q-ps in its place")
+        pdk_root = hits.kit_and_inputs(args, *([args.liberty] if args.liberty else []))
+        if args.liberty:
+            setup, clock_to_q = liberty_timing(Path(args.liberty).read_text(), cell)
+        else:
+            setup, clock_to_q = args.setup_ps * 1e-12, args.clock_to_q_ps * 1e-12
         nets = hits.subckt_nets(Path(args.netlist).read_text(), cell.name, cell.ports)
         sites = tuple(cell.nodes) + cell.buffers
         present = tuple(site for site in sites if site.lower() in nets)
@@ -453,7 +459,7 @@ def main(argv):
             raise BenchError(f"no memory node of {cell.name} is in the netlist")
         context = Context(cell, Path(args.header).resolve(), Path(args.netlist).resolve(),
                           Path(args.dir).resolve(), args.vdd, pdk_root, copies_of(cell, present),
-                          missing, setup, clock_to_q)
+                          missing, setup, clock_to_q, "Liberty" if args.liberty else "fixed")
         figures = bench(context)
     except (BenchError, OSError) as error:
         print(f"edges.py: {error}", file=sys.stderr)
