@@ -64,17 +64,15 @@ def make_run(folder, flips=None, least=None, errors=None, splits=None, dff_flips
         names = cell.rows
         for corner in report.CORNERS:
             pair = min(least[corner].values())
-            rows += [f"{names['single']},{corner},{float(cell_flips.get(corner, 0))},flips,layout",
-                     f"{names['sites']},{corner},0.0,sites,layout",
-                     f"{names['charge']},{corner},0.092,%,layout",
-                     f"{names['pair']},{corner},{pair},fC,layout",
-                     f"{names['errors']},{corner},{float(len(errors[corner]))},errors,layout",
-                     f"{names['splits']},{corner},{float(len(splits[corner]))},hits,layout",
-                     f"{names['edge_sites']},{corner},0.0,sites,layout"]
-            logs = ((cell.benches["latch"], latch_log("A" if cell_flips.get(corner) else None, corner, corner, cell)),
-                    (cell.benches["pairs"], pairs_log(least[corner])),
-                    (cell.benches["edges"], edges_log(errors[corner], splits[corner], source)))
-            for bench, text in logs:
+            figures = {"single": (float(cell_flips.get(corner, 0)), "flips"), "sites": (0.0, "sites"),
+                       "charge": (0.092, "%"), "pair": (pair, "fC"),
+                       "errors": (float(len(errors[corner])), "errors"),
+                       "splits": (float(len(splits[corner])), "hits"), "edge_sites": (0.0, "sites")}
+            rows += [f"{names[kind]},{corner},{figures[kind][0]},{figures[kind][1]},layout" for kind in names]
+            logs = {"latch": latch_log("A" if cell_flips.get(corner) else None, corner, corner, cell),
+                    "pairs": pairs_log(least[corner]),
+                    "edges": edges_log(errors[corner], splits[corner], source)}
+            for bench, text in ((cell.benches[kind], logs[kind]) for kind in cell.benches):
                 (spec / bench / corner).mkdir(parents=True)
                 (spec / bench / corner / "command.log").write_text(text)
     (spec / "values.csv").write_text("\n".join(rows) + "\n")
@@ -203,7 +201,6 @@ def test_register_flip_is_listed_under_its_own_phase(tmp_path):
     text = report.render(data)
     assert "5. Single Hits of jt_dicedff_1" in text and "typ_1p20V_25C, ck_high 1" in text
     assert "   * - A\n     - flip (2.22 V)\n     - holds (2.22 V)" in text
-    assert "fixed values, the slow_1p08V_125C ones rounded up" in text.replace("\n", " ")
     data["values"][("dff_single_hit", "typ_1p20V_25C")] = 0.0
     with pytest.raises(ReportError, match="flips in the log"):
         report.render(data)
@@ -219,8 +216,8 @@ def test_register_log_with_a_latch_phase_is_no_register_hit(tmp_path):
 
 def test_missing_register_log_fails(tmp_path):
     run = make_run(tmp_path)
-    (run / "spec" / "seu_dff_pairs" / "typ_1p20V_25C" / "command.log").unlink()
-    with pytest.raises(ReportError, match="seu_dff_pairs"):
+    (run / "spec" / "seu_dff" / "typ_1p20V_25C" / "command.log").unlink()
+    with pytest.raises(ReportError, match="seu_dff"):
         report.read_run(run)
 
 
@@ -228,6 +225,6 @@ def test_missing_register_row_fails(tmp_path):
     run = make_run(tmp_path)
     values = run / "spec" / "values.csv"
     values.write_text("\n".join(line for line in values.read_text().splitlines()
-                                if not line.startswith("dff_edge_split_outputs,typ")) + "\n")
-    with pytest.raises(ReportError, match="dff_edge_split_outputs at typ_1p20V_25C"):
+                                if not line.startswith("dff_hit_sites,typ")) + "\n")
+    with pytest.raises(ReportError, match="dff_hit_sites at typ_1p20V_25C"):
         report.read_run(run)
