@@ -157,15 +157,18 @@ They were found by reading the plan, and none of them has been simulated.
      - Characterise with skewed copies. Setup from each D pin to both clocks, clock-to-Q and
        recovery from both clocks.
      - setup job of char/src/characterise.cpp. At typ_1p20V_25C and 0.0186 ns slews the
-       skewed setup of D0 rising is 89.9 ps to G0 and -71.7 ps to G1, against 108.7 ps with the
-       copies together. The skewed copies store at the aligned setup at every further grid
-       point except 5 (typ) and 3 (slow) of the 15 for D1 falling to G1, where the skewed setup
-       is searched and the larger written (build/lib/jotile_*.txt of `make lib`). For
+       skewed setup of D0 rising is 131.2 ps to G0 and 18.5 ps to G1, against 176.3 ps with
+       the copies together. The skewed copies store at the aligned setup at every further
+       grid point except 7 (typ) and 8 (slow) of the 15 for D0 falling to G0, 6 and 6 for D0
+       falling to G1, and 1 at slow for D1 rising to G1, where the skewed setup is searched
+       and the larger written (build/lib/jotile_*.txt of `make lib` at commit 0834515). For
        jt_dicedff_1 at typ_1p20V_25C the skewed setup of D0 rising is 112.4 ps to CK0 and
        22.2 ps to CK1, against 198.9 ps aligned, and the skewed copies store at the aligned
-       setup at every further point except 3 of the 15 for D1 falling to CK0 at typ_1p20V_25C.
-       Signoff arcs passes the written setups with the copies together
-     - met for jt_dicelatch_1 and jt_dicedff_1; recovery and jt_dicedffrs_1 are not built yet
+       setup at every further point except 3 of the 15 for D1 falling to CK0 (make lib with
+       the register at commit cc17736). Signoff arcs passes the written setups of the latch
+       with the copies together
+     - met for jt_dicelatch_1; jt_dicedff_1 is characterised outside the CI (T5); recovery
+       and jt_dicedffrs_1 are not built yet
    * - C3
      - Copy 0 and copy 1 buffer outputs (clock, data, set, reset) may sit side by side, and
        one strike on both writes A and C together.
@@ -173,9 +176,9 @@ They were found by reading the plan, and none of them has been simulated.
      - Each copy 0 and copy 1 buffer output pair at least 3.0 um apart.
      - seu/spacing.py minimum (own spec row buffer_spacing, 11.25 um in jt_dicelatch_1 and
        38.06 um in jt_dicedff_1), tests/test_spacing.py, 1 pC hits on every buffer output in
-       seu_latch
-     - met for jt_dicelatch_1 and jt_dicedff_1, whose buffer hits wait for seu_dff;
-       jt_dicedffrs_1 is not built yet
+       seu_latch and seu_dff
+     - met for jt_dicelatch_1; jt_dicedff_1 meets the spacing, but a hit on CKB1 flips it
+       (D6); jt_dicedffrs_1 is not built yet
    * - C4
      - The latch bench need not hit a closed latch whose input is opposite to its stored bit,
        so one clock buffer driving both access paths can pass.
@@ -183,8 +186,10 @@ They were found by reading the plan, and none of them has been simulated.
      - Hit every site of every storage cell in both phases with the closed latch's input
        opposite to its bit.
      - seu_latch closed phase (0 flips at both corners), fault one_clock_buffer_latch caught
-       by spec:latch_single_hit, in the signoff run named in seu/report.rst
-     - met for jt_dicelatch_1; the register cells are not built yet
+       by spec:latch_single_hit, in the signoff run named in seu/report.rst. seu_dff hits the
+       register with CK low and CK high, the data opposite while the holding latch is closed
+     - met for jt_dicelatch_1; jt_dicedff_1 flips once at each corner (D6), so its fault
+       one_clock_buffer_dff is not counted as caught yet; jt_dicedffrs_1 is not built yet
 
 3. Findings of the First Code Review
 ====================================
@@ -512,8 +517,9 @@ industry-compatible programmable logic components", Table 1). The figures below 
      - A hit on MA pulls on the ring devices of MB and MD, which write SA and SC of both slave
        copies while the slave is open. The same holds for MC.
      - high
-     - Not simulated yet. The register's hit benches on the extracted netlist judge it.
-     - seu_dff (spec row dff_single_hit, listed in signoff/pending)
+     - No change. With CK high and the slave open, 1 pC on MA or MC flips no bit at either
+       corner.
+     - seu_dff (spec row dff_single_hit)
    * - D4
      - SA inserted next to MA (fault sa_next_to_ma) makes SA and SC neighbours at 1.24 um and
        MC and MD at 1.24 um, while the register still passes LVS.
@@ -535,6 +541,34 @@ industry-compatible programmable logic components", Table 1). The figures below 
        four pins are open.
      - tests/pin_access.py and tests/test_pin_access.py, latch pins listed in
        tests/cases/pin_access/misses.toml and signoff/pending
+   * - D6
+     - A 1 pC hit on CKB1 with a stored 0 and CK high holds CKB1 past its rail for about
+       0.9 ns. That opens copy 1's master write while the data is opposite, MB, MC and MD
+       sit between the rails for about 2.5 ns, and Q1 is wrong 3 ns after the hit. This is
+       1 flip at each corner.
+     - high
+     - Open. The fault one_clock_buffer_dff (12 flips at each corner on a patched copy) is
+       counted as caught only once the clean register passes.
+     - seu_dff (spec row dff_single_hit), signoff/pending
+   * - D7
+     - With CK low the open master takes about 0.55 ns at typ_1p20V_25C, and longer at
+       slow_1p08V_125C, to follow a data change, so a hit soon after CK falls strikes a master
+       that is still moving.
+     - medium
+     - seu_dff strikes 1.3 ns after CK falls.
+     - seu_dff, tests/test_hits.py
+   * - D8
+     - The register's pair and edge benches take 1290 s and about 1000 s at typ_1p20V_25C on
+       two workers, and more at slow_1p08V_125C. Hit 0.3 ns after the clock edge, as in the
+       latch, the pairs found a register that was still settling, with single sites flipping
+       from about 38 fC. At slow_1p08V_125C the flip is read 2 ns after the hit, while a 1 pC
+       hit on MA still leaves MA at 0.62 V then and back at the rail by 3 ns.
+     - medium
+     - The pairs strike once the register has settled. Both benches are rows of seu/pairs.py
+       and seu/edges.py but stay out of the signoff run until they fit its time. Their sites
+       are cut to 16 a latch (nodes, keeper and write midpoints, stack midpoints next to a
+       node), and the edge grid takes a fixed setup of 400 ps and clock-to-Q of 650 ps.
+     - signoff/pending (project:bench:dff_pairs, project:bench:dff_edges)
 
 With copies that disagree, the register keeps its bit. The 20 cases of tests/cases/copies_dff/
 (40 transient runs) agree with verilog/jt_dicedff_1.v on the extracted register at both corners

@@ -66,6 +66,14 @@ against an aim of 108 um2 that is listed in signoff/pending (doc/design_review.r
 and CK0 = CK1, and with copies that disagree the register keeps its bit
 (verilog/jt_dicedff_1.v, seu/copies.py).
 
+The register is hit by seu_dff in both clock phases, on every node and buffer output, with the
+data opposite while the holding latch is closed. One site flips it at each corner, a hit on CKB1
+with a stored 0 and CK high, which opens copy 1's master write (doc/design_review.rst D6). The
+characteriser gives the register a Liberty at both corners with CK0 to Q0 of 530 ps (rise) at
+typ_1p20V_25C against 260 ps for sg13g2_dfrbpq_1, but that run takes about 23 minutes a corner,
+so the register stays out of the committed Liberty for now. Both misses are listed in
+signoff/pending.
+
 jt_mux2_1 is the multiplexer of the LUT tree (X = S ? A1 : A0). Each data input drives an
 inverter, a transmission gate pair passes one of them to the node N, and an output inverter
 restores the level and the sense. The select inverter drives the gates of the pair. Every
