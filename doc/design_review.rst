@@ -672,6 +672,245 @@ since each output carries half of a capture. The results are given in the follow
 8. CI Time
 ==========
 
+The whole of .ci/run must end within 60 minutes on 2 cores, and 30 minutes is the aim. The times
+below were taken on a clean clone of commit 38867e2 with the runs bound to two cores of an
+otherwise idle machine (taskset -c 0,1), with jt_inv_1, jt_tap, jt_dicelatch_1, jt_mux2_1 and
+jt_dicedff_1 as the cells and the register left out of the Liberty. The signoff groups overlap,
+so their times do not add up to the whole, and each bench's time includes its share of the two
+cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 40
+
+   * - step
+     - time (s)
+     - contents
+   * - pytest in make unit
+     - 263
+     - 739 tests and 3 listed misses
+   * - make lib
+     - 780
+     - jotile-char at typ_1p20V_25C (400 s, 1400 transient runs) and slow_1p08V_125C (380 s,
+       1433 runs), two workers each
+   * - signoff arcs and logic groups
+     - 935
+     - every committed Liberty cell at both corners (194 arcs items), and the logic of every
+       cell, the register with the default 6 ns a step because it has no Liberty
+   * - signoff spec group
+     - 2094
+     - every bench, with seu_edges (1159 s and 965 s), seu_pairs (685 s and 611 s), seu_latch
+       (44 s and 49 s) and seu_dff (108 s and 99 s) at typ_1p20V_25C and slow_1p08V_125C
+   * - signoff faults group
+     - 466
+     - eight faults, seven caught; one_clock_buffer_dff waits for dff_single_hit
+   * - .ci/run
+     - 3688
+     - make test, as timed by .ci/run after the package install
+
+The run is 88 s over the 60 minutes and far over the 30-minute aim, and it stands in
+signoff/pending (project:budget:ci).
+
+9. Findings of the Register Step
+================================
+
+jt_dicedff_1 is two revised latches in series, the master open while CK0 and CK1 are low and the
+slave open while both are high. Each copy has one two-stage clock chain (CKB0 and CKBB0, CKB1
+and CKBB1), which serves the master and the slave of that copy, so no buffer drives both copies.
+The slave's A is written from MB and its C from MD, and the slave's B and D stacks are gated by
+MA and MC, so the master needs no output buffers. Both choices save eight devices against two
+latches side by side, and the register holds 88. The nodes lie along the cell in the order MA SC
+MB SD MC SA MD SB. Sixteen nets cross the cell, so eight of them run on Metal3, as the paper's
+0.13 um register uses three metal levels ("Development of SEU-robust, radiation-tolerant and
+industry-compatible programmable logic components", Table 1). The figures below come from
+`signoff run signoff/jotile.toml` at commit 6198500, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The register takes 220.15 um2 (43.68 um wide), 4.49 times sg13g2_dfrbpq_1 (48.99 um2,
+       32 devices) and 0.948 times two latches (232.24 um2), against the aim of 108 um2. The
+       latch's 4.0 um node distance is filled by its own gate columns, not by empty space, so
+       the interleave has little to fill. At the kit cell's 1.53 um2 a device, 88 devices
+       would already take 135 um2. The paper's register takes 14.5 x 3.6 um (52.2 um2) in its
+       0.13 um process.
+     - medium
+     - Open, listed in signoff/pending with its value.
+     - signoff figure jt_dicedff_1.area_um2
+   * - D2
+     - Sixteen nets cross the register, and one Metal2 layer over four landing rows does not
+       hold them.
+     - low
+     - Eight nets run on Metal3 through Via2. The core checks Via2 and Metal3 with the kit's
+       Vn and Mn values and the deck's M3.c1, and the LEF lists both layers as obstructions.
+     - signoff drc (kit deck), core/tests/test_checks.cpp, tests/test_rule_table.py, signoff
+       lef
+   * - D3
+     - A hit on MA pulls on the ring devices of MB and MD, which write SA and SC of both slave
+       copies while the slave is open. The same holds for MC.
+     - high
+     - No change. With CK high and the slave open, 1 pC on MA or MC flips no bit at either
+       corner.
+     - seu_dff (spec row dff_single_hit)
+   * - D4
+     - SA inserted next to MA (fault sa_next_to_ma) makes SA and SC neighbours at 1.24 um and
+       MC and MD at 1.24 um, while the register still passes LVS.
+     - medium
+     - Nodes of one latch are traced from the GDS and judged against 3.0 um. The drawn order
+       gives 4.755 um at the least (MA and MB, MC and MD), and 38.06 um between the copies'
+       buffer outputs (CKB0 and CKB1, CKBB0 and CKBB1).
+     - spacing bench (spec rows node_spacing and buffer_spacing), fault sa_next_to_ma caught
+       by spec:node_spacing
+   * - D5
+     - A router's Via1 on a pin needs its Metal2 pad clear of the cell's own Metal2. In the
+       first register layout the CKBB0 run passed over CK0 and left 3 via positions, and the
+       CK1 landing sat 20 nm from the CKB1 run. The check on every cell then found G0, G1, Q0
+       and Q1 of jt_dicelatch_1 with no via position at all, because its ten Metal2 runs lie
+       0.41 um apart across those pin bars.
+     - high
+     - CKBB0 moved to Metal3 and the CK1 landing to y = 2.94 um, which gives CK0 156 and CK1
+       78 positions. Q1 of the register keeps 4 positions on the landing rows. The latch's
+       four pins are open.
+     - tests/pin_access.py and tests/test_pin_access.py, latch pins listed in
+       tests/cases/pin_access/misses.toml and signoff/pending
+   * - D6
+     - A 1 pC hit on CKB1 with a stored 0 and CK high holds CKB1 past its rail for about
+       0.9 ns. That opens copy 1's master write while the data is opposite, MB, MC and MD
+       sit between the rails for about 2.5 ns, and Q1 is wrong 3 ns after the hit. This is
+       1 flip at each corner.
+     - high
+     - Open. The fault one_clock_buffer_dff (12 flips at each corner on a patched copy) is
+       counted as caught only once the clean register passes.
+     - seu_dff (spec row dff_single_hit), signoff/pending
+   * - D7
+     - With CK low the open master takes about 0.55 ns at typ_1p20V_25C, and longer at
+       slow_1p08V_125C, to follow a data change, so a hit soon after CK falls strikes a master
+       that is still moving.
+     - medium
+     - seu_dff strikes 1.3 ns after CK falls.
+     - seu_dff, tests/test_hits.py
+   * - D8
+     - The register's pair and edge benches take 1290 s and about 1000 s at typ_1p20V_25C on
+       two workers, and more at slow_1p08V_125C. Hit 0.3 ns after the clock edge, as in the
+       latch, the pairs found a register that was still settling, with single sites flipping
+       from about 38 fC. At slow_1p08V_125C the flip is read 2 ns after the hit, while a 1 pC
+       hit on MA still leaves MA at 0.62 V then and back at the rail by 3 ns.
+     - medium
+     - The pairs strike once the register has settled. Both benches are rows of seu/pairs.py
+       and seu/edges.py but stay out of the signoff run until they fit its time. Their sites
+       are cut to 16 a latch (nodes, keeper and write midpoints, stack midpoints next to a
+       node), and the edge grid takes a fixed setup of 400 ps and clock-to-Q of 650 ps.
+     - signoff/pending (project:bench:dff_pairs, project:bench:dff_edges)
+
+With copies that disagree, the register keeps its bit. The 20 cases of tests/cases/copies_dff/
+(40 transient runs) agree with verilog/jt_dicedff_1.v on the extracted register at both corners
+(seu/copies.py, tests/test_copies.py).
+
+10. Findings of the Register Characterisation Step
+==================================================
+
+jt_dicedff_1 is characterised by the latch's benches with a register's edges (Kind::Register in
+char/src/cells.cpp). The faults in the table below were found while those benches were added.
+Their figures come from `make lib` with the register in CHAR_CELLS at commit cc17736, run with
+two workers while other benches shared the machine. The register is then left out of
+CHAR_CELLS, so the committed Liberty and the CI hold the other four cells only (T5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - With the clocks low and D0 = D1 = 0, the operating point of the first setup bench left
+       the closed slave at 1 (Q1 at 1.2 V), so a bench that starts there may see no output
+       edge.
+     - high
+     - Every register bench starts with the clocks low and loads the slave with a quick rising
+       edge, 0.5 ns ahead of the latch's own sequence.
+     - the searches of `make lib`, which fail on a crossing that never comes, and signoff arcs
+       at both corners
+   * - T2
+     - With every search begun over its whole range, the register alone took 1101 transient
+       runs and 1068 s at typ_1p20V_25C on two workers, 324 and 348 of them in the two setup
+       jobs.
+     - medium
+     - Searches after the first grid point start from a guess made of their neighbours and
+       step out from it (guided_search in char/src/search.cpp), and the loading edges are
+       quick at every clock slew. The register's setup jobs then took 298 and 315 runs, and
+       `make lib` of all five cells took 2383 runs and 1384 s at typ_1p20V_25C and 2425 runs
+       and 1280 s at slow_1p08V_125C. With the hold bench of T4 the register alone takes 1015
+       runs and 942 s at typ_1p20V_25C on two workers, and 1020 runs at slow_1p08V_125C.
+     - tests of char/tests/test_char.cpp, signoff/pending (project:budget:register_lib)
+   * - T3
+     - The leakage of jotile-char, read after each state is held 1 us, is 0.96 to 1.31 times
+       that of an operating point with the storage nodes set by nodeset at typ_1p20V_25C
+       (0.95 to 1.03 at slow_1p08V_125C). Stack midpoints that only leakage charges are still
+       settling.
+     - low
+     - Not fixed. char/dff_check.py holds the two within the 0.9 to 1.1 of char/hand_check.py,
+       which the typical corner misses. Signoff arcs passed the three states it checks.
+     - char/dff_check.py (listed miss in signoff/pending)
+   * - T4
+     - The hold bench loaded the slave with the bit that the edge must keep, so a master that
+       the late data had half written still read as held. Signoff starts from the other bit,
+       and at slow_1p08V_125C the falling-data holds of D0 and D1 at data slews of 0.516 and
+       1.263 ns failed 21 to 28 ps above the table.
+     - high
+     - A register's hold bench loads the slave with the late data's bit, moves the data to
+       the kept bit, and judges the hold like a setup, by the push-out of the output's delay
+       from the last clock edge.
+     - hold items of signoff arcs at both corners
+   * - T5
+     - With the register in CHAR_CELLS, `make lib` takes about 23 minutes a corner on two
+       workers, and the arcs check adds 98 items. The CI on two cores would then pass 60
+       minutes.
+     - high
+     - Open. The register stays out of CHAR_CELLS and the committed Liberty until its
+       characterisation is cheaper, and its Liberty items stand in signoff/pending with
+       the figures of the run above.
+     - signoff/pending (jotile:liberty:jt_dicedff_1/*, jotile:arcs:jt_dicedff_1/*,
+       project:budget:register_lib)
+
+The figures that signoff judges only in part were simulated again by char/dff_check.py, with
+plain decks on the extracted register. Each pulse width must write at 1.05 times its stated
+value and fail at half of it, because a stated width lies within 6 ps of one that fails. The
+capture energy is twice the rise_power or fall_power of Q0 from CK0 at 0.0186 ns and 1 fF,
+since each output carries half of a capture. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - leakage, Liberty over operating point, 8 states
+     - 0.961 to 1.306
+     - 0.949 to 1.026
+   * - high pulse, 1.05 x and 0.5 x the Liberty width
+     - 308.9 ps writes, half does not
+     - 511.9 ps writes, half does not
+   * - low pulse, 1.05 x and 0.5 x the Liberty width
+     - 367.5 ps writes, half does not
+     - 593.9 ps writes, half does not
+   * - capture energy, Liberty over transient, Q rise / fall
+     - 0.999 / 0.996
+     - 0.923 / 0.897
+
+8. CI Time
+==========
+
 The whole of .ci/run must end within 60 minutes on 2 cores. The times below were taken on a
 clean clone of commit 6c9428d with the runs bound to two cores (taskset -c 0,1), with
 jt_inv_1, jt_tap, jt_dicelatch_1 and jt_mux2_1 as the cells. The signoff groups overlap, so
