@@ -173,44 +173,50 @@ std::string Bench::deck(const Context& context, const CellRow& row, const std::s
 Bench::Bench(const Context& context, const CellRow& row, const std::string& task, const std::vector<PinWave>& waves,
              bool fine)
     : context_(context), task_(row.name + "/" + task), waves_(waves) {
+    for (const auto& output : row.outputs) outputs_.push_back(output.pin);
     const auto ports = subckt_ports(context.netlists + "/" + row.name + ".spice", row.name);
     const std::string text = deck(context, row, task, waves, ports, fine);
     session_ = std::make_unique<Session>(context.work + "/" + row.name + "/" + task, text, context.pdk_root);
 }
 
 std::map<std::string, double> Bench::run(const Setting& setting, const std::vector<Measure>& measures) {
+    // Sources and loads are changed in place with alter. alterparam and reset
+    // would parse the deck and the model library again before every run.
     std::vector<std::string> lines;
+    const double vdd = context_.corner.vdd;
     for (const auto& wave : waves_) {
         const auto ramp = setting.ramps.find(wave.pin);
         if (ramp == setting.ramps.end() || !(ramp->second > 0)) throw std::runtime_error("no ramp for " + wave.pin);
-        lines.push_back("alterparam " + ramp_param(wave.pin) + "=" + number(ramp->second));
-        if (wave.toggles == 0) continue;
-        const auto times = setting.times.find(wave.pin);
-        if (times == setting.times.end() || static_cast<int>(times->second.size()) != wave.toggles) {
-            throw std::runtime_error("wrong count of toggle times for " + wave.pin);
-        }
-        const auto own = setting.edge_ramps.find(wave.pin);
-        if (own != setting.edge_ramps.end() && own->second.size() > static_cast<size_t>(wave.toggles)) {
-            throw std::runtime_error("more edge ramps than toggles for " + wave.pin);
-        }
-        double last = 0;
-        for (int k = 0; k < wave.toggles; ++k) {
-            const double time = times->second[k];
-            double edge_ramp = ramp->second;
-            if (own != setting.edge_ramps.end() && static_cast<size_t>(k) < own->second.size() && own->second[k] > 0) {
-                edge_ramp = own->second[k];
+        std::string points = "0 " + number(wave.start ? vdd : 0.0);
+        if (wave.toggles > 0) {
+            const auto times = setting.times.find(wave.pin);
+            if (times == setting.times.end() || static_cast<int>(times->second.size()) != wave.toggles) {
+                throw std::runtime_error("wrong count of toggle times for " + wave.pin);
             }
-            if (time - edge_ramp / 2 <= last) {
-                throw std::runtime_error(wave.pin + ": toggle " + std::to_string(k + 1) + " overlaps the one before");
+            const auto own = setting.edge_ramps.find(wave.pin);
+            if (own != setting.edge_ramps.end() && own->second.size() > static_cast<size_t>(wave.toggles)) {
+                throw std::runtime_error("more edge ramps than toggles for " + wave.pin);
             }
-            last = time + edge_ramp / 2;
-            lines.push_back("alterparam " + time_param(wave.pin, k + 1) + "=" + number(time));
-            lines.push_back("alterparam " + ramp_param(wave.pin, k + 1) + "=" + number(edge_ramp));
+            double last = 0;
+            for (int k = 0; k < wave.toggles; ++k) {
+                const double time = times->second[k];
+                double edge_ramp = ramp->second;
+                if (own != setting.edge_ramps.end() && static_cast<size_t>(k) < own->second.size() && own->second[k] > 0) {
+                    edge_ramp = own->second[k];
+                }
+                if (time - edge_ramp / 2 <= last) {
+                    throw std::runtime_error(wave.pin + ": toggle " + std::to_string(k + 1) + " overlaps the one before");
+                }
+                last = time + edge_ramp / 2;
+                const bool high_before = (wave.start + k) % 2 == 1;
+                points += " " + number(time - edge_ramp / 2) + " " + number(high_before ? vdd : 0.0);
+                points += " " + number(time + edge_ramp / 2) + " " + number(high_before ? 0.0 : vdd);
+            }
+            if (last >= setting.stop) throw std::runtime_error(wave.pin + ": toggles past the stop time");
         }
-        if (last >= setting.stop) throw std::runtime_error(wave.pin + ": toggles past the stop time");
+        lines.push_back("alter @v" + lower(wave.pin) + "[pwl] = [ " + points + " ]");
     }
-    lines.push_back("alterparam load=" + number(setting.load));
-    lines.push_back("reset");
+    for (const auto& output : outputs_) lines.push_back("alter cload_" + lower(output) + " = " + number(setting.load));
     const double longest = setting.max_step > 0 ? setting.max_step : std::clamp(setting.stop / 100, 1e-12, 50e-12);
     lines.push_back("tran " + number(longest / 4) + " " + number(setting.stop) + " 0 " + number(longest));
     std::vector<std::string> names;
@@ -219,6 +225,7 @@ std::map<std::string, double> Bench::run(const Setting& setting, const std::vect
         lines.push_back("echo value: " + measure.name + " $&" + measure.name);
         names.push_back(measure.name);
     }
+    lines.push_back("destroy all");
     const auto output = session_->command(lines);
     session_->count_transient();
     try {

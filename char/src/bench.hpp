@@ -75,6 +75,7 @@ private:
     Context context_;
     std::string task_;
     std::vector<PinWave> waves_;
+    std::vector<std::string> outputs_;
     std::unique_ptr<Session> session_;
 };
 

@@ -142,6 +142,21 @@ int main(int argc, char** argv) {
         std::ofstream report(report_path);
         report << "corner " << corner_name << "\njobs " << queue.size() << "\nworkers " << jobs
                << "\ntransients " << transients.load() << "\nseconds " << static_cast<int>(seconds + 0.5) << "\n";
+        for (const auto& profile : session_profiles()) {
+            const std::string task = fs::path(profile.task).lexically_relative(context.work).string();
+            char line[400];
+            if (profile.error.empty()) {
+                std::snprintf(line, sizeof line,
+                              "profile %s runs %d wall_s %.1f analysis_s %.1f load_s %.1f points %ld rejected %ld iterations %ld\n",
+                              task.c_str(), profile.transients, profile.wall_s, profile.usage.analysis_s,
+                              profile.usage.load_s, profile.usage.points, profile.usage.rejected,
+                              profile.usage.iterations);
+            } else {
+                std::snprintf(line, sizeof line, "profile %s runs %d wall_s %.1f unread %s\n", task.c_str(),
+                              profile.transients, profile.wall_s, profile.error.c_str());
+            }
+            report << line;
+        }
         for (const auto& cell : cells) {
             for (const auto& note : cell.notes) report << cell.row.name << " " << note << (note.back() == '\n' ? "" : "\n");
         }

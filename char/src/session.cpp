@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cerrno>
+#include <chrono>
 #include <cstdlib>
 #include <cmath>
 #include <csignal>
@@ -13,6 +14,8 @@
 #include <fcntl.h>
 #include <filesystem>
 #include <fstream>
+#include <map>
+#include <mutex>
 #include <poll.h>
 #include <regex>
 #include <sys/wait.h>
@@ -63,11 +66,68 @@ std::map<std::string, double> read_values(const std::vector<std::string>& lines,
 }
 
 // ---------------------------------------------------------------------------
+// Usage
+// ---------------------------------------------------------------------------
+Usage read_usage(const std::vector<std::string>& lines) {
+    static const std::regex figure_line(R"(^\s*(Transient analysis time|Matrix load time|Transient timepoints|)"
+                                        R"(Rejected timepoints|Transient iterations)\s*=\s*(.*)$)");
+    static const std::regex plain_number(R"(-?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?)");
+    Usage usage;
+    std::map<std::string, double> found;
+    for (const auto& raw : lines) {
+        std::string line = raw;
+        while (!line.empty() && (line.back() == '\r' || line.back() == ' ')) line.pop_back();
+        std::smatch match;
+        if (!std::regex_match(line, match, figure_line)) {
+            if (line.find(" = ") != std::string::npos || line.find("rror") != std::string::npos) {
+                throw SpiceError("rusage: garbled line '" + line + "'");
+            }
+            continue;
+        }
+        const std::string name = match[1], text = match[2];
+        if (!std::regex_match(text, plain_number)) throw SpiceError("rusage: " + name + " is no number: " + text);
+        char* end = nullptr;
+        const double number = std::strtod(text.c_str(), &end);
+        if (end == text.c_str() || *end != '\0' || !std::isfinite(number) || number < 0) {
+            throw SpiceError("rusage: " + name + " is no number: " + text);
+        }
+        if (found.count(name)) throw SpiceError("rusage: " + name + " given twice");
+        found[name] = number;
+    }
+    for (const char* name : {"Transient analysis time", "Matrix load time", "Transient timepoints",
+                             "Rejected timepoints", "Transient iterations"}) {
+        if (!found.count(name)) throw SpiceError(std::string("rusage lacks ") + name);
+    }
+    usage.analysis_s = found["Transient analysis time"];
+    usage.load_s = found["Matrix load time"];
+    usage.points = static_cast<long>(found["Transient timepoints"]);
+    usage.rejected = static_cast<long>(found["Rejected timepoints"]);
+    usage.iterations = static_cast<long>(found["Transient iterations"]);
+    return usage;
+}
+
+namespace {
+
+std::mutex profiles_lock;
+std::vector<SessionProfile> profiles;
+
+double now_s() {
+    return std::chrono::duration<double>(std::chrono::steady_clock::now().time_since_epoch()).count();
+}
+
+}  // namespace
+
+std::vector<SessionProfile> session_profiles() {
+    std::lock_guard<std::mutex> guard(profiles_lock);
+    return profiles;
+}
+
+// ---------------------------------------------------------------------------
 // Session
 // ---------------------------------------------------------------------------
 Session::Session(const std::string& folder, const std::string& deck, const std::string& pdk_root,
                  int answer_limit_s)
-    : folder_(folder), answer_limit_s_(answer_limit_s) {
+    : folder_(folder), answer_limit_s_(answer_limit_s), started_(now_s()) {
     fs::create_directories(folder);
     const std::string osdi = pdk_root + "/ihp-sg13g2/libs.tech/ngspice/osdi/";
     for (const char* file : {"psp103.osdi", "psp103_nqs.osdi"}) {
@@ -125,6 +185,17 @@ Session::Session(const std::string& folder, const std::string& deck, const std::
 }
 
 Session::~Session() {
+    // The counters run on across transients, because no run resets the circuit
+    if (transients_ > 0 && to_child_ >= 0) {
+        SessionProfile profile{folder_, transients_, now_s() - started_, {}, ""};
+        try {
+            profile.usage = read_usage(command({"rusage trantime loadtime tranpoints rejected traniter"}));
+        } catch (const SpiceError& error) {
+            profile.error = error.what();
+        }
+        std::lock_guard<std::mutex> guard(profiles_lock);
+        profiles.push_back(profile);
+    }
     if (to_child_ >= 0) {
         const char quit[] = "quit\n";
         ssize_t ignored = write(to_child_, quit, sizeof quit - 1);

@@ -21,6 +21,31 @@ struct SpiceError : std::runtime_error {
 std::map<std::string, double> read_values(const std::vector<std::string>& lines,
                                           const std::vector<std::string>& names);
 
+// ngspice's rusage counters, summed over every transient of a session
+struct Usage {
+    double analysis_s = 0;     // transient analysis time
+    double load_s = 0;         // matrix load time, the model evaluation
+    long points = 0;           // time points tried
+    long rejected = 0;         // time points rejected by the truncation error
+    long iterations = 0;       // Newton iterations
+};
+
+// Reads the lines of "rusage trantime loadtime tranpoints rejected traniter".
+// A missing, doubled or garbled figure throws.
+Usage read_usage(const std::vector<std::string>& lines);
+
+// One line a session for the profile: task, runs, wall time and usage
+struct SessionProfile {
+    std::string task;
+    int transients = 0;
+    double wall_s = 0;
+    Usage usage;
+    std::string error;        // why the usage could not be read, else empty
+};
+
+// Profiles of every session closed so far, in the order they closed
+std::vector<SessionProfile> session_profiles();
+
 // One ngspice process serving many transients of one deck. Runs in its own
 // folder with a .spiceinit that loads the kit's OSDI models on one thread.
 class Session {
@@ -43,6 +68,7 @@ private:
     int answer_limit_s_;
     int marks_ = 0;
     int transients_ = 0;
+    double started_ = 0;
     std::string pending_;
     FILE* transcript_ = nullptr;
 };

@@ -145,6 +145,67 @@ void values() {
 }
 
 // ---------------------------------------------------------------------------
+// Usage counters
+// ---------------------------------------------------------------------------
+const std::vector<std::string> usage_block = {
+    "ngspice 12 -> rusage trantime loadtime tranpoints rejected traniter",
+    "Transient analysis time = 0.00285221", "",
+    "Matrix load time = 0.000662305", "",
+    "Transient timepoints = 430", "",
+    "Rejected timepoints = 0\r", "",
+    "Transient iterations = 856"};
+
+std::vector<std::string> usage_with(const std::string& line) {
+    std::string name = line.substr(0, line.find('='));
+    while (!name.empty() && name.back() == ' ') name.pop_back();
+    std::vector<std::string> lines;
+    for (const auto& old : usage_block) {
+        if (old.rfind(name + " = ", 0) != 0) lines.push_back(old);
+    }
+    lines.push_back(line);
+    return lines;
+}
+
+void usage() {
+    run("rusage figures are read", []() -> std::string {
+        const Usage found = read_usage(usage_block);
+        if (found.analysis_s != 0.00285221 || found.load_s != 0.000662305) return "wrong times";
+        return found.points == 430 && found.rejected == 0 && found.iterations == 856 ? "" : "wrong counts";
+    });
+    for (const std::string name : {"Transient analysis time", "Matrix load time", "Transient timepoints",
+                                   "Rejected timepoints", "Transient iterations"}) {
+        run("rusage without " + name + " fails", [name]() {
+            std::vector<std::string> lines;
+            for (const auto& line : usage_block) {
+                if (line.rfind(name, 0) != 0) lines.push_back(line);
+            }
+            return throws<SpiceError>([&]() { read_usage(lines); }, "lacks " + name);
+        });
+    }
+    run("a doubled rusage figure fails", []() {
+        auto lines = usage_block;
+        lines.push_back("Transient timepoints = 430");
+        return throws<SpiceError>([&]() { read_usage(lines); }, "twice");
+    });
+    for (const std::string line : {"Transient timepoints = 4x0", "Transient timepoints = 4_30",
+                                   "Transient timepoints =", "Transient timepoints = 0x1AE",
+                                   "Matrix load time = nan"}) {
+        run("a garbled rusage number fails: " + line, [line]() {
+            return throws<SpiceError>([&]() { read_usage(usage_with(line)); });
+        });
+    }
+    run("a negative rusage figure fails", []() {
+        return throws<SpiceError>([]() { read_usage(usage_with("Rejected timepoints = -1")); }, "-1");
+    });
+    run("a stray rusage line fails", []() {
+        return throws<SpiceError>([]() { read_usage(usage_with("Total analysis time = 0.01")); }, "garbled");
+    });
+    run("an rusage error line fails", []() {
+        return throws<SpiceError>([]() { read_usage(usage_with("Error: no such rusage keyword")); }, "garbled");
+    });
+}
+
+// ---------------------------------------------------------------------------
 // Slowest side state
 // ---------------------------------------------------------------------------
 SideRun side_run(double rise_delay, double fall_delay, double marker) {
@@ -419,6 +480,7 @@ int main(int argc, char** argv) {
     const std::string decks = argc > 2 ? argv[2] : "char/decks";
     searches();
     values();
+    usage();
     slowest();
     tables();
     functions();
