@@ -16,6 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from alter import AlterError, AlteredDeck
 from deck_tools import fill_deck
 
 REPO_DIR = Path(__file__).resolve().parents[1]
@@ -196,7 +197,9 @@ def pulse_amplitude(charge=CHARGE, tau_rise=TAU_RISE, tau_fall=TAU_FALL):
 # ngspice session
 # ----------------------------------------------------------------------------
 class Session:
-    """One ngspice process in pipe mode, which serves a whole sweep."""
+    """One ngspice process in pipe mode, which serves a whole sweep. Where every line that
+    depends on the deck's parameters can be altered in place, a run alters them and the deck is
+    parsed once; otherwise a run sets them with alterparam and parses the deck again."""
 
     def __init__(self, folder, deck, pdk_root):
         self.folder = Path(folder)
@@ -204,6 +207,9 @@ class Session:
         (self.folder / ".spiceinit").write_text(
             "set num_threads=1\n" + "".join(f"osdi {Path(pdk_root) / osdi}\n" for osdi in OSDI))
         (self.folder / "bench.sp").write_text(deck)
+        self.altered = AlteredDeck(deck, self.folder)
+        self.mode = "alter" if self.altered.alterable else "reset"
+        self.started = time.monotonic()
         self.transcript = open(self.folder / "ngspice.txt", "w")
         self.process = subprocess.Popen([NGSPICE, "-p", "bench.sp"], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -213,6 +219,7 @@ class Session:
         self.reader.start()
         self.marks = 0
         self.transients = 0
+        self.profile = None
 
     def _read(self):
         for line in self.process.stdout:
@@ -244,24 +251,73 @@ class Session:
             output.append(line)
 
     def run(self, params, stop, measures, max_step=None):
-        """One transient with alterparam values; returns the named measures."""
-        lines = [f"alterparam {name}={value:.9g}" for name, value in params.items()]
-        lines += ["reset", f"tran 5p {stop:.6g}" if max_step is None else
-                  f"tran {max_step / 2:.6g} {stop:.6g} 0 {max_step:.6g}"]
+        """One transient with the parameters given; returns the named measures."""
+        if self.mode == "alter":
+            try:
+                lines = self.altered.commands(params)
+            except AlterError as error:
+                raise BenchError(f"{self.folder.name}: {error}")
+        else:
+            lines = [f"alterparam {name}={value:.9g}" for name, value in params.items()] + ["reset"]
+        lines += [f"tran 5p {stop:.6g}" if max_step is None else f"tran {max_step / 2:.6g} {stop:.6g} 0 {max_step:.6g}"]
         lines += [measure.command() for measure in measures]
         lines += [f"echo value: {measure.name} $&{measure.name}" for measure in measures]
+        lines += ["destroy all"]
         output = self.command(lines)
         self.transients += 1
         return read_values(output, [measure.name for measure in measures])
 
     def close(self):
+        """Ends ngspice, after reading its counters for the profile. They add up over the
+        runs only where no run reset the circuit."""
         try:
+            if self.transients and self.mode == "alter":
+                self.profile = read_usage(self.command([f"rusage {USAGE_KEYS}"]))
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()
             self.process.wait(timeout=60)
-        except (OSError, subprocess.TimeoutExpired):
+        except (OSError, subprocess.TimeoutExpired, BenchError):
             self.process.kill()
         self.transcript.close()
+        wall = time.monotonic() - self.started
+        words = [f"profile {self.folder.name}", f"mode {self.mode}", f"runs {self.transients}", f"wall_s {wall:.1f}"]
+        if self.profile:
+            words += [f"{key} {value:.6g}" for key, value in self.profile.items()]
+        elif self.transients and self.mode == "alter":
+            words += ["unread"]
+        (self.folder / "profile.txt").write_text(" ".join(words) + "\n")
+
+
+USAGE_NUMBER = re.compile(r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+USAGE_KEYS   = "trantime loadtime tranpoints rejected traniter"
+USAGE_FIGURE = {"Transient analysis time": "analysis_s", "Matrix load time": "load_s",
+                "Transient timepoints": "points", "Rejected timepoints": "rejected",
+                "Transient iterations": "iterations"}
+
+
+def read_usage(output):
+    """ngspice's rusage counters; a missing, doubled or garbled figure fails."""
+    usage = {}
+    for raw in output:
+        line = raw.strip()
+        name, _, text = line.partition("=")
+        name = name.strip()
+        if name not in USAGE_FIGURE:
+            if re.search(r"\berror\b", line, re.IGNORECASE) or " = " in line:
+                raise BenchError(f"rusage: garbled {line!r}")
+            continue
+        key = USAGE_FIGURE[name]
+        if key in usage:
+            raise BenchError(f"rusage: {name} given twice")
+        if not USAGE_NUMBER.fullmatch(text.strip()):
+            raise BenchError(f"rusage: {name} is no number: {text.strip()!r}")
+        usage[key] = float(text)
+        if not math.isfinite(usage[key]) or usage[key] < 0:
+            raise BenchError(f"rusage: {name} is {text.strip()}")
+    missing = [name for name, key in USAGE_FIGURE.items() if key not in usage]
+    if missing:
+        raise BenchError(f"rusage lacks {', '.join(missing)}")
+    return usage
 
 
 @dataclass(frozen=True)

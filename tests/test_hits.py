@@ -339,6 +339,117 @@ def test_session_on_a_broken_deck_fails(tmp_path):
         session.close()
 
 
+# A pwl source and a resistor that both follow the parameters. The .ic line
+# changes nothing, because out starts at 0 V anyway, but it cannot be altered,
+# so it forces the reset mode on the same circuit.
+PWL_DECK = """* rc, pwl
+.param r=1k amp=1 t0=0.1n
+V1 in 0 pwl(0 0 {t0} 0 {t0+1p} {amp})
+R1 in out {r}
+C1 out 0 1p
+.end
+"""
+RESET_DECK = PWL_DECK.replace(".end", ".ic v(out)={0*r}\n.end")
+SWEEP = [{"r": 100}, {"amp": 0.5}, {"r": 1000, "t0": 0.3e-9}]
+
+
+def sweep(folder, deck):
+    session = hits.Session(folder, deck, os.environ["PDK_ROOT"])
+    measures = [hits.Measure("out_mid", "at", "out", 0.5e-9), hits.Measure("out_end", "at", "out", 0.9e-9)]
+    try:
+        return session.mode, [session.run(params, 1e-9, measures) for params in SWEEP]
+    finally:
+        session.close()
+
+
+def test_alter_and_reset_measure_alike(tmp_path):
+    alter_mode, altered = sweep(tmp_path / "alter", PWL_DECK)
+    reset_mode, reset = sweep(tmp_path / "reset", RESET_DECK)
+    assert (alter_mode, reset_mode) == ("alter", "reset")
+    for left, right in zip(altered, reset):
+        assert left == pytest.approx(right, abs=1e-6)
+
+    # Each run keeps what the runs before it set
+    assert altered[0]["out_end"] == pytest.approx(1 - math.exp(-8), abs=1e-3)
+    assert altered[1]["out_end"] == pytest.approx(0.5 * (1 - math.exp(-8)), abs=1e-3)
+    assert altered[2]["out_mid"] == pytest.approx(0.5 * (1 - math.exp(-0.2)), abs=1e-2)
+    assert altered[2]["out_end"] == pytest.approx(0.5 * (1 - math.exp(-0.6)), abs=1e-2)
+
+
+def profile_words(folder):
+    words = (folder / "profile.txt").read_text().split()
+    assert words[:2] == ["profile", folder.name]
+    return dict(zip(words[2::2], words[3::2])), words
+
+
+def test_profile_of_an_altered_session(tmp_path):
+    session = hits.Session(tmp_path / "rc", RC_DECK, os.environ["PDK_ROOT"])
+    measure = [hits.Measure("out_end", "at", "out", 0.9e-9)]
+    try:
+        assert session.mode == "alter"
+        session.run({"r": 100}, 1e-9, measure)
+        session.run({"r": 1000}, 1e-9, measure)
+    finally:
+        session.close()
+    fields, words = profile_words(tmp_path / "rc")
+    assert len(words) == 18 and "unread" not in words
+    assert fields["mode"] == "alter" and fields["runs"] == "2" and float(fields["wall_s"]) >= 0
+    assert float(fields["analysis_s"]) > 0 and float(fields["load_s"]) > 0
+    assert int(fields["points"]) > 100 and int(fields["rejected"]) >= 0
+    assert int(fields["iterations"]) >= int(fields["points"])
+
+
+def test_profile_of_a_reset_session_has_no_usage(tmp_path):
+    session = hits.Session(tmp_path / "ic", RESET_DECK, os.environ["PDK_ROOT"])
+    try:
+        session.run({"r": 100}, 1e-9, [hits.Measure("out_end", "at", "out", 0.9e-9)])
+    finally:
+        session.close()
+    fields, words = profile_words(tmp_path / "ic")
+    assert len(words) == 8 and fields["mode"] == "reset" and fields["runs"] == "1"
+
+
+USAGE = ["ngspice 12 -> rusage trantime loadtime tranpoints rejected traniter",
+         "Transient analysis time = 0.00285221", "",
+         "Matrix load time = 0.000662305", "",
+         "Transient timepoints = 430", "",
+         "Rejected timepoints = 0", "",
+         "Transient iterations = 856"]
+
+
+def test_usage_is_read():
+    assert hits.read_usage([line + "\n" for line in USAGE]) == {
+        "analysis_s": 0.00285221, "load_s": 0.000662305, "points": 430, "rejected": 0, "iterations": 856}
+
+
+@pytest.mark.parametrize("name", list(hits.USAGE_FIGURE))
+def test_usage_without_a_figure_fails(name):
+    with pytest.raises(BenchError, match=f"lacks {name}"):
+        hits.read_usage([line for line in USAGE if not line.startswith(name)])
+
+
+def test_doubled_usage_figure_fails():
+    with pytest.raises(BenchError, match="Transient timepoints given twice"):
+        hits.read_usage(USAGE + ["Transient timepoints = 430"])
+
+
+@pytest.mark.parametrize("line, message", [
+    ("Transient timepoints = 4x0", "no number"),
+    ("Transient timepoints = ", "no number"),
+    ("Rejected timepoints = -1", "-1"),
+    ("Matrix load time = nan", "nan"),
+    ("Matrix load time = inf", "inf"),
+    ("Total analysis time = 0.01", "garbled"),
+    ("Error: no such rusage keyword", "garbled"),
+    ("Transient timepoints = 4_30", "no number"),
+])
+def test_garbled_usage_fails(line, message):
+    name = line.partition(" = ")[0]
+    lines = [old for old in USAGE if not old.startswith(name + " = ")] + [line]
+    with pytest.raises(BenchError, match=message):
+        hits.read_usage(lines)
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
