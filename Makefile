@@ -14,6 +14,9 @@ CORNERS    := typ_1p20V_25C slow_1p08V_125C
 comma      := ,
 CHAR_CELLS := jt_dicelatch_1,jt_mux2_1,jt_inv_1,jt_tap
 
+# Each step prints its wall time as "step: NAME SECONDS s"
+timed = start=$$(date +%s); $(1); status=$$?; echo "step: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
+
 .PHONY: all gds lef extract lib specify kit-compare test deps unit pytest-unit signoff pair-table seu-report clean
 
 all: gds extract lib
@@ -41,12 +44,16 @@ extract: gds
 # ----------------------------------------------------------------------------
 # Liberty from the extracted netlists, one corner after the other
 # ----------------------------------------------------------------------------
+# Both corners run side by side, so that neither core waits for the last
+# long job of a corner.
 lib: extract
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target jotile-char
-	@for corner in $(CORNERS); do \
-	  $(CMAKE_DIR)/jotile-char --corner $$corner --cells $(CHAR_CELLS) --jobs $(JOBS) \
-	    --lib $(BUILD)/lib/jotile_$$corner.lib --report $(BUILD)/lib/jotile_$$corner.txt || exit 1; \
-	done
+	@$(call timed,set -e; pids=; \
+	  for corner in $(CORNERS); do \
+	    $(CMAKE_DIR)/jotile-char --corner $$corner --cells $(CHAR_CELLS) --jobs $(JOBS) \
+	      --lib $(BUILD)/lib/jotile_$$corner.lib --report $(BUILD)/lib/jotile_$$corner.txt & pids="$$pids $$!"; \
+	  done; \
+	  for pid in $$pids; do wait $$pid; done,lib)
 
 # Kit cells through the same benches, and the comparison report
 KIT_COMPARE := sg13g2_inv_1,sg13g2_mux2_1,sg13g2_dlhq_1
@@ -71,8 +78,8 @@ deps:
 
 unit: gds extract deps
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
-	ctest --test-dir $(CMAKE_DIR) --output-on-failure
-	JOTILE_BUILD=$(CMAKE_DIR) $(PYTHON) -m pytest -q -p no:cacheprovider tests
+	@$(call timed,ctest --test-dir $(CMAKE_DIR) --output-on-failure,ctest)
+	@$(call timed,JOTILE_BUILD=$(CMAKE_DIR) $(PYTHON) -m pytest -q -p no:cacheprovider tests,pytest)
 
 signoff: gds
 	signoff run $(CONFIG)
@@ -85,7 +92,8 @@ seu-report:
 	$(PYTHON) seu/report.py
 
 test: unit lib
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; start=$$(date +%s); signoff run $(CONFIG) || status=$$?; \
+	echo "step: signoff $$(( $$(date +%s) - start )) s"; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 clean:
