@@ -17,7 +17,7 @@ CHAR_CELLS := jt_dicelatch_1,jt_mux2_1,jt_inv_1,jt_tap
 # Each step prints its wall time as "step: NAME SECONDS s"
 timed = start=$$(date +%s); $(1); status=$$?; echo "step: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all gds lef extract lib specify kit-compare test deps unit pytest-unit signoff pair-table seu-report clean
+.PHONY: all gds lef extract lib specify kit-compare test deps unit ctest pytest-unit signoff pair-table seu-report clean
 
 all: gds extract lib
 
@@ -46,14 +46,18 @@ extract: gds
 # ----------------------------------------------------------------------------
 # Both corners run side by side, so that neither core waits for the last
 # long job of a corner.
+lib_corners = (pids=; \
+  for corner in $(CORNERS); do \
+    $(CMAKE_DIR)/jotile-char --corner $$corner --cells $(CHAR_CELLS) --jobs $(JOBS) \
+      --lib $(BUILD)/lib/jotile_$$corner.lib --report $(BUILD)/lib/jotile_$$corner.txt & pids="$$pids $$!"; \
+  done; \
+  status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status)
+
+pytest_run = JOTILE_BUILD=$(CMAKE_DIR) $(PYTHON) -m pytest -q -p no:cacheprovider tests
+
 lib: extract
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target jotile-char
-	@$(call timed,set -e; pids=; \
-	  for corner in $(CORNERS); do \
-	    $(CMAKE_DIR)/jotile-char --corner $$corner --cells $(CHAR_CELLS) --jobs $(JOBS) \
-	      --lib $(BUILD)/lib/jotile_$$corner.lib --report $(BUILD)/lib/jotile_$$corner.txt & pids="$$pids $$!"; \
-	  done; \
-	  for pid in $$pids; do wait $$pid; done,lib)
+	@$(call timed,$(lib_corners),lib)
 
 # Kit cells through the same benches, and the comparison report
 KIT_COMPARE := sg13g2_inv_1,sg13g2_mux2_1,sg13g2_dlhq_1
@@ -76,10 +80,14 @@ specify:
 deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet $(PYTEST_PIN)
 
-unit: gds extract deps
+unit: ctest pytest-unit
+
+ctest: gds extract deps
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 	@$(call timed,ctest --test-dir $(CMAKE_DIR) --output-on-failure,ctest)
-	@$(call timed,JOTILE_BUILD=$(CMAKE_DIR) $(PYTHON) -m pytest -q -p no:cacheprovider tests,pytest)
+
+pytest-unit: gds extract deps
+	@$(call timed,$(pytest_run),pytest)
 
 signoff: gds
 	signoff run $(CONFIG)
@@ -91,7 +99,11 @@ pair-table:
 seu-report:
 	$(PYTHON) seu/report.py
 
-test: unit lib
+# pytest runs mostly on one core, so make lib runs beside it
+test: ctest
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target jotile-char
+	@($(call timed,$(pytest_run),pytest)) & tests=$$!; \
+	($(call timed,$(lib_corners),lib)); lib=$$?; wait $$tests || exit 1; exit $$lib
 	@status=0; start=$$(date +%s); signoff run $(CONFIG) || status=$$?; \
 	echo "step: signoff $$(( $$(date +%s) - start )) s"; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
