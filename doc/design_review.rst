@@ -404,6 +404,8 @@ figure of an extracted latch comes from the whole `signoff run` at commit 8da925
 
 The times below were taken on a clean clone of commit 38867e2 bound to two cores of an idle
 machine (taskset -c 0,1), and the signoff groups overlap, so they do not add up to the whole.
+README section 4 sets them beside the clean-clone run of e368b20 (3014 s), and section 11 gives
+the findings of the budget step.
 
 .. list-table::
    :header-rows: 1
@@ -605,3 +607,69 @@ The budget findings are given in the table below with their fixes and the checks
        register's Liberty and benches go back into CI only after a clean-clone run on 2 cores
        shows the whole within 60 minutes
      - the step times that .ci/run prints, and signoff/pending rows project:budget:*
+   * - P1
+     - Every run set its values with alterparam and reset, which parse the deck and the model
+       library again. Parsing took 0.23 s of a 1.0 s setup run of jt_dicedff_1 (one copy) and
+       3.5 s of an 11.5 s edge-grid run of jt_dicelatch_1 (14 copies and the six libraries of
+       the signoff header).
+     - high
+     - Each session parses its deck once. The characteriser alters each pin's pwl and each
+       load in place, and the benches alter every source that depends on a run parameter
+       (seu/alter.py). A deck with any other dependent line keeps alterparam and reset.
+     - Second simulation over the whole grid, old setting against new. For the four committed
+       cells at both corners (char/lib_compare.py) every delay, transition and constraint
+       agrees within 0.6 ps, and only 2 of 665 passive rise_power values per corner (D0 of
+       the closed latch at 0.0186 ns, 0.008 pJ) differ by more than 1 % (1.6 % and 1.3 %).
+       jt_dicedff_1 at typ_1p20V_25C passes lib_compare. seu/report.rst from a whole signoff
+       run at 25df62e holds the same verdicts and critical charges as the one of 38867e2.
+       CPU time of the register at typ_1p20V_25C fell from 1687 s to 1279 s.
+       tests/test_alter.py and tests/test_hits.py
+   * - P2
+     - A coarser time step in the edge grid changes verdicts. At typ_1p20V_25C, lead 0.3 ns and
+       offset 0, a 1 pC hit on D leaves A at 1.079 V (5 ps limit), 1.080 V (10 ps) and 1.082 V
+       (20 ps) 2 ns after the edge, against a rail band that begins at 1.080 V.
+     - medium
+     - Not changed. The 10 ps limit stays, because no step can give every verdict of such a
+       grid equal. A 50 ps limit would save 35 % of the run time.
+     - seu/edges.py grid_job on the extracted latch with limits of 5, 10, 20, 50 and 100 ps
+       (28 hits), run in this step outside the repository
+   * - P3
+     - The delay benches run with trtol=0.15, so a clock-to-Q run of jt_dicedff_1 takes 1985
+       time points. With trtol=1, make lib of the four cells saved 25 s a corner.
+     - low
+     - Not changed, because 214 (typ_1p20V_25C) and 221 (slow_1p08V_125C) values left their
+       bar, transitions up to 4.6 ps (1.9 %) apart.
+     - char/lib_compare.py on both Liberty files, run in this step
+   * - P4
+     - The priming write of a register bench (the slave loaded by a quick clock pulse, then the
+       master opened again) takes 133 of the 296 time points of a setup run of jt_dicedff_1.
+     - medium
+     - Open. Setup and hold runs that start from the stored state, the slave set by nodeset,
+       took 265 in place of 406 time points a run and 37 % less time, but 53 of the 256
+       constraints of jt_dicedff_1 at typ_1p20V_25C moved past 2 ps or 1 %, by up to 6.25 ps
+       (one search step), because the stack midpoints then start from the operating point.
+       The change was taken back.
+     - char/lib_compare.py on the register's Liberty with and without nodeset, run in this
+       step, and signoff/pending (project:budget:register_lib)
+   * - P5
+     - make lib ran one corner after the other, so a core waited on each corner's last long
+       job, and pytest held one core alone for about 260 s.
+     - medium
+     - Both corners of make lib run side by side, beside pytest, in make test.
+     - the step times that .ci/run prints (README section 4)
+   * - P6
+     - With the register's Liberty setup (198.9 ps at typ_1p20V_25C), its edge grid holds 144
+       runs of 22 register copies a corner and took 2345 s on two cores. Its pair bench took
+       1039 s (typ_1p20V_25C) and 1362 s (slow_1p08V_125C), and `make lib` of all five cells
+       took 1712 s, so the register would put the CI far past 60 minutes.
+     - high
+     - Open. The register stays out of CHAR_CELLS and of the pair and edge benches.
+     - signoff/pending (project:budget:register_lib, project:bench:dff_edges,
+       project:bench:dff_pairs), runs of 5ff3831 on two cores named there
+   * - P7
+     - A pair-bench session mostly parses a deck of up to 32 copies for one screening run, so
+       its set-up is 9.1 s of its 29.4 s a run.
+     - low
+     - Open. One session a latch and bit could serve every screening chunk if each copy carried
+       a pulse source on every site.
+     - README section 4, from the clean-clone run of e368b20

@@ -70,9 +70,10 @@ The register is hit by seu_dff in both clock phases, on every node and buffer ou
 data opposite while the holding latch is closed. One site flips it at each corner, a hit on CKB1
 with a stored 0 and CK high, which opens copy 1's master write (doc/design_review.rst D6). The
 characteriser gives the register a Liberty at both corners with CK0 to Q0 of 530 ps (rise) at
-typ_1p20V_25C against 260 ps for sg13g2_dfrbpq_1, but that run takes about 23 minutes a corner,
-so the register stays out of the committed Liberty for now. Both misses are listed in
-signoff/pending.
+typ_1p20V_25C against 260 ps for sg13g2_dfrbpq_1. With the register in, `make lib` takes 1712 s
+on two cores, and its edge grid alone takes 2345 s at typ_1p20V_25C, so the register stays out of
+the committed Liberty and of the pair and edge benches until the CI fits (section 4). Both misses
+are listed in signoff/pending.
 
 jt_mux2_1 is the multiplexer of the LUT tree (X = S ? A1 : A0). Each data input drives an
 inverter, a transmission gate pair passes one of them to the node N, and an output inverter
@@ -98,7 +99,8 @@ and seu/copies.py).
 
 Liberty for typ_1p20V_25C and slow_1p08V_125C is written by jotile-char (char/), a C++
 characteriser that runs ngspice on the netlists of `signoff extract`, one process a table and one
-thread a process. It uses the kit's grids (7 x 7 input slew and load, 4 x 4 constraint slews),
+thread a process. A process parses its deck once and changes each run's inputs and loads with
+ngspice's alter command, and the hardening benches do the same (seu/alter.py). It uses the kit's grids (7 x 7 input slew and load, 4 x 4 constraint slews),
 thresholds (50 % delay, 20 to 80 % slew) and units (ns, pF, pJ, pW). `make lib` writes
 build/lib, and lib/ holds the committed copies, which signoff's rebuilt check holds to a fresh
 run. Each delay is that of the slowest side state, pin capacitance is charge over swing, leakage
@@ -151,13 +153,70 @@ Two commands do all the set-up they need.
 | command     | does                                                                          |
 |-------------|-------------------------------------------------------------------------------|
 | `make`      | builds the generators, GDS, LEF, extracted netlists and Liberty under build/  |
-| `make test` | installs pytest if missing, runs the unit tests (ctest and pytest), then `signoff run signoff/jotile.toml` whole, and prints signoff/pending |
+| `make test` | installs pytest if missing, runs ctest, then pytest beside `make lib`, then `signoff run signoff/jotile.toml` whole, and prints signoff/pending |
 
 Other targets are `gds`, `extract`, `lib`, `specify`, `kit-compare`, `pair-table` and
 `seu-report`. `make` needs cmake, g++ and the Boost headers, and the
 kit in `$PDK_ROOT`.
 
-## 4. Sign-off
+## 4. CI Time
+
+`.ci/run` prints the wall time of each step as `step: NAME SECONDS s`, signoff prints each
+check's time, and `char/ci_profile.py` turns a saved log, the characteriser reports
+(build/lib/jotile_CORNER.txt) and the benches' session records (profile.txt under
+build/signoff/jotile/spec) into the tables below. Both runs are clean clones bound to two cores
+(taskset -c 0,1) with an empty HOME. The earlier run is that of commit 38867e2, and the later
+one that of commit e368b20. The five cells are built, and jt_dicedff_1 is left out of the
+Liberty and out of the pair and edge benches in both.
+
+| step                               | 38867e2 (s) | e368b20 (s) | budget, five cells (s) |
+|------------------------------------|------------:|------------:|-----------------------:|
+| package install, build, extraction |             |          80 |                    120 |
+| ctest and pytest                   |         263 |         744 |                    180 |
+| make lib, both corners             |         780 |         718 |                    420 |
+| signoff logic                      |         935 |         879 |                        |
+| signoff arcs                       |         935 |         884 |                        |
+| signoff spec (every bench)         |        2094 |        1759 |                        |
+| signoff faults                     |         466 |         430 |                        |
+| signoff, whole                     |             |        2190 |               720 + 480 |
+| .ci/run                            |        3688 |        3014 |                   1920 |
+
+In the later run pytest and `make lib` share the two cores and end together. Run alone on the
+same two cores, `make lib` takes 553 s (clean clone of 5ff3831, whose pytest stopped at
+collection). The cores wait during the package install and the build, during the tail of each
+bench when fewer runs are left than cores, and while signoff runs the faults group, which it
+starts only once the spec group has ended. The 38867e2 run printed no time for the build or for
+signoff as a whole.
+
+The following table gives each bench and characterisation group of the later run. A run's time
+is its session's wall time over its runs, which includes the time a process waits for a core,
+because up to four ngspice processes share the two cores. The model share is ngspice's matrix
+load time over that wall time, and the set-up is the wall time outside ngspice's transient
+analysis (deck parsing, measures and waiting). The bench rows are for typ_1p20V_25C, and the
+characterisation rows add both corners.
+
+| group                         | devices a deck | runs | points a run | rejected | model share | s a run | set-up a run (s) |
+|-------------------------------|---------------:|-----:|-------------:|---------:|------------:|--------:|-----------------:|
+| seu_edges                     |            728 |  144 |          275 |      0 % |        80 % |    12.0 |              2.6 |
+| seu_pairs                     |     up to 1664 |   40 |          273 |    0.1 % |        69 % |    29.4 |              9.1 |
+| seu_latch                     |             52 |   44 |          940 |      0 % |        73 % |     1.6 |              0.2 |
+| seu_dff                       |             88 |   60 |         1143 |      0 % |        71 % |     3.1 |              0.2 |
+| jt_dicelatch_1 setup          |             52 | 1373 |          242 |     12 % |        50 % |    0.95 |                  |
+| jt_dicelatch_1 hold           |             52 |  464 |          201 |      8 % |        51 % |    0.77 |                  |
+| jt_dicelatch_1 delay tables   |             52 |  196 |         1169 |     17 % |        40 % |    3.98 |                  |
+| jt_dicelatch_1 pulse width    |             52 |   76 |          280 |     15 % |        54 % |    1.06 |                  |
+| jt_mux2_1 arcs                |             12 |  588 |          639 |     11 % |        40 % |    0.34 |                  |
+| other cell groups             |       2 to 52  |  136 |              |          |             |         |                  |
+
+The sessions of seu_pairs are short, mostly one screening run of up to 32 copies, so their
+set-up is a third of their time. Before commits d47240c and 3ddeea0 every run also parsed its
+deck and the model library again, which took 0.23 s of a 1.0 s setup run of jt_dicedff_1 and
+3.5 s of an 11.5 s edge-grid run of jt_dicelatch_1, measured on single runs with ngspice's rusage. A register
+bench spends 45 % of its time points in the priming write that loads the slave. The runs, the
+comparisons and the changes that were tried and not taken are given in doc/design_review.rst
+section 11. signoff/pending lists each step over its budget.
+
+## 5. Sign-off
 
 The project needs the `signoff` command, which judges the library against the specification in
 signoff/jotile.limits.toml. That file is a locked copy and is never edited here. Only the last
@@ -172,7 +231,7 @@ Pins that no via reaches are listed with their reasons in tests/cases/pin_access
 tests/test_pin_access.py holds such a cell as a strict xfail, and fails it when a listed pin
 becomes reachable until its row is dropped.
 
-## 5. Folders
+## 6. Folders
 
 | folder           | contents                                                   |
 |------------------|------------------------------------------------------------|
