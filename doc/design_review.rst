@@ -673,3 +673,12 @@ The budget findings are given in the table below with their fixes and the checks
      - Open. One session a latch and bit could serve every screening chunk if each copy carried
        a pulse source on every site.
      - README section 4, from the clean-clone run of e368b20
+   * - P8
+     - The bench decks run ngspice's default solver, not KLU with the characteriser's options.
+       With the default solver, matrix factor and solve took 0.12 s of the 1.90 s transient of
+       an edge-grid run of jt_dicelatch_1 (0.09 s with KLU), so KLU would save under 2 %.
+     - low
+     - Not changed, because a solver change can move a verdict of the edge grid (P2) and the
+       most it could save is small.
+     - ngspice rusage of one edge-grid run of the latch with each solver (50 ps step limit, no
+       pulse), run in this step
