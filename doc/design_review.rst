@@ -620,8 +620,9 @@ The budget findings are given in the table below with their fixes and the checks
        cells at both corners (char/lib_compare.py) every delay, transition and constraint
        agrees within 0.6 ps, and only 2 of 665 passive rise_power values per corner (D0 of
        the closed latch at 0.0186 ns, 0.008 pJ) differ by more than 1 % (1.6 % and 1.3 %).
-       jt_dicedff_1 at typ_1p20V_25C passes lib_compare. seu/report.rst from a whole signoff
-       run at 25df62e holds the same verdicts and critical charges as the one of 38867e2.
+       jt_dicedff_1 at typ_1p20V_25C passes lib_compare. seu/report.rst from the clean-clone
+       run of dccca10 holds the same verdicts, tallies and critical charges as the one of
+       38867e2, and only the bench times differ.
        CPU time of the register at typ_1p20V_25C fell from 1687 s to 1279 s.
        tests/test_alter.py and tests/test_hits.py
    * - P2
