@@ -628,10 +628,11 @@ The budget findings are given in the table below with their fixes and the checks
    * - P2
      - A coarser time step in the edge grid changes verdicts. At typ_1p20V_25C, lead 0.3 ns and
        offset 0, a 1 pC hit on D leaves A at 1.079 V (5 ps limit), 1.080 V (10 ps) and 1.082 V
-       (20 ps) 2 ns after the edge, against a rail band that begins at 1.080 V.
+       (20 ps) 2 ns after the edge, against a rail band that begins at 1.080 V, so the hit is an
+       error at 5 and 10 ps and none at 20 ps.
      - medium
      - Not changed. The 10 ps limit stays, because no step can give every verdict of such a
-       grid equal. A 50 ps limit would save 35 % of the run time.
+       grid equal. A 50 ps limit would save about 31 % of the run time.
      - seu/edges.py grid_job on the extracted latch with limits of 5, 10, 20, 50 and 100 ps
        (28 hits), run in this step outside the repository
    * - P3
