@@ -183,7 +183,8 @@ Liberty and out of the pair and edge benches in both.
 
 A second clean-clone run, of commit dccca10 with the same code, took 2747 s (pytest 656 s beside
 `make lib` 606 s, signoff 2018 s, of it spec 1578 s and faults 439 s), which shows the spread
-between runs. In the later runs pytest and `make lib` share the two cores and end together. Run alone on the
+between runs. A third, of commit 12f512e with the same code, took 3290 s (pytest 766 s beside
+`make lib` 754 s, signoff 2434 s, of it spec 1964 s and faults 469 s). In the later runs pytest and `make lib` share the two cores and end together. Run alone on the
 same two cores, `make lib` takes 553 s (clean clone of 5ff3831, whose pytest stopped at
 collection). The cores wait during the package install and the build, during the tail of each
 bench when fewer runs are left than cores, and while signoff runs the faults group, which it
