@@ -42,7 +42,7 @@ extract: gds
 	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
 # ----------------------------------------------------------------------------
-# Liberty from the extracted netlists, one corner after the other
+# Liberty from the extracted netlists, both corners at once
 # ----------------------------------------------------------------------------
 # Both corners run side by side, so that neither core waits for the last
 # long job of a corner.
