@@ -507,6 +507,12 @@ the 20 cases of tests/cases/copies_dff/ agree with verilog/jt_dicedff_1.v (tests
      - Pairs strike once the register has settled, and sites are cut to 16 a latch. Both
        benches stay out of signoff until they fit its time.
      - signoff/pending (project:bench:dff_pairs, project:bench:dff_edges)
+   * - D9
+     - OpenROAD's pin_access finds no access point for any signal pin of jt_dicelatch_1 or for
+       Q1 of jt_dicedff_1; tests/pin_access.py passes D0, D1 and Q1.
+     - high
+     - Open, pins not redrawn.
+     - signoff/pending (project:check:router_pin_access, jotile:routed)
 
 10. Findings of the Register Characterisation Step
 ==================================================

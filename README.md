@@ -40,7 +40,9 @@ reached through the ring's contacts, which saves its contact column. With both s
 jt_inv_1 takes three sites, 1.33 times the area of sg13g2_inv_1.
 
 Every signal pin is a vertical Metal1 bar centred on a Metal2 track (x = 0.48 k um) and widens
-once to the Metal1 pad of a Via1 (0.21 x 0.29 um), so the router lands a via on the track.
+once to the Metal1 pad of a Via1 (0.21 x 0.29 um). OpenROAD's pin access finds no access point
+for any signal pin of jt_dicelatch_1 or for Q1 of jt_dicedff_1, so these cells cannot be routed
+as drawn (signoff/pending).
 
 jt_dicelatch_1 holds its bit in the four interlocked nodes A, B, C and D of a DICE. Copy 0 (D0,
 G0, an input inverter, a two-stage clock buffer and a clocked inverter) writes A alone, and copy
@@ -232,7 +234,8 @@ Pin access is checked on the built GDS by tests/pin_access.py. Each Via1 of the 
 the Metal1, Metal2 and Via1 of other nets. `python3 tests/pin_access.py` prints one row a pin.
 Pins that no via reaches are listed with their reasons in tests/cases/pin_access/misses.toml.
 tests/test_pin_access.py holds such a cell as a strict xfail, and fails it when a listed pin
-becomes reachable until its row is dropped.
+becomes reachable until its row is dropped. tests/pin_access.py passes D0 and D1 of
+jt_dicelatch_1 and Q1 of jt_dicedff_1, which OpenROAD's pin access does not reach.
 
 ## 6. Folders
 
